@@ -1,0 +1,52 @@
+SEVIT_VENV ?= /tmp/sevit-venv
+PYTHON ?= $(SEVIT_VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+export OMP_NUM_THREADS := 1
+
+CELLS := cell8t
+ARRAYS := cell8t_2x2
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(ARRAYS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
+SEVIT := $(PYTHON) -m sevit
+
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlist layout test signoff signoff-extracted clean
+
+all: netlist layout
+
+netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	cd xschem && $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch
+	test -s $@
+
+build/gds/%.gds: build/netlist/%.spice sevit/layout/%.py sevit/layout/primitives.py sevit/layout/rules.py
+	$(SEVIT) layout $*
+
+# the array repeats the drawn cell by mirroring, and its netlist is written from the instance grid
+build/netlist/cell8t_2x2.spice: sevit/layout/cell8t_array.py
+	$(SEVIT) netlist cell8t_2x2
+
+build/gds/cell8t_2x2.gds: build/gds/cell8t.gds sevit/layout/cell8t_array.py
+	$(SEVIT) layout cell8t_2x2
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SEVIT) signoff
+
+signoff-extracted: all
+	$(SEVIT) signoff --extracted
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+Design review table
+===================
+
+The architecture went through one design review before work started, and a second set of cases was filed later as an issue. Each finding is listed here with what in the project answers it. A finding answered by a later step of the plan names that step and stays open on the pending list until the step lands.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - id
+     - finding
+     - answered by
+   * - DR-1
+     - In the kit's combined models the fs section pairs the slow NMOS with the fast PMOS, so fs (and fs at -40 C) limits the write, not sf.
+     - The limits carry the fs_cold corner. ``signoff run signoff/sram8t.toml`` judges write_margin at all six corners (fs and fs_cold among them) and write_margin_mc over 40 samples at fs_cold, on the extracted cell. The write, disturb and leakage predictions at fs and ff come with ``sevit size`` (plan step 3).
+   * - DR-2
+     - The extracted tile is too slow for three benches at five corners.
+     - Plan step 6. The tile will have two benches at tt, ss and ff. Open as ``sevit:cell:tile16``.
+   * - DR-3
+     - The first CI budget was underestimated.
+     - doc/budget.md holds the times of each CI step measured on this machine, and replaces the plan's estimate.
+   * - DR-4
+     - Layout faults would run the unpatched code if sevit were installed into the venv.
+     - The Makefile runs ``$(PYTHON) -m sevit`` from its own tree, .ci/install never installs sevit, the venv lives in /tmp, and every fault has ``build = "make all"``. The signoff run catches q_qb_short (lvs) and poly_spacing (drc) in its own copy, see doc/cell8t.md.
+   * - DR-5
+     - The pattern test can count a read that never happened as correct.
+     - Plan step 6 (tile bench read order and DOUT edge rule). Open as ``sevit:bench:tile``.
+   * - DR-6
+     - The pattern never reads the slowest word (all 0 on one footer).
+     - Plan step 6 (all-0 and all-1 words on rows 0 and 15). Open as ``sevit:bench:tile``.
+   * - DR-7
+     - A strong footer breaks read disturb.
+     - Plan step 4 (footer length as a sizing variable, sized at ff and sf). Open as ``sevit:cell:footer``.
+   * - DR-8
+     - The disturb bench missed the worst word (one 0 among fifteen 1s).
+     - Plan step 4. Open as ``sevit:bench:disturb``.
+   * - DR-9
+     - One failed measure voids a whole offset sample.
+     - Plan step 5 (each search step decided from DOUT at a fixed time, may_fail). Open as ``sevit:bench:offset``.
+   * - DR-10
+     - The fit tables missed the ff and cold corners.
+     - Plan step 2 (each corner at its own temperature, to 1.45 V). Open as ``sevit:call:fit``.
+   * - DR-11
+     - The trim step was fitted to the judge's own samples.
+     - Plan step 5 (symmetric range, step from our own spread estimate at seed 11). Open as ``sevit:call:trim``.
+   * - DR-12
+     - Schematic fault patches stop applying after a resize.
+     - tests/test_fault_patches.py runs ``patch -p1 --dry-run`` on every patch under tests/faults in ``make test``. Regenerating the patches comes with ``sevit size`` (plan step 3).
+
+Cases of the second review
+--------------------------
+
+These cases were filed after the plan was written. Only those that held for the plan are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - case
+     - what held
+     - answered by
+   * - 2-1
+     - The tile bench has no mismatch and bounds no read margin against VREF, so a nominal tile can pass while a real amplifier inside the 15 mV offset limit would misread.
+     - Not built yet. The rule is written into the tile bench row of the pending list (``sevit:bench:tile-vref-guard``): a bit counts as correct only if it still reads correctly with VREF moved against it by 15 mV plus the read-stack mismatch allowance, for stored 0 and stored 1.
+   * - 2-2
+     - The write bench wrote in one direction only, so the other half of each sample was never judged.
+     - benches/write.sp writes Q from 1 to 0 and from 0 to 1 in every run and prints the smaller margin as margin_mv.

@@ -1,0 +1,1 @@
+"""Sizing, layout and sign-off of a read-decoupled 8T SRAM tile on SKY130."""

@@ -1,0 +1,3 @@
+from sevit.cli import main
+
+raise SystemExit(main())

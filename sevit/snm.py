@@ -1,0 +1,117 @@
+import bisect
+import math
+import os
+import sys
+from pathlib import Path
+
+CURVES = {"q": "forced_q.txt", "qb": "forced_qb.txt"}  # forced node, file the hold bench writes
+MINIMUM_POINTS = 20
+
+
+class CurveError(ValueError):
+    pass
+
+
+def read_curve(path, forced):
+    """Return the (v(q), v(qb)) points of one half of the butterfly, in sweep order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CurveError(f"{path}: cannot be read ({error.strerror})") from None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise CurveError(f"{path}: empty")
+
+    header = [name.lower() for name in rows[0]]
+    if "v(q)" not in header or "v(qb)" not in header:
+        raise CurveError(f"{path}: the header names no v(q) and v(qb) columns")
+    column_q, column_qb = header.index("v(q)"), header.index("v(qb)")
+
+    points = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header):
+            raise CurveError(f"{path}:{number}: {len(row)} columns, the header has {len(header)}")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise CurveError(f"{path}:{number}: not a number in {' '.join(row)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CurveError(f"{path}:{number}: not a finite number in {' '.join(row)!r}")
+        points.append((values[column_q], values[column_qb]))
+    if len(points) < MINIMUM_POINTS:
+        raise CurveError(f"{path}: {len(points)} points, at least {MINIMUM_POINTS} are needed")
+
+    # The forced node must rise through the sweep and the other node must fall, so a file left
+    # over from the other half, or from a sweep that did not run, is refused here.
+    index = 0 if forced == "q" else 1
+    driven = [point[index] for point in points]
+    read = [point[1 - index] for point in points]
+    span = driven[-1] - driven[0]
+    if span <= 0 or any(later < earlier for earlier, later in zip(driven, driven[1:])):
+        raise CurveError(f"{path}: v({forced}) is not swept upwards")
+    if read[0] - read[-1] < span / 2:
+        raise CurveError(f"{path}: the read node does not fall across the sweep, not an inverter curve")
+    return points
+
+
+def _rotated(points):
+    turned = sorted(((x - y) / math.sqrt(2), (x + y) / math.sqrt(2)) for x, y in points)
+    abscissae, ordinates = [turned[0][0]], [turned[0][1]]
+    for u, v in turned[1:]:
+        if u > abscissae[-1]:
+            abscissae.append(u)
+            ordinates.append(v)
+    return abscissae, ordinates
+
+
+def _value(curve, u):
+    abscissae, ordinates = curve
+    index = min(max(bisect.bisect_right(abscissae, u), 1), len(abscissae) - 1)
+    u0, u1 = abscissae[index - 1], abscissae[index]
+    v0, v1 = ordinates[index - 1], ordinates[index]
+    return v0 + (v1 - v0) * (u - u0) / (u1 - u0)
+
+
+def lobes(forced_q, forced_qb):
+    """Side of the largest square in the lobe of each stored state, as (Q low, Q high) in volts.
+
+    Both curves are given as (v(q), v(qb)) points. In axes turned by 45 degrees the diagonal of a
+    square between two falling curves is vertical, so the side is the widest vertical gap over the
+    square root of two. The forced-Q curve lies above in the Q-low lobe and below in the Q-high one.
+    """
+    first, second = _rotated(forced_q), _rotated(forced_qb)
+    start = max(first[0][0], second[0][0])
+    end = min(first[0][-1], second[0][-1])
+    if end <= start:
+        raise CurveError("the two curves share no range")
+
+    # Both curves are piecewise linear, so their gap is widest at one of their breakpoints.
+    grid = sorted({u for u in first[0] + second[0] if start <= u <= end})
+    gaps = [_value(first, u) - _value(second, u) for u in grid]
+    low = max(0.0, max(gaps)) / math.sqrt(2)
+    high = max(0.0, -min(gaps)) / math.sqrt(2)
+    return low, high
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("sevit.snm: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        curves = {node: read_curve(Path(folder) / name, node) for node, name in CURVES.items()}
+        low, high = lobes(curves["q"], curves["qb"])
+    except CurveError as error:
+        print(f"sevit.snm: {error}", file=sys.stderr)
+        return 1
+
+    print(f"snm_mv = {1000 * min(low, high):.2f}")
+    print(f"snm_low_mv = {1000 * low:.2f}")
+    print(f"snm_high_mv = {1000 * high:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,51 @@
+# sevit
+
+sevit sizes, draws and signs off a read-decoupled 8T SRAM on SKY130 at 1.2 V. The bitcell is a 6T latch with a two-transistor read stack on a row virtual ground, read by a trimmed single-ended sense amplifier. The cells are drawn in schematic with xschem, laid out with KLayout's Python API from our own primitives, and simulated with ngspice on the kit's combined models.
+
+## Getting started
+
+On a fresh machine with the tools below, these two commands do every set-up step. The first builds the netlists and layouts and runs the whole sign-off, the second runs the tests.
+
+```
+.ci/install && make signoff-extracted
+.ci/install && make test
+```
+
+`.ci/install` installs the Debian packages it needs and a Python venv outside the tree (`/tmp/sevit-venv`, or `$SEVIT_VENV`). The package itself is never installed into it, and the Makefile runs `python -m sevit` from the tree it is in. `.ci/run` is what CI runs: the install, `make all`, `make test`, a whole `signoff run signoff/sram8t.toml`, then the pending list.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| xschem | schematics and netlists (batch mode) |
+| KLayout and its Python module | layouts, the cell and a 2x2 mirrored array of it |
+| ngspice | benches, run in HSPICE compatibility mode as `signoff` runs them |
+| Magic, Netgen | DRC, extraction and LVS, run by `signoff` |
+| `signoff` | the project's sign-off |
+
+The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
+
+## Sign-off
+
+`signoff` is a tool this project needs and does not contain. `signoff run signoff/sram8t.toml` runs DRC, LVS, extraction, every bench at every corner and mismatch sample, and the planted faults. The 2x2 array is listed as a cell of its own, so that DRC and LVS see the junctions between mirrored cells. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
+
+| command | does |
+|---|---|
+| `sevit layout cell` | writes build/gds/cell8t.gds from build/netlist/cell8t.spice |
+| `sevit layout array` | writes build/gds/cell8t_2x2.gds, four cells mirrored about their shared edges |
+| `sevit netlist cell8t_2x2` | writes build/netlist/cell8t_2x2.spice, the schematic of that array |
+| `sevit signoff` | `signoff run signoff/sram8t.toml --only drc,lvs`, output and exit code passed through |
+| `sevit signoff --extracted` | the whole run |
+
+Inside the tree, `python -m sevit` stands for `sevit`.
+
+## Layout of the tree
+
+| folder | contains |
+|---|---|
+| xschem/ | schematics and symbols |
+| sevit/ | the package, with sevit/layout/ for the cell generators |
+| benches/ | ngspice benches |
+| signoff/ | configuration, the specification's limits (a copy) and the pending list |
+| doc/ | datasheet, design review table, CI budget |
+| tests/ | pytest, with cases/ and faults/ |
