@@ -15,16 +15,16 @@ Findings of the design review
      - answered by
    * - DR-1
      - In the kit's combined models the fs section pairs the slow NMOS with the fast PMOS, so fs (and fs at -40 C) limits the write, not sf.
-     - The limits carry the fs_cold corner. ``signoff run signoff/sram8t.toml`` judges write_margin at all six corners (fs and fs_cold among them) and write_margin_mc over 40 samples at fs_cold, on the extracted cell. The write, disturb and leakage predictions at fs and ff come with ``sevit size`` (plan step 3).
+     - The limits carry the fs_cold corner. ``signoff run signoff/sram8t.toml`` judges write_margin at all six corners and write_margin_mc over 40 samples at fs_cold, on the extracted cell. In the CI run of commit 0221b40 the two lowest margins were 278.3 mV at fs_cold and 290.8 mV at fs, against 356.3 mV at ss and 504.8 mV at sf, so fs limits the write as the finding said. The write, disturb and leakage predictions at fs and ff come with ``sevit size`` (plan step 3).
    * - DR-2
      - The extracted tile is too slow for three benches at five corners.
      - Plan step 6. The tile will have two benches at tt, ss and ff. Open as ``sevit:cell:tile16``.
    * - DR-3
      - The first CI budget was underestimated.
-     - doc/budget.md holds the times of each CI step measured on this machine, and replaces the plan's estimate.
+     - doc/budget.md holds the time of each CI step, measured with ``taskset -c 0,1 .ci/run`` on a clean clone of commit 0221b40 (200 s in all), and replaces the plan's estimate.
    * - DR-4
      - Layout faults would run the unpatched code if sevit were installed into the venv.
-     - The Makefile runs ``$(PYTHON) -m sevit`` from its own tree, .ci/install never installs sevit, the venv lives in /tmp, and every fault has ``build = "make all"``. The signoff run catches q_qb_short (lvs) and poly_spacing (drc) in its own copy, see doc/cell8t.md.
+     - The Makefile runs ``$(PYTHON) -m sevit`` from its own tree, .ci/install never installs sevit, the venv lives in /tmp, and every fault has ``build = "make all"``. In the CI run of commit 0221b40 signoff caught q_qb_short in lvs and poly_spacing in drc, each in its own patched copy, so the copies built their own layouts.
    * - DR-5
      - The pattern test can count a read that never happened as correct.
      - Plan step 6 (tile bench read order and DOUT edge rule). Open as ``sevit:bench:tile``.
@@ -67,4 +67,6 @@ These cases were filed after the plan was written. Only those that held for the 
      - Not built yet. The rule is written into the tile bench row of the pending list (``sevit:bench:tile-vref-guard``): a bit counts as correct only if it still reads correctly with VREF moved against it by 15 mV plus the read-stack mismatch allowance, for stored 0 and stored 1.
    * - 2-2
      - The write bench wrote in one direction only, so the other half of each sample was never judged.
-     - benches/write.sp writes Q from 1 to 0 and from 0 to 1 in every run and prints the smaller margin as margin_mv.
+     - benches/write.sp writes Q from 1 to 0 and from 0 to 1 in every run and prints the smaller margin as margin_mv. tests/test_write_bench.py widens PU1 and then PU2 of the schematic and checks that margin_mv follows the harder write in both orders.
+
+Case 2-3 did not hold here. It said that a reset draws new mismatch inside one sample. In ngspice 45 with the kit's mismatch models, tests/test_reset_mismatch.py reads the drain current of one nfet_01v8 (W 0.42 um, L 0.15 um, VGS 0.6 V, seed 7) as 30.42 nA before a reset, 30.42 nA after it and 30.42 nA after an alterparam and reset, against 171.63 nA with mismatch switched off. The write bench still uses two resets in each sample, so it measures the resting supply current again after the last one and voids the run if it moved, and a test plants a new draw at that reset to show that the check fires.

@@ -1,0 +1,20 @@
+# CI budget
+
+CI must end within 60 minutes on a machine with two cores. The times below replace the estimate of the plan, which was 48 minutes of one core. They were measured with `taskset -c 0,1 .ci/run` on a clean clone of commit 0221b40, with an empty HOME and a venv that did not exist yet, on 2026-12-24. The run ended with SIGNOFF OPEN in 200 s.
+
+| step | what runs | time |
+|---|---|---|
+| install | Debian package check, new venv with klayout and pytest | 7 s |
+| build | xschem netlist of cell8t, netlist of the 2x2 array, both layouts | under 1 s |
+| test | pytest, 47 tests | 12 s |
+| signoff: drc | KLayout deck and Magic on cell8t and the 2x2 array | 4 s |
+| signoff: lvs and pex | Magic and Netgen on both cells, rc extraction | 3 s |
+| signoff: spec | hold and write at 6 corners, 40 hold samples at tt, 40 write samples at fs_cold (92 runs) | 89 s |
+| signoff: faults | pullup_4x (6 runs), pullup_4x_mc (40 runs), q_qb_short (lvs), poly_spacing (drc), each rebuilt with `make all` | 91 s |
+| total | | 200 s |
+
+A bench run on the extracted cell costs about 2 s of one core, most of it the model load, so the 92 spec runs took 89 s on two cores. The faults cost as much as the spec because each fault entry repeats its row in full.
+
+## Planned growth
+
+The plan adds the footer, the amplifier and the tile. At the measured cost per cell run, the disturb and retention benches at 6 corners add about 12 runs, and the offset bench at 40 samples with about 17 decisions each adds 40 longer runs. The tile runs are the unknown part, because their length depends on the extracted tile, and they will be timed when the tile lands. Each new row that a fault re-runs counts twice.

@@ -1,0 +1,71 @@
+# cell8t datasheet
+
+cell8t is the read-decoupled 8T bitcell of the sevit tile. A 6T latch stores the bit and is written through PG1 and PG2 from the write bit lines. The read stack RA and RD discharges the precharged read bit line when Q is 0, through the row virtual ground VVSS, and leaves it high when Q is 1. The latch and write devices are thin-oxide 1.8 V devices, and the read stack uses the low-threshold NMOS.
+
+## Ports
+
+| port | direction | layer | meaning |
+|---|---|---|---|
+| WWL | in | met2, horizontal | write word line, active high |
+| RWL | in | met2, horizontal | read word line, active high |
+| VVSS | in | met2, horizontal | row virtual ground from the footer |
+| WBL, WBLB | inout | met1, vertical | write bit lines |
+| RBL | out | met1, vertical | read bit line, precharged high |
+| Q, QB | test | met1 pads | storage nodes, driven only by the static benches and left open in the array |
+| VDD | supply | met2 rail on the top edge | also the n-well, through the n-tap on that edge |
+| VSS | supply | met2 rail on the bottom edge | also the substrate, through the p-tap on that edge |
+
+## Devices
+
+The sizes are the starting sizes of the plan. They come from xschem/cell8t.sch, and the layout reads them from the netlist that xschem writes.
+
+| device | model | W (um) | L (um) | drain, gate, source |
+|---|---|---|---|---|
+| PU1, PU2 | sky130_fd_pr__pfet_01v8 | 0.42 | 0.25 | Q, QB, VDD / QB, Q, VDD |
+| PD1, PD2 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | Q, QB, VSS / QB, Q, VSS |
+| PG1, PG2 | sky130_fd_pr__nfet_01v8 | 0.84 | 0.15 | WBL, WWL, Q / WBLB, WWL, QB |
+| RA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RBL, RWL, RX |
+| RD | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RX, QB, VVSS |
+
+## Layout
+
+The cell is drawn by sevit/layout/cell8t.py under the kit's ordinary logic rules. The latch occupies the left 2.85 um, with the n-diffusion of PG1, PD1, PD2 and PG2 in one strip and the two pull-ups in one strip above it. The cross-coupling is made in local interconnect through two poly contacts placed one above the other between the gates. The read stack is a separate low-threshold strip to the right of the latch, and RD takes QB through local interconnect.
+
+The p-tap runs along the bottom edge and the n-tap along the top edge, so that a cell mirrored about either edge shares the tap, the supply rail and the well. The left and right edges carry no shared shapes, and every layer keeps half its spacing rule to them. build/gds/cell8t_2x2.gds repeats the cell in a 2x2 array mirrored about both edges, and signoff checks that array as a cell of its own.
+
+| figure | value |
+|---|---|
+| boundary, the array pitch | 4.20 x 3.135 um, 13.17 um2 |
+| bounding box, with the shared tap implant and well | 4.20 x 3.70 um, 15.54 um2 |
+| wiring capacitance extracted by signoff | 6.50 fF |
+
+The stretch row cell_area asks for at most 8 um2 and is missed. Placing the read stack beside the latch costs 1.35 um of width, and the taps, the poly contacts of the word line and the stacked cross-coupling contacts set the height. A compacted layout is left for later and is listed in signoff/pending.
+
+## Figures
+
+All figures come from the run `.ci/run` on a clean clone of commit 0221b40 (`signoff run signoff/sram8t.toml`, two cores, 2026-12-24), on the extracted cell with resistance and capacitance. The hold SNM is the side of the largest square in the smaller lobe of the butterfly, with WWL and RWL low. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1).
+
+| corner | process | VDD (V) | temperature (C) | hold SNM (mV) | write margin (mV) |
+|---|---|---|---|---|---|
+| tt | tt | 1.20 | 27 | 522.2 | 451.3 |
+| ss | ss | 1.08 | 85 | 476.9 | 356.3 |
+| ff | ff | 1.32 | 85 | 552.3 | 557.3 |
+| sf | sf | 1.08 | -40 | 361.5 | 504.8 |
+| fs | fs | 1.08 | 85 | 425.3 | 290.8 |
+| fs_cold | fs | 1.08 | -40 | 459.4 | 278.3 |
+
+| mismatch row | corner | samples | least (mV) | mean (mV) | greatest (mV) | bound (mV) |
+|---|---|---|---|---|---|---|
+| hold_snm_mc | tt | 40 | 460.5 | 503.6 | 536.4 | at least 150 |
+| write_margin_mc | fs_cold | 40 | 226.3 | 271.5 | 301.3 | at least 150 |
+
+Every row of the cell is met with at least 76 mV to spare. The same margin means that a fourfold pull-up (the planted fault pullup_4x) still leaves 222.3 mV at fs and 194.3 mV for the worst sample at fs_cold, so neither fault entry is caught at these sizes. Both stay in signoff/pending until sizing for least area narrows the margin.
+
+## Benches
+
+| bench | figure | method |
+|---|---|---|
+| benches/hold.sp | snm_mv, snm_low_mv, snm_high_mv | Q and then QB forced through a switched 1 ohm resistor, one cell for both halves, squares found by `python3 -m sevit.snm` |
+| benches/write.sp | trip_q1_mv, trip_q0_mv, trip_mv, margin_mv | dc sweep of WWL for each write, the second after a reset that changes the stored state and bit lines, and a check that the resting supply current is unchanged across the resets |
+
+The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.
