@@ -53,7 +53,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-These cases were filed after the plan was written. Only those that held for the plan are listed.
+These cases were filed after the plan was written. The table lists those that held for the plan, and the one that did not is noted below it.
 
 .. list-table::
    :header-rows: 1

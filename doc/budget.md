@@ -13,7 +13,7 @@ CI must end within 60 minutes on a machine with two cores. The times below repla
 | signoff: faults | pullup_4x (6 runs), pullup_4x_mc (40 runs), q_qb_short (lvs), poly_spacing (drc), each rebuilt with `make all` | 91 s |
 | total | | 200 s |
 
-A bench run on the extracted cell costs about 2 s of one core, most of it the model load, so the 92 spec runs took 89 s on two cores. The faults cost as much as the spec because each fault entry repeats its row in full.
+A bench run on the extracted cell costs about 2 s of one core, since the 92 spec runs took 89 s on two cores. The two pull-up entries repeat 46 of those runs, and each of the four fault entries also copies the project and rebuilds it. How the 91 s of the faults split between these was not measured.
 
 ## Planned growth
 
