@@ -70,3 +70,19 @@ These cases were filed after the plan was written. The table lists those that he
      - benches/write.sp writes Q from 1 to 0 and from 0 to 1 in every run and prints the smaller margin as margin_mv. tests/test_write_bench.py widens PU1 and then PU2 of the schematic and checks that margin_mv follows the harder write in both orders.
 
 Case 2-3 did not hold here. It said that a reset draws new mismatch inside one sample. In ngspice 45 with the kit's mismatch models, tests/test_reset_mismatch.py reads the drain current of one nfet_01v8 (W 0.42 um, L 0.15 um, VGS 0.6 V, seed 7) as 30.42 nA before a reset, 30.42 nA after it and 30.42 nA after an alterparam and reset, against 171.63 nA with mismatch switched off. The write bench still uses two resets in each sample, so it measures the resting supply current again after the last one and voids the run if it moved, and a test plants a new draw at that reset to show that the check fires.
+
+Findings of the review of the sizing steps
+------------------------------------------
+
+R-1 to R-7 are answered by the fit, bench and sizing steps, and each is entered here when its step lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - id
+     - finding
+     - answered by
+   * - R-8
+     - The largest-square code took the widest gap between the two halves of the butterfly anywhere along the turned axis, also beyond the outer crossings where the curves open again. A monostable cell then got a positive SNM, and the figure rose as the gain fell.
+     - sevit/snm.py measures each lobe only between the middle crossing and the outer crossing that closes it, gives zero for fewer than three crossings, and prints the count as ``crossings``. tests/test_snm.py runs the synthetic butterflies of tests/cases/butterflies (gain 0.6, 1.02, 1.1 and 1.5, a skewed pair that crosses once, and a pair that touches once and crosses once) and gap series just inside and just past the 10 uV floor. tests/test_hold_bench.py runs the hold bench on the schematic at tt: at 0.15 V it crosses three times and the lobes agree with a square search in the Q, QB plane, and at 0.12 V it crosses once and gives zero. A whole ``signoff run`` gave the same hold figures as the code before the change, to the printed 0.01 mV, at all six corners and in all 80 mismatch samples.

@@ -2,10 +2,17 @@ import bisect
 import math
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 CURVES = {"q": "forced_q.txt", "qb": "forced_qb.txt"}  # forced node, file the hold bench writes
 MINIMUM_POINTS = 20
+
+# Gaps under 10 uV in the turned axes count as zero. That is ten times ngspice's default voltage
+# tolerance, so solver noise where the curves touch, or meet at a rail, draws no crossing.
+GAP_FLOOR = 1e-5
+
+Butterfly = namedtuple("Butterfly", "low high crossings")  # square sides in volts, crossing count
 
 
 class CurveError(ValueError):
@@ -19,7 +26,7 @@ def read_curve(path, forced):
         text = path.read_text()
     except OSError as error:
         raise CurveError(f"{path}: cannot be read ({error.strerror})") from None
-    rows = [line.split() for line in text.splitlines() if line.strip()]
+    rows = [line.split() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
     if not rows:
         raise CurveError(f"{path}: empty")
 
@@ -73,25 +80,63 @@ def _value(curve, u):
     return v0 + (v1 - v0) * (u - u0) / (u1 - u0)
 
 
-def lobes(forced_q, forced_qb):
-    """Side of the largest square in the lobe of each stored state, as (Q low, Q high) in volts.
+def gaps(forced_q, forced_qb):
+    """Vertical gap between the two halves of the butterfly in axes turned by 45 degrees.
 
-    Both curves are given as (v(q), v(qb)) points. In axes turned by 45 degrees the diagonal of a
-    square between two falling curves is vertical, so the side is the widest vertical gap over the
-    square root of two. The forced-Q curve lies above in the Q-low lobe and below in the Q-high one.
+    Both curves are given as (v(q), v(qb)) points. The gap is the forced-Q curve minus the
+    forced-QB curve, at every breakpoint of either curve inside the range that they share. Both
+    curves are piecewise linear, so the gap changes sign and is widest only at these points.
     """
     first, second = _rotated(forced_q), _rotated(forced_qb)
     start = max(first[0][0], second[0][0])
     end = min(first[0][-1], second[0][-1])
     if end <= start:
         raise CurveError("the two curves share no range")
+    grid = sorted({u for u in first[0] + second[0] if start <= u <= end} | {start, end})
+    return [_value(first, u) - _value(second, u) for u in grid]
 
-    # Both curves are piecewise linear, so their gap is widest at one of their breakpoints.
-    grid = sorted({u for u in first[0] + second[0] if start <= u <= end})
-    gaps = [_value(first, u) - _value(second, u) for u in grid]
-    low = max(0.0, max(gaps)) / math.sqrt(2)
-    high = max(0.0, -min(gaps)) / math.sqrt(2)
-    return low, high
+
+def closed_lobes(gaps):
+    """Largest squares in the closed lobes of a butterfly, and the number of crossings.
+
+    The diagonal of a square between two falling curves is vertical in the turned axes, so its
+    side is the gap over the square root of two. A lobe is the stretch between two neighbouring
+    crossings, and the first and the last closed lobe hold the Q-low and the Q-high state. The
+    forced-Q curve lies above in the first and below in the last. Beyond the outer crossings the
+    curves open again, and a gap there bounds no square.
+    """
+    # RUNS OF ONE SIGN
+    # Zeros between two runs of the same sign are a touch, not a crossing.
+    runs = []
+    for index, gap in enumerate(gaps):
+        sign = 1 if gap > GAP_FLOOR else -1 if gap < -GAP_FLOOR else 0
+        if sign == 0:
+            continue
+        if runs and runs[-1][0] == sign:
+            runs[-1][2] = index
+        else:
+            runs.append([sign, index, index])
+    if not runs:
+        return Butterfly(0.0, 0.0, 0)
+
+    # CROSSINGS
+    # A gap that is zero at the edge of the shared range closes the lobe there, as the curves of
+    # a cell whose stable points lie on the rails do.
+    closed_start = abs(gaps[0]) <= GAP_FLOOR
+    closed_end = abs(gaps[-1]) <= GAP_FLOOR
+    crossings = len(runs) - 1 + closed_start + closed_end
+    if crossings < 3:
+        return Butterfly(0.0, 0.0, crossings)
+
+    low_run = runs[0] if closed_start else runs[1]
+    high_run = runs[-1] if closed_end else runs[-2]
+    low = max(0.0, max(gaps[low_run[1]:low_run[2] + 1])) / math.sqrt(2)
+    high = max(0.0, -min(gaps[high_run[1]:high_run[2] + 1])) / math.sqrt(2)
+    return Butterfly(low, high, crossings)
+
+
+def measure(forced_q, forced_qb):
+    return closed_lobes(gaps(forced_q, forced_qb))
 
 
 def main(argv=None):
@@ -102,14 +147,15 @@ def main(argv=None):
         return 2
     try:
         curves = {node: read_curve(Path(folder) / name, node) for node, name in CURVES.items()}
-        low, high = lobes(curves["q"], curves["qb"])
+        result = measure(curves["q"], curves["qb"])
     except CurveError as error:
         print(f"sevit.snm: {error}", file=sys.stderr)
         return 1
 
-    print(f"snm_mv = {1000 * min(low, high):.2f}")
-    print(f"snm_low_mv = {1000 * low:.2f}")
-    print(f"snm_high_mv = {1000 * high:.2f}")
+    print(f"snm_mv = {1000 * min(result.low, result.high):.2f}")
+    print(f"snm_low_mv = {1000 * result.low:.2f}")
+    print(f"snm_high_mv = {1000 * result.high:.2f}")
+    print(f"crossings = {result.crossings}")
     return 0
 
 

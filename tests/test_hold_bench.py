@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -28,8 +30,9 @@ def noise_latch(netlist, path):
 
 def test_hold_snm_against_noise_sources(tmp_path):
     ngspice.bench(ROOT / "benches/hold.sp", folder=tmp_path / "bench", netlists=[NETLIST])
-    low, high = snm.lobes(snm.read_curve(tmp_path / "bench/forced_q.txt", "q"),
-                          snm.read_curve(tmp_path / "bench/forced_qb.txt", "qb"))
+    low, high, crossings = snm.measure(snm.read_curve(tmp_path / "bench/forced_q.txt", "q"),
+                                       snm.read_curve(tmp_path / "bench/forced_qb.txt", "qb"))
+    assert crossings == 3
 
     latch = noise_latch(NETLIST, tmp_path / "cell8t_noise.spice")
     closed = ngspice.bench(CASES / "hold_noise.sp", folder=tmp_path / "noise", netlists=[latch],
@@ -38,3 +41,72 @@ def test_hold_snm_against_noise_sources(tmp_path):
 
     assert 1000 * low == pytest.approx(closed["noise_low_mv"], rel=0.05)
     assert 1000 * high == pytest.approx(closed["noise_high_mv"], rel=0.05)
+
+
+# LOW SUPPLY
+def interpolate(points, x):
+    """Linear interpolation through points sorted by x, None outside them."""
+    if not points[0][0] <= x <= points[-1][0]:
+        return None
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def largest_square(lower, upper):
+    """Side of the largest square above the diagonal with its lower-left corner on one curve and
+    the rest below the other.
+
+    lower holds the corner points, upper is the bounding curve as (x, y) points sorted by x. This
+    places squares in the Q, QB plane by bisection, apart from the turned axes of sevit.snm.
+    """
+    best = 0.0
+    for x, y in lower:
+        room = interpolate(upper, x)
+        if x >= y or room is None or room < y:
+            continue
+        small, large = 0.0, upper[-1][0] - x
+        for _ in range(40):
+            side = (small + large) / 2
+            top = interpolate(upper, x + side)
+            small, large = (side, large) if top is not None and top >= y + side else (small, side)
+        best = max(best, small)
+    return best
+
+
+def hold_at(vdd, folder):
+    ngspice.bench(ROOT / "benches/hold.sp", folder=folder, netlists=[NETLIST], vdd=vdd)
+    done = subprocess.run([sys.executable, "-m", "sevit.snm", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+# At 0.15 V the butterfly still crosses three times. The squares are placed a second way, in the
+# Q, QB plane: for the Q-low lobe above the diagonal, with the lower-left corner on the forced-QB
+# curve and the upper-right corner under the forced-Q curve, and mirrored about Q = QB for the
+# Q-high lobe. The curves open again beyond the outer crossings, and the open stretch beyond the
+# Q-high crossing lies below the diagonal, so the search for the Q-low lobe never reaches it.
+def test_hold_at_150_mv(tmp_path):
+    figures = hold_at(0.15, tmp_path)
+    assert figures["crossings"] == 3
+
+    forced_q = sorted(snm.read_curve(tmp_path / "forced_q.txt", "q"))
+    forced_qb = snm.read_curve(tmp_path / "forced_qb.txt", "qb")
+    low = largest_square(forced_qb, forced_q)
+    high = largest_square([(qb, q) for q, qb in forced_q], sorted((qb, q) for q, qb in forced_qb))
+    assert figures["snm_low_mv"] == pytest.approx(1000 * low, abs=0.05)
+    assert figures["snm_high_mv"] == pytest.approx(1000 * high, abs=0.05)
+    assert 5.0 < figures["snm_mv"] < 8.0
+
+
+# At 0.12 V the butterfly crosses once and the cell holds no state, although the curves still
+# part by more than 10 mV beyond the crossing.
+def test_hold_at_120_mv(tmp_path):
+    figures = hold_at(0.12, tmp_path)
+    assert figures["crossings"] == 1
+    assert figures["snm_mv"] == figures["snm_low_mv"] == figures["snm_high_mv"] == 0.0
+
+    gaps = snm.gaps(snm.read_curve(tmp_path / "forced_q.txt", "q"),
+                    snm.read_curve(tmp_path / "forced_qb.txt", "qb"))
+    assert max(abs(gap) for gap in gaps) > 0.01

@@ -65,7 +65,9 @@ Every row of the cell is met with at least 76 mV to spare. The same margin means
 
 | bench | figure | method |
 |---|---|---|
-| benches/hold.sp | snm_mv, snm_low_mv, snm_high_mv | Q and then QB forced through a switched 1 ohm resistor, one cell for both halves, squares found by `python3 -m sevit.snm` |
+| benches/hold.sp | snm_mv, snm_low_mv, snm_high_mv, crossings | Q and then QB forced through a switched 1 ohm resistor, one cell for both halves, squares found by `python3 -m sevit.snm` |
 | benches/write.sp | trip_q1_mv, trip_q0_mv, trip_mv, margin_mv | dc sweep of WWL for each write, the second after a reset that changes the stored state and bit lines, and a check that the resting supply current is unchanged across the resets |
+
+The hold SNM is measured only inside closed lobes. sevit.snm finds where the two halves of the butterfly cross, and each lobe runs from the middle crossing to the outer crossing that closes it. Beyond the outer crossings the curves part again, and a square placed there would stand for a state that the cell cannot hold. A cell whose curves cross fewer than three times is monostable, so its SNM is zero. Where they cross more than three times, the first and the last closed lobe are measured, because those hold the two stored states. Gaps under 10 uV count as zero. A touch of the two curves is then no crossing, and a lobe that reaches the rail at the edge of the sweep is closed there.
 
 The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.
