@@ -1,19 +1,19 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with two cores. The times below replace the estimate of the plan, which was 48 minutes of one core. They were measured with `taskset -c 0,1 .ci/run` on a clean clone of commit 0221b40, with an empty HOME and a venv that did not exist yet, on 2026-12-24. The run ended with SIGNOFF OPEN in 200 s.
+CI must end within 60 minutes on a machine with two cores. The times below replace the estimate of the plan, which was 48 minutes of one core. They were measured with `taskset -c 0,1 .ci/run` on a clean clone of commit 9bdbac9, with an empty HOME and a venv that did not exist yet, on 2026-12-25. The run ended with SIGNOFF OPEN in 241 s.
 
 | step | what runs | time |
 |---|---|---|
-| install | Debian package check, new venv with klayout and pytest | 7 s |
+| install | Debian package check, new venv with klayout and pytest | 6 s |
 | build | xschem netlist of cell8t, netlist of the 2x2 array, both layouts | under 1 s |
-| test | pytest, 47 tests | 12 s |
+| test | pytest, 67 tests | 13 s |
 | signoff: drc | KLayout deck and Magic on cell8t and the 2x2 array | 4 s |
-| signoff: lvs and pex | Magic and Netgen on both cells, rc extraction | 3 s |
-| signoff: spec | hold and write at 6 corners, 40 hold samples at tt, 40 write samples at fs_cold (92 runs) | 89 s |
-| signoff: faults | pullup_4x (6 runs), pullup_4x_mc (40 runs), q_qb_short (lvs), poly_spacing (drc), each rebuilt with `make all` | 91 s |
-| total | | 200 s |
+| signoff: lvs and pex | Magic and Netgen on both cells, rc extraction | 2 s |
+| signoff: spec | hold and write at 6 corners, 40 hold samples at tt and 40 at sf, 40 write samples at fs_cold (132 runs) | 135 s |
+| signoff: faults | pullup_4x (6 runs), pullup_4x_mc (40 runs), q_qb_short (lvs), poly_spacing (drc), each rebuilt with `make all` | 86 s |
+| total | | 241 s |
 
-A bench run on the extracted cell costs about 2 s of one core, since the 92 spec runs took 89 s on two cores. The two pull-up entries repeat 46 of those runs, and each of the four fault entries also copies the project and rebuilds it. How the 91 s of the faults split between these was not measured.
+A bench run on the extracted cell costs about 2 s of one core, since the 132 spec runs took 135 s on two cores. The 40 hold samples at sf came with the limits file that added sf to hold_snm_mc, and they account for the growth since commit 0221b40. The two pull-up entries repeat 46 of the spec runs, and each of the four fault entries also copies the project and rebuilds it. How the 86 s of the faults split between these was not measured.
 
 ## Planned growth
 

@@ -43,7 +43,7 @@ The stretch row cell_area asks for at most 8 um2 and is missed. Placing the read
 
 ## Figures
 
-All figures come from the run `.ci/run` on a clean clone of commit 0221b40 (`signoff run signoff/sram8t.toml`, two cores, 2026-12-24), on the extracted cell with resistance and capacitance. The hold SNM is the side of the largest square in the smaller lobe of the butterfly, with WWL and RWL low. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1).
+All figures come from the run `.ci/run` on a clean clone of commit 9bdbac9 (`signoff run signoff/sram8t.toml`, two cores, 2026-12-25), on the extracted cell with resistance and capacitance. The corner figures are the same as in the run of commit 0221b40, before the SNM was confined to closed lobes. The hold SNM is the side of the largest square in the smaller closed lobe of the butterfly, with WWL and RWL low. Every butterfly of the run, at the six corners and in the 80 hold samples, crossed three times. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1).
 
 | corner | process | VDD (V) | temperature (C) | hold SNM (mV) | write margin (mV) |
 |---|---|---|---|---|---|
@@ -57,6 +57,7 @@ All figures come from the run `.ci/run` on a clean clone of commit 0221b40 (`sig
 | mismatch row | corner | samples | least (mV) | mean (mV) | greatest (mV) | bound (mV) |
 |---|---|---|---|---|---|---|
 | hold_snm_mc | tt | 40 | 460.5 | 503.6 | 536.4 | at least 150 |
+| hold_snm_mc | sf | 40 | 292.2 | 348.2 | 399.2 | at least 150 |
 | write_margin_mc | fs_cold | 40 | 226.3 | 271.5 | 301.3 | at least 150 |
 
 Every row of the cell is met with at least 76 mV to spare. The same margin means that a fourfold pull-up (the planted fault pullup_4x) still leaves 222.3 mV at fs and 194.3 mV for the worst sample at fs_cold, so neither fault entry is caught at these sizes. Both stay in signoff/pending until sizing for least area narrows the margin.
@@ -69,5 +70,7 @@ Every row of the cell is met with at least 76 mV to spare. The same margin means
 | benches/write.sp | trip_q1_mv, trip_q0_mv, trip_mv, margin_mv | dc sweep of WWL for each write, the second after a reset that changes the stored state and bit lines, and a check that the resting supply current is unchanged across the resets |
 
 The hold SNM is measured only inside closed lobes. sevit.snm finds where the two halves of the butterfly cross, and each lobe runs from the middle crossing to the outer crossing that closes it. Beyond the outer crossings the curves part again, and a square placed there would stand for a state that the cell cannot hold. A cell whose curves cross fewer than three times is monostable, so its SNM is zero. Where they cross more than three times, the first and the last closed lobe are measured, because those hold the two stored states. Gaps under 10 uV count as zero. A touch of the two curves is then no crossing, and a lobe that reaches the rail at the edge of the sweep is closed there.
+
+At low supply the rule decides the figure. We ran benches/hold.sp on the schematic at tt and 27 C, as tests/test_hold_bench.py runs it, at commit 9bdbac9. The butterfly crosses three times at 0.15 V, with lobes of 6.43 mV, and once at 0.12 V, where the SNM is zero. On the same curves the code of commit 531c428, which took the widest gap anywhere along the axis, gave 8.84 mV at 0.15 V and 14.81 mV at 0.12 V.
 
 The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.
