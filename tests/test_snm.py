@@ -74,6 +74,7 @@ def test_unequal_lobes():
 def test_unequal_lobes_mirrored(tmp_path):
     curves = butterfly(inverter(0.45, 0.55, 1.2), inverter(0.4, 0.8, 1.2), 1.2)
     low, high, crossings = snm.measure(*mirrored(*curves))
+    assert crossings == 3
     assert low == pytest.approx(0.4125, abs=1e-6)
     assert high == pytest.approx(0.4625, abs=1e-6)
 
