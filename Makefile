@@ -11,12 +11,16 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(ARRAYS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
 SEVIT := $(PYTHON) -m sevit
 
+# fs gives two tables, fs at 85 C and fs_cold at -40 C
+FIT_CORNERS := tt ss ff sf fs fs_cold
+FITS := $(FIT_CORNERS:%=build/fit/%.npz)
+
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout test signoff signoff-extracted clean
+.PHONY: all netlist layout fit test signoff signoff-extracted clean
 
 all: netlist layout
 
@@ -39,7 +43,13 @@ build/netlist/cell8t_2x2.spice: sevit/layout/cell8t_array.py
 build/gds/cell8t_2x2.gds: build/gds/cell8t.gds sevit/layout/cell8t_array.py
 	$(SEVIT) layout cell8t_2x2
 
-test: netlist
+# Not part of all, because signoff rebuilds every fault copy with make all
+fit: $(FITS)
+
+$(FITS) &: spec/sizes.toml signoff/sram8t.limits.toml sevit/fit.py sevit/ngspice.py
+	$(SEVIT) fit --corners tt,ss,ff,sf,fs --vdd 1.2
+
+test: netlist fit
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

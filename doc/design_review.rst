@@ -24,7 +24,7 @@ Findings of the design review
      - doc/budget.md holds the time of each CI step, measured with ``taskset -c 0,1 .ci/run`` on a clean clone of commit 0221b40 (200 s in all), and replaces the plan's estimate.
    * - DR-4
      - Layout faults would run the unpatched code if sevit were installed into the venv.
-     - The Makefile runs ``$(PYTHON) -m sevit`` from its own tree, .ci/install never installs sevit, the venv lives in /tmp, and every fault has ``build = "make all"``. In the CI run of commit 0221b40 signoff caught q_qb_short in lvs and poly_spacing in drc, each in its own patched copy, so the copies built their own layouts.
+     - The Makefile runs ``$(PYTHON) -m sevit`` from its own tree, .ci/install never installs sevit, the venv lives in /tmp, and every fault has ``build = "make all"``. In the CI run of commit 0221b40 signoff caught q_qb_short in lvs and poly_spacing in drc, each in its own patched copy, so the copies built their own layouts. The ``sevit`` launcher (bin/sevit) also runs the package of the tree that holds the current folder, and tests/test_launcher.py runs it in a copy whose package differs and gets the copy's output.
    * - DR-5
      - The pattern test can count a read that never happened as correct.
      - Plan step 6 (tile bench read order and DOUT edge rule). Open as ``sevit:bench:tile``.
@@ -42,7 +42,7 @@ Findings of the design review
      - Plan step 5 (each search step decided from DOUT at a fixed time, may_fail). Open as ``sevit:bench:offset``.
    * - DR-10
      - The fit tables missed the ff and cold corners.
-     - Plan step 2 (each corner at its own temperature, to 1.45 V). Open as ``sevit:call:fit``.
+     - ``sevit fit`` sweeps each corner in its own ngspice process at the corner's temperature, with terminals up to 1.45 V. tests/test_fit.py checks the interpolated current against direct operating points at tt and fs_cold, and the off current of a pfet_01v8 at ff, 1.32 V and 85 C.
    * - DR-11
      - The trim step was fitted to the judge's own samples.
      - Plan step 5 (symmetric range, step from our own spread estimate at seed 11). Open as ``sevit:call:trim``.
@@ -74,7 +74,7 @@ Case 2-3 did not hold here. It said that a reset draws new mismatch inside one s
 Findings of the review of the sizing steps
 ------------------------------------------
 
-R-1 to R-7 are answered by the fit, bench and sizing steps, and each is entered here when its step lands.
+R-1, R-3, R-5 and R-7 are answered by the bench and sizing steps, and each is entered here when its step lands.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +83,15 @@ R-1 to R-7 are answered by the fit, bench and sizing steps, and each is entered 
    * - id
      - finding
      - answered by
+   * - R-2
+     - Interpolating the kit's current in W and L cannot meet 3 %, because the current is not monotonic in L and weak inversion moves between neighbouring widths.
+     - spec/sizes.toml is a menu of 15 widths and 5 lengths for each device type, and ``sevit fit`` sweeps all 225 sizes as instances of their own. sevit/model.py refuses a size off the menu and names the nearest menu sizes, and it interpolates in bias only. tests/test_fit.py compares the interpolated current at biases between grid points on all three axes with direct operating points, within 3 % at VGS of 0.8 V and above and 10 % at 0.28 to 0.32 V, for each device type at tt and fs_cold. tests/test_model.py checks that W 0.455 um is refused, and tests/test_sizes.py that the menu spans 0.42 to 2.0 um with neighbours at most 15 % apart.
+   * - R-4
+     - ngspice ``reset`` restores the netlist temperature, so a cold corner fitted after a hot one in the same process is silently hot.
+     - fs and fs_cold are fitted in two processes, each with ``.temp`` in its deck, and the fit uses no ``reset`` and no ``option temp``. tests/test_fit.py reads the fs_cold deck for ``.temp -40`` and for the absence of both, checks that the off current of a 0.42/0.25 um pfet_01v8 in the fs_cold table is under a tenth of the one in the fs table, and compares fs_cold against direct operating points from a fresh deck with ``.temp -40``.
+   * - R-6
+     - The header of a fit table named the whole ``--corners`` list, so a one-corner fit never matched the five-corner fit.
+     - A table's header names its own corner, process, temperature, supply, model file, menu and simulator, and tests/test_fit.py checks that it holds no other key. The same test file runs two one-corner fits of tt into two folders side by side and finds both byte for byte equal to the tt table of ``make fit``.
    * - R-8
      - The largest-square code took the widest gap between the two halves of the butterfly anywhere along the turned axis, also beyond the outer crossings where the curves open again. A monostable cell then got a positive SNM, and the figure rose as the gain fell.
      - sevit/snm.py measures each lobe only between the middle crossing and the outer crossing that closes it, gives zero for fewer than three crossings, and prints the count as ``crossings``. tests/test_snm.py runs the synthetic butterflies of tests/cases/butterflies (gain 0.6, 1.02, 1.1 and 1.5, a skewed pair that crosses once, and a pair that touches once and crosses once) and gap series just inside and just past the 10 uV floor. tests/test_hold_bench.py runs the hold bench on the schematic at tt: at 0.15 V it crosses three times and the lobes agree with a square search in the Q, QB plane, and at 0.12 V it crosses once and gives zero. A whole ``signoff run`` gave the same hold figures as the code before the change, to the printed 0.01 mV, at all six corners and in all 80 mismatch samples.

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sevit.ngspice import SimulationError
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/sram8t.toml"
 LAYOUT_CELLS = {"cell": "cell8t", "cell8t": "cell8t", "array": "cell8t_2x2", "cell8t_2x2": "cell8t_2x2"}
@@ -32,6 +34,25 @@ def netlist(args):
     return 0
 
 
+def fit(args):
+    from sevit import fit as fitting
+    from sevit.model import ModelError
+
+    names = [name.strip() for name in args.corners.split(",") if name.strip()]
+    try:
+        written = fitting.fit(names, args.vdd, out=args.out, jobs=args.jobs, menu_path=args.menu)
+    except (fitting.FitError, ModelError, SimulationError) as error:
+        print(f"sevit fit: {error}", file=sys.stderr)
+        return 1
+    for path, seconds in written:
+        try:
+            shown = path.resolve().relative_to(Path.cwd())
+        except ValueError:
+            shown = path
+        print(f"wrote {shown} in {seconds:.0f} s")
+    return 0
+
+
 def signoff(args):
     if shutil.which("signoff") is None:
         print("sevit: the signoff command is not on PATH", file=sys.stderr)
@@ -53,6 +74,14 @@ def main(argv=None):
     written = commands.add_parser("netlist", help="write the netlists that xschem does not draw")
     written.add_argument("cells", nargs="+", choices=sorted(NETLIST_CELLS))
     written.set_defaults(run=netlist)
+
+    fitted = commands.add_parser("fit", help="sweep every size of the menu at each corner into build/fit")
+    fitted.add_argument("--corners", required=True, help="processes or corner names of the limits file, comma-separated")
+    fitted.add_argument("--vdd", type=float, required=True, help="nominal supply in V that the tables are labelled with")
+    fitted.add_argument("--out", type=Path, help="folder for the tables (default build/fit)")
+    fitted.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
+    fitted.add_argument("--menu", type=Path, default=ROOT / "spec/sizes.toml", help="size menu (default spec/sizes.toml)")
+    fitted.set_defaults(run=fit)
 
     judged = commands.add_parser("signoff", help="run signoff on signoff/sram8t.toml")
     judged.add_argument("--extracted", action="store_true", help="the whole run, with extraction and benches")

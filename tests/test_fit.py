@@ -1,0 +1,131 @@
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sevit import fit, model, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build/fit"
+SIZES = {"nfet_01v8": (0.84, 0.15), "pfet_01v8": (0.42, 0.25), "nfet_01v8_lvt": (0.42, 0.15)}
+
+# (VGS, VDS, source raise) between grid points on all three axes
+STRONG = [(0.9, 0.625, 0.1125), (1.05, 0.075, 0.0375), (0.8125, 0.325, 0.625)]
+NEAR_THRESHOLD = [(0.3, 0.525, 0.0375), (0.2925, 0.075, 0.0625), (0.31, 1.025, 0.3125)]
+EPSILON_0 = 8.854e-12
+HEADER = {"generator", "corner", "process", "temp", "corner_vdd", "vdd", "top", "models", "menu", "simulator", "units"}
+
+
+@pytest.mark.parametrize("corner", ["tt", "fs_cold"])
+def test_current_against_direct_operating_points(corner, tmp_path):
+    table = model.table(corner)
+    points = [(device, *size, *bias) for device, size in SIZES.items() for bias in STRONG + NEAR_THRESHOLD]
+    direct = fit.operating_points(corner, points, folder=tmp_path)
+    for point, reference in zip(points, direct):
+        device, w, l, vgs, vds, vsb = point
+        interpolated = table.current(device, w, l, vgs, vds, vsb)
+        bound = 0.03 if vgs >= 0.8 else 0.10
+        assert abs(interpolated / reference - 1) < bound, (corner, point, interpolated, reference)
+
+
+def test_fs_cold_deck_sets_its_own_temperature():
+    deck = (TABLES / "run/fs_cold/run.sp").read_text()
+    assert re.search(r"^\.temp -40$", deck, re.MULTILINE)
+    assert not re.search(r"^\s*(reset|option\s+temp)", deck, re.MULTILINE | re.IGNORECASE)
+
+
+def test_cold_table_is_cold():
+    hot = model.table("fs").current("pfet_01v8", 0.42, 0.25, 0.0, 1.08)
+    cold = model.table("fs_cold").current("pfet_01v8", 0.42, 0.25, 0.0, 1.08)
+    assert cold < hot / 10
+
+
+def test_corner_order_of_the_kit():
+    drive = {corner: (model.table(corner).current("nfet_01v8", 0.42, 0.15, 1.0, 0.6),
+                      model.table(corner).current("pfet_01v8", 0.42, 0.25, 1.0, 0.6))
+             for corner in ("tt", "sf", "fs")}
+    assert drive["sf"][0] > drive["tt"][0] > drive["fs"][0]
+    assert drive["fs"][1] > drive["tt"][1] > drive["sf"][1]
+
+
+def test_pfet_off_current_at_ff(tmp_path):
+    table = model.table("ff")
+    interpolated = table.current("pfet_01v8", 0.42, 0.25, 0.0, 1.32)
+    direct = fit.operating_points("ff", [("pfet_01v8", 0.42, 0.25, 0.0, 1.32, 0.0)], folder=tmp_path)[0]
+    assert 5e-12 < direct < 200e-12
+    assert abs(interpolated / direct - 1) < 0.10
+
+
+def test_gate_capacitance_against_oxide_and_ac(tmp_path):
+    """Strong inversion with VDS at 0: the channel under the whole gate, plus two overlaps."""
+    table = model.table("tt")
+    tox = 4.148e-9  # toxe of the kit's nfet_01v8 cards
+    oxide = 3.9 * EPSILON_0 / tox * 2.0e-6 * 0.5e-6
+    strong = table.gate_capacitance("nfet_01v8", 2.0, 0.5, 1.2, 0.0)
+    assert abs(strong / oxide - 1) < 0.30
+
+    deck = "\n".join([
+        "vg g 0 dc 1.2 ac 1", "vd d 0 0", "vs s 0 0",
+        fit.instance("x1", "d", "g", "s", "0", "nfet_01v8", 2.0, 0.5),
+        "vgp gp 0 dc 0.25 ac 1", "vdp dp 0 0.45", "vsp sp 0 1.45", "vbp bp 0 1.45",
+        fit.instance("x2", "dp", "gp", "sp", "bp", "pfet_01v8", 0.42, 0.25),
+        ".control", "ac lin 1 1e6 1e6",
+        "let cn = -imag(i(vg)) / (2 * 3.141592653589793 * 1e6)",
+        "let cp = -imag(i(vgp)) / (2 * 3.141592653589793 * 1e6)",
+        "echo gate_n = $&cn", "echo gate_p = $&cp", ".endc", ".end"])
+    measured = ngspice.run(deck, title="gate capacitance by ac", folder=tmp_path, expect=["gate_n", "gate_p"])
+    assert abs(strong / measured["gate_n"] - 1) < 0.01
+
+    # In saturation the sum of ngspice's capacitances ran 4.1 % above the ac figure
+    saturated = table.gate_capacitance("pfet_01v8", 0.42, 0.25, 1.2, 1.0)
+    assert 1.0 <= saturated / measured["gate_p"] < 1.06
+
+
+def test_drain_capacitance_against_a_fresh_deck(tmp_path):
+    table = model.table("tt")
+    deck = "\n".join([
+        "vg g 0 0", "vd d 0 0.625",
+        fit.instance("x1", "d", "g", "0", "0", "nfet_01v8", 0.84, 0.15),
+        ".control", "op", "echo junction = $&@m.x1.msky130_fd_pr__nfet_01v8[capbd]", ".endc", ".end"])
+    measured = ngspice.run(deck, title="drain junction capacitance", folder=tmp_path, expect=["junction"])
+    assert abs(table.drain_capacitance("nfet_01v8", 0.84, 0.15, 0.625) / measured["junction"] - 1) < 0.01
+    assert table.drain_capacitance("nfet_01v8", 0.84, 0.15, 0.0) > table.drain_capacitance("nfet_01v8", 0.84, 0.15, 1.2)
+
+
+def test_fs_gives_two_corners_and_nocorner_fails():
+    assert [name for name, _ in fit.select(["fs"])] == ["fs", "fs_cold"]
+    assert [name for name, _ in fit.select(["tt", "fs_cold", "tt"])] == ["tt", "fs_cold"]
+    with pytest.raises(fit.FitError, match=r"corner nocorner is not in sram8t.limits.toml"):
+        fit.select(["nocorner"])
+    done = subprocess.run([ROOT / "bin/sevit", "fit", "--corners", "nocorner", "--vdd", "1.2"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "corner nocorner is not in" in done.stderr
+
+
+def test_tables_name_their_own_corner_only():
+    for name, corner in model.corners().items():
+        with np.load(TABLES / f"{name}.npz") as table:
+            header = json.loads(str(table["header"]))
+        assert header["generator"] == "sevit fit"
+        assert (header["corner"], header["process"], header["temp"]) == (name, corner["process"], corner["temp"])
+        assert header["models"].startswith("sky130A/libs.tech/combined/sky130.lib.spice")
+        assert header["menu"] == "spec/sizes.toml" and header["vdd"] == 1.2
+        assert set(header) == HEADER
+
+
+def test_one_corner_fit_repeats_the_five_corner_table(tmp_path):
+    """Two one-corner fits into two folders, run side by side, and the table of `make fit`."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    runs = [subprocess.Popen([ROOT / "bin/sevit", "fit", "--corners", "tt", "--vdd", "1.2", "--out", tmp_path / name],
+                             cwd=ROOT / "tests", env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for name in ("first", "second")]
+    for run in runs:
+        output, _ = run.communicate()
+        assert run.returncode == 0, output
+    first, second = ((tmp_path / name / "tt.npz").read_bytes() for name in ("first", "second"))
+    assert first == second
+    assert first == (TABLES / "tt.npz").read_bytes()

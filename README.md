@@ -11,7 +11,9 @@ On a fresh machine with the tools below, these two commands do every set-up step
 .ci/install && make test
 ```
 
-`.ci/install` installs the Debian packages it needs and a Python venv outside the tree (`/tmp/sevit-venv`, or `$SEVIT_VENV`). The package itself is never installed into it, and the Makefile runs `python -m sevit` from the tree it is in. `.ci/run` is what CI runs: the install, `make all`, `make test`, a whole `signoff run signoff/sram8t.toml`, then the pending list.
+To type `sevit` as a command, put the tree's bin/ folder on PATH, for example with `export PATH="$PWD/bin:$PATH"` in the project folder. The launcher runs the package of the sevit tree that holds the current folder, from any folder inside it, and refuses to run outside one.
+
+`.ci/install` installs the Debian packages it needs and a Python venv outside the tree (`/tmp/sevit-venv`, or `$SEVIT_VENV`). The package itself is never installed into it, and the Makefile runs `python -m sevit` from the tree it is in. `.ci/run` is what CI runs: the install, `make all`, `make fit`, `make test`, a whole `signoff run signoff/sram8t.toml`, then the pending list.
 
 ## Tools
 
@@ -31,21 +33,24 @@ The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
 
 | command | does |
 |---|---|
+| `sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2` | sweeps every size of spec/sizes.toml at each corner into build/fit/, one table per corner (`make fit`, which `make test` needs) |
 | `sevit layout cell` | writes build/gds/cell8t.gds from build/netlist/cell8t.spice |
 | `sevit layout array` | writes build/gds/cell8t_2x2.gds, four cells mirrored about their shared edges |
 | `sevit netlist cell8t_2x2` | writes build/netlist/cell8t_2x2.spice, the schematic of that array |
 | `sevit signoff` | `signoff run signoff/sram8t.toml --only drc,lvs`, output and exit code passed through |
 | `sevit signoff --extracted` | the whole run |
 
-Inside the tree, `python -m sevit` stands for `sevit`.
+Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables.
 
 ## Layout of the tree
 
 | folder | contains |
 |---|---|
 | xschem/ | schematics and symbols |
+| bin/ | the `sevit` launcher |
 | sevit/ | the package, with sevit/layout/ for the cell generators |
+| spec/ | the size menu of the fit |
 | benches/ | ngspice benches |
 | signoff/ | configuration, the specification's limits (a copy) and the pending list |
-| doc/ | datasheet, design review table, CI budget |
+| doc/ | datasheet, device tables, design review table, CI budget |
 | tests/ | pytest, with cases/ and faults/ |
