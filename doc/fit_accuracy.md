@@ -1,7 +1,7 @@
-<!-- written by doc/fit_accuracy.py at commit d5de6c2; do not edit -->
+<!-- written by doc/fit_accuracy.py at commit 02d2461; do not edit -->
 # Accuracy of the fit tables
 
-Largest and mean error of the interpolated drain current against a direct ngspice operating point, in %. Each cell holds 40 biases of each device type (120 in all), drawn with seed 5 at random menu sizes, VGS in the region's range, VDS from 5 mV to the top of the table and a source raise from 0 to 0.5 V.
+Largest and mean error of the interpolated drain current against a direct ngspice operating point, in %. Each cell holds 40 biases of each device type (120 in all), drawn with seed 5 at random menu sizes, VGS in the region's range, VDS from 5 mV up to a drain at 1.35 V and a source raise from 0 to 0.5 V.
 
 | corner | off | subthreshold | near threshold | moderate | strong |
 |---|---|---|---|---|---|
