@@ -115,6 +115,9 @@ class Table:
             raise ModelError(f"{self.path} was written by {header.get('generator')!r}, not by {GENERATOR}")
         if header.get("corner") != self.corner:
             raise ModelError(f"{self.path} holds corner {header.get('corner')!r}, not {self.corner}")
+        missing = [key for key in ("process", "temp", "corner_vdd", "vdd", "top") if key not in header]
+        if missing:
+            raise ModelError(f"{self.path}: the header has no {', '.join(missing)}")
         self.header = header
         self.temp = header["temp"]
         self.vdd = header["vdd"]

@@ -144,6 +144,14 @@ def test_table_of_another_command_fails(tmp_path, arrays):
         model.table("tt", folder=write(tmp_path, arrays).parent)
 
 
+def test_header_without_a_temperature_fails(tmp_path, arrays):
+    header = json.loads(str(arrays["header"]))
+    del header["temp"]
+    arrays["header"] = np.array(json.dumps(header))
+    with pytest.raises(model.ModelError, match=r"the header has no temp"):
+        model.table("tt", folder=write(tmp_path, arrays).parent)
+
+
 def test_table_of_another_corner_fails(tmp_path, arrays):
     with pytest.raises(model.ModelError, match=r"holds corner 'tt', not ss"):
         model.table("ss", folder=write(tmp_path, arrays, name="ss").parent)
