@@ -51,4 +51,4 @@ doc/fit_accuracy.md compares the interpolated current with direct ngspice operat
 | one corner | 144 to 148 s of one core, with the model load |
 | `make fit`, 6 corners on 8 cores | 147 s |
 
-These times come from `make fit` on 2026-12-25 on the 8-core machine of this session. doc/budget.md gives the time on 2 cores in CI. Two fits of the same corner write the same bytes, because each entry of the npz file has a fixed date and the header names only the table's own corner, process, temperature, supply, model file, menu and simulator (R-6).
+These times come from `make fit` on 2026-12-25 on the 8-core machine of this session, at the code of commit 02d2461. On 2 cores in CI the six corners took 508 s (doc/budget.md). Two fits of the same corner write the same bytes, because each entry of the npz file has a fixed date and the header names only the table's own corner, process, temperature, supply, model file, menu and simulator (R-6).
