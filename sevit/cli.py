@@ -40,7 +40,7 @@ def fit(args):
 
     names = [name.strip() for name in args.corners.split(",") if name.strip()]
     try:
-        written = fitting.fit(names, args.vdd, out=args.out, jobs=args.jobs, menu_path=args.menu)
+        written = fitting.fit(names, args.vdd, out=args.out, jobs=args.jobs, menu_path=args.menu or fitting.MENU)
     except (fitting.FitError, ModelError, SimulationError) as error:
         print(f"sevit fit: {error}", file=sys.stderr)
         return 1
@@ -80,7 +80,7 @@ def main(argv=None):
     fitted.add_argument("--vdd", type=float, required=True, help="nominal supply in V that the tables are labelled with")
     fitted.add_argument("--out", type=Path, help="folder for the tables (default build/fit)")
     fitted.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
-    fitted.add_argument("--menu", type=Path, default=ROOT / "spec/sizes.toml", help="size menu (default spec/sizes.toml)")
+    fitted.add_argument("--menu", type=Path, help="size menu (default spec/sizes.toml)")
     fitted.set_defaults(run=fit)
 
     judged = commands.add_parser("signoff", help="run signoff on signoff/sram8t.toml")

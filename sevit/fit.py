@@ -17,7 +17,7 @@ from sevit import model, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 MENU = ROOT / "spec/sizes.toml"
 FETS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
-CHANNEL = {"nfet_01v8": "n", "pfet_01v8": "p", "nfet_01v8_lvt": "n"}
+CHANNEL = dict(zip(model.DEVICES, ("n", "p", "n")))
 
 # BIAS GRID, in mV so that every point is exact
 TOP = 1450
@@ -32,6 +32,11 @@ DRAIN = [0] + FINE_DRAIN + list(range(DRAIN_STEP, TOP + 1, DRAIN_STEP))
 
 class FitError(ValueError):
     pass
+
+
+def _signs(devices):
+    """+1 for an n-channel device, -1 for a p-channel one, whose current the tables hold as a magnitude."""
+    return np.array([1.0 if CHANNEL[device] == "n" else -1.0 for device in devices])
 
 
 # MENU
@@ -176,7 +181,7 @@ def _grid_index(values, axis, where):
 
 def assemble(folder, swept):
     raise_axis, gate_axis, drain_axis = (np.array(axis) / 1000 for axis in (RAISE, GATE, DRAIN))
-    sign = np.array([1.0 if CHANNEL[device] == "n" else -1.0 for device, _, _ in swept])
+    sign = _signs(device for device, _, _ in swept)
     current = np.full((len(swept), len(raise_axis), len(gate_axis), len(drain_axis)), np.nan)
     gate_capacitance = np.full((len(swept), len(gate_axis), len(drain_axis)), np.nan)
     drain_capacitance = np.full((len(swept), len(drain_axis)), np.nan)
@@ -329,5 +334,4 @@ def operating_points(name, points, folder=None, limits=model.LIMITS):
     figures = ngspice.run("\n".join(lines) + "\n", title=f"direct operating points at {name}", folder=folder,
                           expect=[f"current{number}" for number in range(len(points))],
                           section=corner["process"], vdd=corner["vdd"], temp=corner["temp"])
-    sign = np.array([1.0 if CHANNEL[device] == "n" else -1.0 for device, *_ in points])
-    return sign * np.array([figures[f"current{number}"] for number in range(len(points))])
+    return _signs(device for device, *_ in points) * np.array([figures[f"current{number}"] for number in range(len(points))])

@@ -263,17 +263,16 @@ def _load(path):
         raise ModelError(f"no fit table at {path}; run `sevit fit` or `make fit` first")
     try:
         with np.load(path, allow_pickle=False) as archive:
-            missing = [name for name in ARRAYS if name not in archive.files]
-            if missing:
-                raise ModelError(f"{path} is not a table of {GENERATOR}: no {', '.join(missing)}")
-            arrays = {name: archive[name] for name in ARRAYS}
-        arrays["header"] = json.loads(str(arrays["header"]))
+            arrays = {name: archive[name] for name in ARRAYS if name in archive.files}
+        header = json.loads(str(arrays["header"])) if "header" in arrays else None
     except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
-        if isinstance(error, ModelError):
-            raise
         raise ModelError(f"{path} cannot be read as a table of {GENERATOR} ({error})") from None
-    if not isinstance(arrays["header"], dict):
+    missing = [name for name in ARRAYS if name not in arrays]
+    if missing:
+        raise ModelError(f"{path} is not a table of {GENERATOR}: no {', '.join(missing)}")
+    if not isinstance(header, dict):
         raise ModelError(f"{path}: the header is not a table of names")
+    arrays["header"] = header
     return arrays
 
 

@@ -136,6 +136,13 @@ def test_truncated_file_fails(tmp_path, arrays):
         model.table("tt", folder=tmp_path)
 
 
+def test_table_with_an_array_missing_fails(tmp_path, arrays):
+    del arrays["gate_capacitance"]
+    np.savez(tmp_path / "tt.npz", **arrays)
+    with pytest.raises(model.ModelError, match=r"is not a table of sevit fit: no gate_capacitance"):
+        model.table("tt", folder=tmp_path)
+
+
 def test_table_of_another_command_fails(tmp_path, arrays):
     header = json.loads(str(arrays["header"]))
     header["generator"] = "sevit size"
