@@ -74,7 +74,7 @@ Case 2-3 did not hold here. It said that a reset draws new mismatch inside one s
 Findings of the review of the sizing steps
 ------------------------------------------
 
-R-1, R-3, R-5 and R-7 are answered by the bench and sizing steps, and each is entered here when its step lands.
+R-1, R-3 and R-7 are answered by the sizing step, and each is entered here when that step lands.
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +89,12 @@ R-1, R-3, R-5 and R-7 are answered by the bench and sizing steps, and each is en
    * - R-4
      - ngspice ``reset`` restores the netlist temperature, so a cold corner fitted after a hot one in the same process is silently hot.
      - fs and fs_cold are fitted in two processes, each with ``.temp`` in its deck, and the fit uses no ``reset`` and no ``option temp``. tests/test_fit.py reads the fs_cold deck for ``.temp -40`` and for the absence of both, checks that the off current of a 0.42/0.25 um pfet_01v8 in the fs_cold table is under a tenth of the one in the fs table, and compares fs_cold against direct operating points from a fresh deck with ``.temp -40``.
+   * - R-5
+     - The N-curve of the half-selected write port can cross zero five times (at sf), so "the middle crossing" names no single point.
+     - benches/ncurve.sp prints the number of crossings, and sevit/ncurve.py takes A as the first crossing, B as the first later crossing of the other sense and C as the last. It refuses a curve whose first crossing falls and a curve with no crossing between A and C. tests/test_ncurve.py gives it a curve with five crossings at the places of the finding, with the deeper dip between B and C first and then second, and curves with one and two crossings, which fail. tests/test_ncurve_bench.py runs the bench on the schematic at sf (-40 C, 1.08 V), where it crosses five times, and at tt, where it crosses three times, and finds A, B and C within 5 mV of the points where the two halves of the butterfly under the same bias meet.
    * - R-6
      - The header of a fit table named the whole ``--corners`` list, so a one-corner fit never matched the five-corner fit.
-     - A table's header names its own corner, process, temperature, supply, model file, menu and simulator, and tests/test_fit.py checks that it holds no other key. The same test file runs two one-corner fits of tt into two folders side by side and finds both byte for byte equal to the tt table of ``make fit``.
+     - A table's header names its own corner, process, temperature, supply, model file, menu, simulator and simulator options, and tests/test_fit.py checks that it holds no other key. The same test file runs two one-corner fits of tt into two folders side by side and finds both byte for byte equal to the tt table of ``make fit``.
    * - R-8
      - The largest-square code took the widest gap between the two halves of the butterfly anywhere along the turned axis, also beyond the outer crossings where the curves open again. A monostable cell then got a positive SNM, and the figure rose as the gain fell.
-     - sevit/snm.py measures each lobe only between the middle crossing and the outer crossing that closes it, gives zero for fewer than three crossings, and prints the count as ``crossings``. tests/test_snm.py runs the synthetic butterflies of tests/cases/butterflies (gain 0.6, 1.02, 1.1 and 1.5, a skewed pair that crosses once, and a pair that touches once and crosses once) and gap series just inside and just past the 10 uV floor. tests/test_hold_bench.py runs the hold bench on the schematic at tt: at 0.15 V it crosses three times and the lobes agree with a square search in the Q, QB plane, and at 0.12 V it crosses once and gives zero. A whole ``signoff run`` gave the same hold figures as the code before the change, to the printed 0.01 mV, at all six corners and in all 80 mismatch samples.
+     - sevit/snm.py measures each lobe only between the middle crossing and the outer crossing that closes it, gives zero for fewer than three crossings, and prints the count as ``crossings``. tests/test_snm.py runs the synthetic butterflies of tests/cases/butterflies (gain 0.6, 1.02, 1.1 and 1.5, a skewed pair that crosses once, and a pair that touches once and crosses once) and gap series just inside and just past the 10 uV floor. tests/test_snm_benches.py runs the hold bench on the schematic at tt: at 0.15 V it crosses three times and the lobes agree with a square search in the Q, QB plane, and at 0.12 V it crosses once and gives zero. A whole ``signoff run`` gave the same hold figures as the code before the change, to the printed 0.01 mV, at all six corners and in all 80 mismatch samples.

@@ -53,6 +53,25 @@ def fit(args):
     return 0
 
 
+def bench(args):
+    from sevit import benches, model
+
+    try:
+        names = list(model.corners()) if args.corners == "all" else [
+            name.strip() for name in args.corners.split(",") if name.strip()]
+        results = {name: benches.run_corners(name, names, netlist=args.netlist, out=args.out, jobs=args.jobs)
+                   for name in dict.fromkeys(args.benches)}
+    except (benches.BenchError, model.ModelError, SimulationError) as error:
+        print(f"sevit bench: {error}", file=sys.stderr)
+        return 1
+    for name, rows in results.items():
+        columns = list(rows[0][1])
+        print(" ".join([f"{name:<8}"] + [f"{column:>12}" for column in columns]))
+        for corner, figures in rows:
+            print(" ".join([f"{corner:<8}"] + [f"{figures[column]:>12.6g}" for column in columns]))
+    return 0
+
+
 def signoff(args):
     if shutil.which("signoff") is None:
         print("sevit: the signoff command is not on PATH", file=sys.stderr)
@@ -82,6 +101,15 @@ def main(argv=None):
     fitted.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
     fitted.add_argument("--menu", type=Path, help="size menu (default spec/sizes.toml)")
     fitted.set_defaults(run=fit)
+
+    benched = commands.add_parser("bench", help="run cell benches at corners of the limits file")
+    benched.add_argument("benches", nargs="+", choices=["hold", "read", "ncurve", "write"])
+    benched.add_argument("--corners", default="all", help="corner names, comma-separated, or all (the default)")
+    benched.add_argument("--netlist", type=Path, default=ROOT / "build/netlist/cell8t.spice",
+                         help="cell8t netlist (default the schematic's)")
+    benched.add_argument("--out", type=Path, default=ROOT / "build/bench", help="folder for the run folders")
+    benched.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
+    benched.set_defaults(run=bench)
 
     judged = commands.add_parser("signoff", help="run signoff on signoff/sram8t.toml")
     judged.add_argument("--extracted", action="store_true", help="the whole run, with extraction and benches")

@@ -25,6 +25,10 @@ GATE_STEP = 25
 DRAIN_STEP = 50
 FINE_STEP = 10
 FINE_DRAIN = list(range(FINE_STEP, DRAIN_STEP, FINE_STEP))
+# ngspice puts gmin (1 pS by default) across every junction, which adds 1.2 pA at 1.2 V to a
+# drain current that is a fraction of a pA at 27 C. The off currents must be the device's own.
+OPTIONS = "reltol=1e-4 gmin=1e-15"
+
 RAISE = list(range(0, 601, 25)) + list(range(650, TOP + 1, 50))
 GATE = list(range(0, TOP + 1, GATE_STEP))
 DRAIN = [0] + FINE_DRAIN + list(range(DRAIN_STEP, TOP + 1, DRAIN_STEP))
@@ -272,7 +276,7 @@ def fit_corner(name, corner, menu, vdd, out, menu_path=MENU):
     if folder.exists():
         shutil.rmtree(folder)
     started = time.monotonic()
-    ngspice.run(deck(swept), title=f"sevit fit of corner {name}", folder=folder,
+    ngspice.run(deck(swept), title=f"sevit fit of corner {name}", folder=folder, options=OPTIONS,
                 section=corner["process"], vdd=corner["vdd"], temp=corner["temp"])
     arrays = assemble(folder, swept)
     try:
@@ -282,7 +286,7 @@ def fit_corner(name, corner, menu, vdd, out, menu_path=MENU):
     header = {"generator": model.GENERATOR, "corner": name, "process": corner["process"],
               "temp": corner["temp"], "corner_vdd": corner["vdd"], "vdd": vdd, "top": TOP / 1000,
               "models": f"{ngspice.COMBINED} section {corner['process']}", "menu": menu_name,
-              "simulator": _ngspice_version(),
+              "simulator": _ngspice_version(), "options": OPTIONS,
               "units": "A and F; p-channel devices in magnitudes, source to drain"}
     arrays["header"] = np.array(json.dumps(header, sort_keys=True))
     arrays["device"] = np.array([model.DEVICES.index(device) for device, _, _ in swept], dtype=np.int8)
@@ -333,5 +337,5 @@ def operating_points(name, points, folder=None, limits=model.LIMITS):
     lines += [".endc", ".end"]
     figures = ngspice.run("\n".join(lines) + "\n", title=f"direct operating points at {name}", folder=folder,
                           expect=[f"current{number}" for number in range(len(points))],
-                          section=corner["process"], vdd=corner["vdd"], temp=corner["temp"])
+                          section=corner["process"], vdd=corner["vdd"], temp=corner["temp"], options=OPTIONS)
     return _signs(device for device, *_ in points) * np.array([figures[f"current{number}"] for number in range(len(points))])

@@ -1,9 +1,10 @@
 import bisect
 import math
-import os
 import sys
 from collections import namedtuple
 from pathlib import Path
+
+from sevit.wrdata import CurveError, post, read_columns
 
 CURVES = {"q": "forced_q.txt", "qb": "forced_qb.txt"}  # forced node, file the hold bench writes
 MINIMUM_POINTS = 20
@@ -15,39 +16,10 @@ GAP_FLOOR = 1e-5
 Butterfly = namedtuple("Butterfly", "low high crossings")  # square sides in volts, crossing count
 
 
-class CurveError(ValueError):
-    pass
-
-
 def read_curve(path, forced):
     """Return the (v(q), v(qb)) points of one half of the butterfly, in sweep order."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CurveError(f"{path}: cannot be read ({error.strerror})") from None
-    rows = [line.split() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    if not rows:
-        raise CurveError(f"{path}: empty")
-
-    header = [name.lower() for name in rows[0]]
-    if "v(q)" not in header or "v(qb)" not in header:
-        raise CurveError(f"{path}: the header names no v(q) and v(qb) columns")
-    column_q, column_qb = header.index("v(q)"), header.index("v(qb)")
-
-    points = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(header):
-            raise CurveError(f"{path}:{number}: {len(row)} columns, the header has {len(header)}")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise CurveError(f"{path}:{number}: not a number in {' '.join(row)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise CurveError(f"{path}:{number}: not a finite number in {' '.join(row)!r}")
-        points.append((values[column_q], values[column_qb]))
-    if len(points) < MINIMUM_POINTS:
-        raise CurveError(f"{path}: {len(points)} points, at least {MINIMUM_POINTS} are needed")
+    columns = read_columns(path, ["v(q)", "v(qb)"], MINIMUM_POINTS)
+    points = list(zip(columns["v(q)"], columns["v(qb)"]))
 
     # The forced node must rise through the sweep and the other node must fall, so a file left
     # over from the other half, or from a sweep that did not run, is refused here.
@@ -139,24 +111,16 @@ def measure(forced_q, forced_qb):
     return closed_lobes(gaps(forced_q, forced_qb))
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("sevit.snm: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        curves = {node: read_curve(Path(folder) / name, node) for node, name in CURVES.items()}
-        result = measure(curves["q"], curves["qb"])
-    except CurveError as error:
-        print(f"sevit.snm: {error}", file=sys.stderr)
-        return 1
+def figures(folder):
+    """The hold bench's figures from the two halves that a bench run wrote into folder."""
+    curves = {node: read_curve(Path(folder) / name, node) for node, name in CURVES.items()}
+    result = measure(curves["q"], curves["qb"])
+    return {"snm_mv": 1000 * min(result.low, result.high), "snm_low_mv": 1000 * result.low,
+            "snm_high_mv": 1000 * result.high, "crossings": result.crossings}
 
-    print(f"snm_mv = {1000 * min(result.low, result.high):.2f}")
-    print(f"snm_low_mv = {1000 * result.low:.2f}")
-    print(f"snm_high_mv = {1000 * result.high:.2f}")
-    print(f"crossings = {result.crossings}")
-    return 0
+
+def main(argv=None):
+    return post("sevit.snm", figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -29,3 +29,20 @@ def test_signoff_passes_exit_code_through(monkeypatch):
 def test_unknown_cell_is_refused():
     with pytest.raises(SystemExit):
         cli.main(["layout", "tile99"])
+
+
+def test_bench_prints_figures_by_corner(capsys, tmp_path):
+    assert cli.main(["bench", "read", "--corners", "tt", "--out", str(tmp_path)]) == 0
+    header, row = capsys.readouterr().out.splitlines()
+    assert header.split() == ["read", "snm_mv", "snm_low_mv", "snm_high_mv", "crossings"]
+    assert row.split()[0] == "tt" and 400 < float(row.split()[1]) < 600
+    assert (tmp_path / "read/tt/forced_q.txt").exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corners", "nocorner"], "corner nocorner is not in sram8t.limits.toml"),
+    (["--netlist", "missing.spice"], "no netlist at missing.spice"),
+])
+def test_bench_refuses_corner_or_netlist(capsys, tmp_path, arguments, message):
+    assert cli.main(["bench", "read", "--out", str(tmp_path)] + arguments) == 1
+    assert message in capsys.readouterr().err

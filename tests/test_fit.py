@@ -17,7 +17,8 @@ SIZES = {"nfet_01v8": (0.84, 0.15), "pfet_01v8": (0.42, 0.25), "nfet_01v8_lvt": 
 STRONG = [(0.9, 0.625, 0.1125), (1.05, 0.075, 0.0375), (0.8125, 0.325, 0.625)]
 NEAR_THRESHOLD = [(0.3, 0.525, 0.0375), (0.2925, 0.075, 0.0625), (0.31, 1.025, 0.3125)]
 EPSILON_0 = 8.854e-12
-HEADER = {"generator", "corner", "process", "temp", "corner_vdd", "vdd", "top", "models", "menu", "simulator", "units"}
+HEADER = {"generator", "corner", "process", "temp", "corner_vdd", "vdd", "top", "models", "menu", "simulator",
+          "options", "units"}
 
 
 @pytest.mark.parametrize("corner", ["tt", "fs_cold"])

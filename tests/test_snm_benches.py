@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sevit import ngspice, snm
+from sevit import benches, ngspice, snm
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/cell8t.spice"
@@ -28,19 +28,41 @@ def noise_latch(netlist, path):
     return path
 
 
-def test_hold_snm_against_noise_sources(tmp_path):
-    ngspice.bench(ROOT / "benches/hold.sp", folder=tmp_path / "bench", netlists=[NETLIST])
-    low, high, crossings = snm.measure(snm.read_curve(tmp_path / "bench/forced_q.txt", "q"),
-                                       snm.read_curve(tmp_path / "bench/forced_qb.txt", "qb"))
-    assert crossings == 3
+def noise_deck(bias, path):
+    """The series-noise-source deck with the read port biased as the bench under test has it."""
+    text = (CASES / "latch_noise.sp").read_text()
+    standby = ".param rwl_bias=0 vvss_bias={vdd}"
+    assert standby in text
+    path.write_text(text.replace(standby, bias))
+    return path
+
+
+# The read bench holds RWL at VDD and VVSS at 0, and the noise deck is biased the same way.
+@pytest.mark.parametrize("bench, bias", [
+    ("hold", ".param rwl_bias=0 vvss_bias={vdd}"),
+    ("read", ".param rwl_bias={vdd} vvss_bias=0"),
+])
+def test_snm_against_noise_sources(tmp_path, bench, bias):
+    figures = benches.run(bench, "tt", NETLIST, tmp_path / "bench")
+    assert figures["crossings"] == 3
 
     latch = noise_latch(NETLIST, tmp_path / "cell8t_noise.spice")
-    closed = ngspice.bench(CASES / "hold_noise.sp", folder=tmp_path / "noise", netlists=[latch],
+    closed = ngspice.bench(noise_deck(bias, tmp_path / "noise.sp"), folder=tmp_path / "noise", netlists=[latch],
                            expect=["start_low", "start_high", "noise_low_mv", "noise_high_mv"])
     assert closed["start_low"] < 0.1 and closed["start_high"] > 1.1
 
-    assert 1000 * low == pytest.approx(closed["noise_low_mv"], rel=0.05)
-    assert 1000 * high == pytest.approx(closed["noise_high_mv"], rel=0.05)
+    assert figures["snm_low_mv"] == pytest.approx(closed["noise_low_mv"], rel=0.05)
+    assert figures["snm_high_mv"] == pytest.approx(closed["noise_high_mv"], rel=0.05)
+
+
+# With no current into a gate at dc, the read stack cannot load QB, so the read butterfly is the
+# hold butterfly. sf at -40 C has the smallest hold SNM.
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_read_snm_equals_hold(tmp_path, corner):
+    hold = benches.run("hold", corner, NETLIST, tmp_path / "hold")
+    read = benches.run("read", corner, NETLIST, tmp_path / "read")
+    assert read["crossings"] == hold["crossings"] == 3
+    assert read["snm_mv"] == pytest.approx(hold["snm_mv"], abs=1.0)
 
 
 # LOW SUPPLY

@@ -1,14 +1,18 @@
-hold noise margin of the closed cell8t latch with series noise sources
+noise margin of the closed cell8t latch with series noise sources
 * cell8t_noise is cell8t with the latch gates brought out: QN drives PU2 and PD2, QBN drives PU1 and PD1
 xlow wwl rwl wbl wblb rbl vvss qlow qblow vdd 0 qnlow qbnlow cell8t_noise
 xhigh wwl rwl wbl wblb rbl vvss qhigh qbhigh vdd 0 qnhigh qbnhigh cell8t_noise
 vdd vdd 0 {vdd}
 vwwl wwl 0 0
-vrwl rwl 0 0
 vwbl wbl 0 {vdd}
 vwblb wblb 0 {vdd}
 vrbl rbl 0 {vdd}
-vvvss vvss 0 {vdd}
+
+* READ PORT
+* Standby as in the hold bench. The read test swaps this line for RWL at VDD and VVSS at 0.
+.param rwl_bias=0 vvss_bias={vdd}
+vrwl rwl 0 {rwl_bias}
+vvvss vvss 0 {vvss_bias}
 
 * NOISE SOURCES
 * Each pair pushes its latch towards the other state: for Q = 0 the Q inverter sees QB - vn

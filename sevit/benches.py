@@ -1,0 +1,56 @@
+import os
+import tempfile
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sevit import model, ncurve, ngspice, snm
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build/netlist/cell8t.spice"
+RUNS = ROOT / "build/bench"
+
+Bench = namedtuple("Bench", "deck post printed")  # deck under the root, post-processing, figures the deck prints
+
+BENCHES = {
+    "hold": Bench("benches/hold.sp", snm.figures, ()),
+    "read": Bench("benches/read.sp", snm.figures, ()),
+    "ncurve": Bench("benches/ncurve.sp", ncurve.figures, ()),
+    "write": Bench("benches/write.sp", None, ("trip_q1_mv", "trip_q0_mv", "trip_mv", "margin_mv")),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(name, corner, netlist=NETLIST, folder=None, limits=model.LIMITS):
+    """Figures of one bench at one corner of the limits file, on one cell netlist."""
+    if name not in BENCHES:
+        raise BenchError(f"no bench {name} ({', '.join(BENCHES)})")
+    known = model.corners(limits)
+    if corner not in known:
+        raise BenchError(f"corner {corner} is not in {Path(limits).name} ({', '.join(known)})")
+    if not Path(netlist).exists():
+        raise BenchError(f"no netlist at {netlist}; run `make netlist` first")
+    bench, settings = BENCHES[name], known[corner]
+    if folder is None:
+        with tempfile.TemporaryDirectory(prefix=f"sevit-{name}-") as scratch:
+            return run(name, corner, netlist, scratch, limits)
+
+    figures = ngspice.bench(ROOT / bench.deck, folder=folder, netlists=[netlist], expect=bench.printed,
+                            section=settings["process"], vdd=settings["vdd"], temp=settings["temp"])
+    if bench.post:
+        try:
+            figures.update(bench.post(folder))
+        except snm.CurveError as error:
+            raise BenchError(f"{name} at {corner}: {error}") from None
+    return figures
+
+
+def run_corners(name, corners, netlist=NETLIST, out=RUNS, jobs=None):
+    """One run folder a corner under out/NAME, run side by side, figures in the order given."""
+    jobs = max(1, min(jobs or os.cpu_count() or 1, len(corners)))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [pool.submit(run, name, corner, netlist, Path(out) / name / corner) for corner in corners]
+        return [(corner, done.result()) for corner, done in zip(corners, runs)]

@@ -1,0 +1,65 @@
+from pathlib import Path
+
+import pytest
+
+from sevit import model, netlist, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build/netlist/cell8t.spice"
+CASES = Path(__file__).resolve().parent / "cases"
+OFF = {0: ("PU1", "PD2", "PG1"), 1: ("PU2", "PD1", "PG2")}  # devices off with the full supply across them, by stored Q
+
+
+def run_case(deck, corner, expect, path=None):
+    settings = model.corners()[corner]
+    return ngspice.bench(path or CASES / deck, netlists=[NETLIST], expect=expect,
+                         section=settings["process"], vdd=settings["vdd"], temp=settings["temp"])
+
+
+def devices():
+    return netlist.read(NETLIST, "cell8t").devices
+
+
+def off_current(table, device, vdd):
+    return table.current(device.kind, device.w, device.l, 0.0, vdd, 0.0)
+
+
+# READ CURRENT
+# RA and RD both have the full supply on their gates. Taken as two saturated devices that add
+# like conductances in series, the stack carries I_RA I_RD / (I_RA + I_RD), half of either
+# current for equal sizes. RD then runs in its linear region and RA with its source raised,
+# and the simulation gives 2 % more than this at tt and 10 % less at ss.
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_read_current_against_saturation_currents(corner):
+    figures = run_case("read_current.sp", corner, ["iread_ua", "rx_mv"])
+    table, vdd = model.table(corner), model.corners()[corner]["vdd"]
+    cell = devices()
+    ra = table.current(cell["RA"].kind, cell["RA"].w, cell["RA"].l, vdd, vdd, 0.0)
+    rd = table.current(cell["RD"].kind, cell["RD"].w, cell["RD"].l, vdd, vdd, 0.0)
+
+    assert figures["iread_ua"] == pytest.approx(1e6 * ra * rd / (ra + rd), rel=0.2)
+    assert 0 < figures["rx_mv"] < 500
+
+
+def test_read_current_refuses_wrong_state(tmp_path):
+    deck = (CASES / "read_current.sp").read_text()
+    stored = ".nodeset v(q)=0 v(qb)={vdd}"
+    assert stored in deck
+    flipped = tmp_path / "read_current.sp"
+    flipped.write_text(deck.replace(stored, ".nodeset v(q)={vdd} v(qb)=0"))
+    with pytest.raises(ngspice.SimulationError, match="QB is not high"):
+        run_case(None, "tt", ["iread_ua"], path=flipped)
+
+
+# LEAKAGE
+# With VVSS parked at VDD the read stack has no voltage across it, so a cell leaks through the
+# three latch and write devices that hold the full supply with their gates off. The deck lowers
+# gmin as the fit does, and the rest is junction leakage of the diffusions at VDD.
+@pytest.mark.parametrize("corner", ["tt", "ff", "fs"])
+def test_leakage_against_off_currents(corner):
+    figures = run_case("leakage.sp", corner, ["leak_q0_pa", "leak_q1_pa"])
+    table, vdd = model.table(corner), model.corners()[corner]["vdd"]
+    cell = devices()
+    for stored in (0, 1):
+        expected = sum(off_current(table, cell[name], vdd) for name in OFF[stored])
+        assert figures[f"leak_q{stored}_pa"] == pytest.approx(1e12 * expected, rel=0.25)

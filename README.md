@@ -29,18 +29,19 @@ The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Sign-off
 
-`signoff` is a tool this project needs and does not contain. `signoff run signoff/sram8t.toml` runs DRC, LVS, extraction, every bench at every corner and mismatch sample, and the planted faults. The 2x2 array is listed as a cell of its own, so that DRC and LVS see the junctions between mirrored cells. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
+`signoff` is a tool this project needs and does not contain. `signoff run signoff/sram8t.toml` runs DRC, LVS, extraction, the benches of that file at every corner and mismatch sample, and the planted faults. The read and N-curve benches carry no row of the specification and are not in it. The 2x2 array is listed as a cell of its own, so that DRC and LVS see the junctions between mirrored cells. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
 | command | does |
 |---|---|
 | `sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2` | sweeps every size of spec/sizes.toml at each corner into build/fit/, one table per corner (`make fit`, which `make test` needs) |
+| `sevit bench read ncurve` | runs cell benches on the schematic netlist at every corner of the limits file (`--corners tt,sf` for some) and prints their figures; run folders under build/bench/ |
 | `sevit layout cell` | writes build/gds/cell8t.gds from build/netlist/cell8t.spice |
 | `sevit layout array` | writes build/gds/cell8t_2x2.gds, four cells mirrored about their shared edges |
 | `sevit netlist cell8t_2x2` | writes build/netlist/cell8t_2x2.spice, the schematic of that array |
 | `sevit signoff` | `signoff run signoff/sram8t.toml --only drc,lvs`, output and exit code passed through |
 | `sevit signoff --extracted` | the whole run |
 
-Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables.
+Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables, and doc/cell8t.md the cell and its bench figures.
 
 ## Layout of the tree
 

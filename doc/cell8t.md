@@ -62,15 +62,44 @@ All figures come from the run `.ci/run` on a clean clone of commit 9bdbac9 (`sig
 
 Every row of the cell is met with at least 76 mV to spare. The same margin means that a fourfold pull-up (the planted fault pullup_4x) still leaves 222.3 mV at fs and 194.3 mV for the worst sample at fs_cold, so neither fault entry is caught at these sizes. Both stay in signoff/pending until sizing for least area narrows the margin.
 
+## Read, N-curve, read current and leakage
+
+These benches carry no row of the specification, so signoff does not run them. `sevit bench read ncurve` runs them at every corner of the limits file, and doc/cell8t_figures.py runs them together with the two decks of tests/cases and writes the tables below and the plots beside this file. All of them run on the schematic netlist, in ngspice's HSPICE mode as signoff runs its benches.
+
+The read butterfly is the hold butterfly with RWL at VDD, VVSS at 0 and RBL at VDD. The read stack only sees QB on the gate of RD, which draws no current at dc, so the read SNM equals the hold SNM. On the schematic the two agree to the printed 0.01 mV at all six corners. A 6T cell would lose its read margin here, and that is the point of the decoupled read.
+
+The N-curve is taken with WWL at VDD and both write bit lines at VDD, the state of a cell on a written row whose column is not written. Q is swept from 0 to VDD by a source, and the current is the current that the source pushes into Q. The curve crosses zero at the stable state A (Q low), the metastable point B and the stable state C (Q high). At sf it crosses five times, because it turns positive once more between B and C. A is then the first crossing, B the first later crossing where the current falls through zero, and C the last crossing (design review R-5).
+
+| figure | definition | sign |
+|---|---|---|
+| svnm_mv | B - A, the voltage noise that flips Q low | positive |
+| sinm_ua | the largest current into Q between A and B, the current noise that flips Q low | positive |
+| wtv_mv | C - B, the voltage by which a write must pull Q down from C | positive |
+| wti_ua | the least current into Q between B and C, the current that a write of 0 must sink | negative |
+| crossings | zero crossings of the current, currents under 10 pA counted as zero | |
+
+The read current is the current that RBL delivers with RWL at VDD, VVSS at 0 and Q at 0, so that QB holds RD on. RX is the node between RA and RD. The leakage is the current that one cell returns through VSS in standby, with WWL and RWL low and the bit lines, RBL and VVSS at VDD. It is all the cell draws from those lines and VDD together. The leakage deck lowers gmin to 1e-15 S, because ngspice's default of 1 pS puts 1.2 pA across every reverse-biased junction at 1.2 V. That would make the tt figure about 10 pA, against 0.24 pA of device leakage.
+
+<!-- begin: written by doc/cell8t_figures.py -->
+<!-- end: written by doc/cell8t_figures.py -->
+
+![hold butterfly at tt](cell8t_hold.png) ![read butterfly at tt](cell8t_read.png)
+
+![N-curve at tt](cell8t_ncurve.png)
+
 ## Benches
 
 | bench | figure | method |
 |---|---|---|
 | benches/hold.sp | snm_mv, snm_low_mv, snm_high_mv, crossings | Q and then QB forced through a switched 1 ohm resistor, one cell for both halves, squares found by `python3 -m sevit.snm` |
+| benches/read.sp | the same | as hold.sp with RWL at VDD and VVSS at 0 |
+| benches/ncurve.sp | svnm_mv, sinm_ua, wtv_mv, wti_ua, crossings, and the crossings a_mv, b_mv, c_mv | dc sweep of a source on Q in 1 mV steps, `python3 -m sevit.ncurve` on the current into Q |
 | benches/write.sp | trip_q1_mv, trip_q0_mv, trip_mv, margin_mv | dc sweep of WWL for each write, the second after a reset that changes the stored state and bit lines, and a check that the resting supply current is unchanged across the resets |
+| tests/cases/read_current.sp | iread_ua, rx_mv | operating point with Q = 0 |
+| tests/cases/leakage.sp | leak_q0_pa, leak_q1_pa | operating point of two cells, one for each stored value, each returning through its own VSS source |
 
 The hold SNM is measured only inside closed lobes. sevit.snm finds where the two halves of the butterfly cross, and each lobe runs from the middle crossing to the outer crossing that closes it. Beyond the outer crossings the curves part again, and a square placed there would stand for a state that the cell cannot hold. A cell whose curves cross fewer than three times is monostable, so its SNM is zero. Where they cross more than three times, the first and the last closed lobe are measured, because those hold the two stored states. Gaps under 10 uV count as zero. A touch of the two curves is then no crossing, and a lobe that reaches the rail at the edge of the sweep is closed there.
 
-At low supply the rule decides the figure. We ran benches/hold.sp on the schematic at tt and 27 C, as tests/test_hold_bench.py runs it, at commit 9bdbac9. The butterfly crosses three times at 0.15 V, with lobes of 6.43 mV, and once at 0.12 V, where the SNM is zero. On the same curves the code of commit 531c428, which took the widest gap anywhere along the axis, gave 8.84 mV at 0.15 V and 14.81 mV at 0.12 V.
+At low supply the rule decides the figure. We ran benches/hold.sp on the schematic at tt and 27 C, as tests/test_snm_benches.py runs it, at commit 9bdbac9. The butterfly crosses three times at 0.15 V, with lobes of 6.43 mV, and once at 0.12 V, where the SNM is zero. On the same curves the code of commit 531c428, which took the widest gap anywhere along the axis, gave 8.84 mV at 0.15 V and 14.81 mV at 0.12 V.
 
 The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.

@@ -30,6 +30,8 @@ All 225 instances share one gate, drain and source node, and each drain has its 
 | VDS | 0 to 1.45 V less the source raise | 10 mV up to 50 mV, then 50 mV |
 | source raise | 0 to 1.45 V | 25 mV up to 0.6 V, then 50 mV |
 
+The fit runs with gmin lowered from ngspice's default of 1 pS to 1e-15 S, and the direct operating points that the tests compare against run the same way. With the default, ngspice places 1 pS across every junction, and the drain junction of a device that is off added 1.2 pA at 1.2 V to currents that are smaller than that at 27 C. At tt the off current of a pfet_01v8 0.42/0.25 at 1.2 V was 1.29 pA with the default and is 0.095 pA now, and that of an nfet_01v8 0.42/0.15 fell from 1.22 to 0.021 pA. At ff, 1.32 V and 85 C the pfet fell from 32.2 to 30.9 pA. tests/test_cell_currents.py holds the sum of these off currents against the leakage of a whole cell.
+
 A bias point that would put a terminal above 1.45 V is left out. Because the gate axis is the gate voltage above the rail, VGS runs from minus the source raise to 1.45 V less it, so a gate at 0 over a raised source is in the table. A first version took the logarithm along VDS as well, on 50 mV steps, and missed by up to 99 % at a VDS of 15 mV (a pfet_01v8 0.59/0.18 at tt, VSG 0.76 V). The finer steps near zero came with the change to the current itself along VDS.
 
 Besides the current, each table holds the gate capacitance over gate voltage and VDS with the source on the rail, and the drain junction capacitance over VDS (capbd). The gate capacitance is the sum of ngspice's cgg, cgso, cgdo and cgbo. In the linear region and below threshold that sum equals the gate capacitance from an ac analysis to 0.01 %. In saturation it ran above it, by 2.6 % for an nfet_01v8 0.84/0.15 at VGS = VDS = 1.0 V and by 4.1 % for a pfet_01v8 0.42/0.25 at VSG 1.2 V and VSD 1.0 V. The cause was not traced.
@@ -51,4 +53,4 @@ doc/fit_accuracy.md compares the interpolated current with direct ngspice operat
 | one corner | 144 to 148 s of one core, with the model load |
 | `make fit`, 6 corners on 8 cores | 147 s |
 
-These times come from `make fit` on 2026-12-25 on the 8-core machine of this session, at the code of commit 02d2461. On 2 cores in CI the six corners took 508 s (doc/budget.md). Two fits of the same corner write the same bytes, because each entry of the npz file has a fixed date and the header names only the table's own corner, process, temperature, supply, model file, menu and simulator (R-6).
+These times come from `make fit` on 2026-12-25 on the 8-core machine of this session, at the code of commit 02d2461. On 2 cores in CI the six corners took 508 s (doc/budget.md). Two fits of the same corner write the same bytes, because each entry of the npz file has a fixed date and the header names only the table's own corner, process, temperature, supply, model file, menu, simulator and simulator options (R-6).
