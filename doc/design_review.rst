@@ -21,7 +21,7 @@ Findings of the design review
      - Plan step 6. The tile will have two benches at tt, ss and ff. Open as ``sevit:cell:tile16``.
    * - DR-3
      - The first CI budget was underestimated.
-     - doc/budget.md holds the time of each CI step, measured with ``taskset -c 0,1 .ci/run`` on a clean clone of commit 0221b40 (200 s in all), and replaces the plan's estimate.
+     - doc/budget.md holds the time of each CI step, measured with ``taskset -c 0,1 .ci/run`` on a clean clone, and replaces the plan's estimate. benches/read.sp and benches/ncurve.sp are not in signoff/sram8t.toml. ``sevit bench`` and pytest run them.
    * - DR-4
      - Layout faults would run the unpatched code if sevit were installed into the venv.
      - The Makefile runs ``$(PYTHON) -m sevit`` from its own tree, .ci/install never installs sevit, the venv lives in /tmp, and every fault has ``build = "make all"``. In the CI run of commit 0221b40 signoff caught q_qb_short in lvs and poly_spacing in drc, each in its own patched copy, so the copies built their own layouts. The ``sevit`` launcher (bin/sevit) also runs the package of the tree that holds the current folder, and tests/test_launcher.py runs it in a copy whose package differs and gets the copy's output.

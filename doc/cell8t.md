@@ -64,7 +64,7 @@ Every row of the cell is met with at least 76 mV to spare. The same margin means
 
 ## Read, N-curve, read current and leakage
 
-These benches carry no row of the specification, so signoff does not run them. `sevit bench read ncurve` runs them at every corner of the limits file, and doc/cell8t_figures.py runs them together with the two decks of tests/cases and writes the tables below and the plots beside this file. All of them run on the schematic netlist, in ngspice's HSPICE mode as signoff runs its benches.
+These benches carry no row of the specification, so signoff does not run them. `sevit bench read ncurve` runs them at every corner of the limits file, and doc/cell8t_figures.py runs them together with the two decks of tests/cases and writes the tables below and the plots beside this file. The tables and plots here were written by `python doc/cell8t_figures.py` on 2026-12-25, at the commit that the block names. All of them run on the schematic netlist, in ngspice's HSPICE mode as signoff runs its benches.
 
 The read butterfly is the hold butterfly with RWL at VDD, VVSS at 0 and RBL at VDD. The read stack only sees QB on the gate of RD, which draws no current at dc, so the read SNM equals the hold SNM. On the schematic the two agree to the printed 0.01 mV at all six corners. A 6T cell would lose its read margin here, and that is the point of the decoupled read.
 
@@ -72,15 +72,51 @@ The N-curve is taken with WWL at VDD and both write bit lines at VDD, the state 
 
 | figure | definition | sign |
 |---|---|---|
-| svnm_mv | B - A, the voltage noise that flips Q low | positive |
-| sinm_ua | the largest current into Q between A and B, the current noise that flips Q low | positive |
-| wtv_mv | C - B, the voltage by which a write must pull Q down from C | positive |
-| wti_ua | the least current into Q between B and C, the current that a write of 0 must sink | negative |
+| svnm_mv | B - A, the static voltage noise on Q that flips a cell holding Q low | positive |
+| sinm_ua | the largest current into Q between A and B, the static current noise that flips a cell holding Q low | positive |
+| wtv_mv | C - B, the voltage by which a write of 0 must pull Q down from C | positive |
+| wti_ua | the least current into Q between B and C. A write of 0 must draw more than this out of Q | negative |
 | crossings | zero crossings of the current, currents under 10 pA counted as zero | |
 
 The read current is the current that RBL delivers with RWL at VDD, VVSS at 0 and Q at 0, so that QB holds RD on. RX is the node between RA and RD. The leakage is the current that one cell returns through VSS in standby, with WWL and RWL low and the bit lines, RBL and VVSS at VDD. It is all the cell draws from those lines and VDD together. The leakage deck lowers gmin to 1e-15 S, because ngspice's default of 1 pS puts 1.2 pA across every reverse-biased junction at 1.2 V. That would make the tt figure about 10 pA, against 0.24 pA of device leakage.
 
-<!-- begin: written by doc/cell8t_figures.py -->
+<!-- begin: written by doc/cell8t_figures.py at commit 0f85abe with local changes; do not edit -->
+Read and hold SNM, same netlist and corner:
+
+| corner | VDD (V) | temperature (C) | hold SNM (mV) | read SNM (mV) | read - hold (mV) | read crossings |
+|---|---|---|---|---|---|---|
+| tt | 1.20 | 27 | 514.44 | 514.44 | +0.00 | 3 |
+| ss | 1.08 | 85 | 474.48 | 474.48 | +0.00 | 3 |
+| ff | 1.32 | 85 | 538.50 | 538.50 | +0.00 | 3 |
+| sf | 1.08 | -40 | 358.90 | 358.90 | +0.00 | 3 |
+| fs | 1.08 | 85 | 423.25 | 423.25 | +0.00 | 3 |
+| fs_cold | 1.08 | -40 | 458.66 | 458.66 | +0.00 | 3 |
+
+N-curve with the write port half-selected:
+
+| corner | VDD (V) | temperature (C) | crossings | A (mV) | B (mV) | C (mV) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.20 | 27 | 3 | 228.0 | 580.3 | 1200.0 | 352.3 | 45.53 | 619.7 | -0.815 |
+| ss | 1.08 | 85 | 3 | 190.4 | 558.0 | 1080.0 | 367.6 | 19.21 | 522.0 | -0.685 |
+| ff | 1.32 | 85 | 3 | 305.6 | 636.6 | 1319.8 | 331.0 | 66.81 | 683.2 | -3.074 |
+| sf | 1.08 | -40 | 5 | 174.2 | 364.9 | 1080.0 | 190.7 | 40.30 | 715.1 | -0.690 |
+| fs | 1.08 | 85 | 3 | 177.6 | 624.1 | 1080.0 | 446.5 | 17.99 | 455.9 | -1.791 |
+| fs_cold | 1.08 | -40 | 3 | 154.5 | 592.7 | 1080.0 | 438.2 | 13.31 | 487.3 | -0.277 |
+
+Read current of the RA-RD stack (tests/cases/read_current.sp):
+
+| corner | VDD (V) | temperature (C) | read current (uA) | RX (mV) |
+|---|---|---|---|---|
+| tt | 1.20 | 27 | 41.47 | 197.0 |
+| ss | 1.08 | 85 | 17.35 | 149.7 |
+
+Standby leakage of one cell, VVSS at VDD (tests/cases/leakage.sp):
+
+| corner | VDD (V) | temperature (C) | Q = 0 (pA) | Q = 1 (pA) |
+|---|---|---|---|---|
+| tt | 1.20 | 27 | 0.239 | 0.237 |
+| ff | 1.32 | 85 | 60.3 | 60.3 |
+| fs | 1.08 | 85 | 88.7 | 88.5 |
 <!-- end: written by doc/cell8t_figures.py -->
 
 ![hold butterfly at tt](cell8t_hold.png) ![read butterfly at tt](cell8t_read.png)
@@ -103,3 +139,15 @@ The hold SNM is measured only inside closed lobes. sevit.snm finds where the two
 At low supply the rule decides the figure. We ran benches/hold.sp on the schematic at tt and 27 C, as tests/test_snm_benches.py runs it, at commit 9bdbac9. The butterfly crosses three times at 0.15 V, with lobes of 6.43 mV, and once at 0.12 V, where the SNM is zero. On the same curves the code of commit 531c428, which took the widest gap anywhere along the axis, gave 8.84 mV at 0.15 V and 14.81 mV at 0.12 V.
 
 The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.
+
+The benches added with the N-curve were checked the same way at commit 0f85abe, on the schematic:
+
+| figure | bench | second method | agreement |
+|---|---|---|---|
+| read SNM, tt | 514.44 mV in both lobes | series noise sources in the closed latch with RWL at VDD and VVSS at 0 flip it at 514.25 mV (tests/test_snm_benches.py) | within 5 % |
+| N-curve A, B, C, tt | 228.0, 580.3 and 1200.0 mV | the points where the two halves of the butterfly with WWL at VDD meet: 228.0, 580.3 and 1200.0 mV (tests/test_ncurve_bench.py) | within 5 mV |
+| N-curve A, B, C, sf | 174.2, 364.9 and 1080.0 mV, five crossings | 174.2, 364.9 and 1080.0 mV, five meeting points | within 5 mV |
+| read current, tt and ss | 41.47 and 17.35 uA | I_RA I_RD / (I_RA + I_RD) from the saturation currents of the fit tables: 40.66 and 19.34 uA (tests/test_cell_currents.py) | within 20 % |
+| leakage, tt, ff and fs | 0.239, 60.3 and 88.7 pA with Q = 0 | the off currents of PU1, PD2 and PG1 from the fit tables: 0.227, 58.2 and 86.5 pA, and the same for Q = 1 with PU2, PD1 and PG2 | within 25 % |
+
+The stack estimate treats both read devices as saturated. In the cell RD runs in its linear region with RX at 197 mV (tt), and RA runs with its source raised by that much, so the simulated current is 2 % above the estimate at tt and 10 % below it at ss. The leakage of the cell is 2 to 5 % above the sum of the three off currents, and the rest is the leakage of the junctions that hold VDD against the substrate.

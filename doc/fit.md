@@ -42,7 +42,7 @@ sevit/model.py interpolates in bias only, with monotone cubic (Fritsch-Carlson) 
 
 ## Accuracy
 
-doc/fit_accuracy.md compares the interpolated current with direct ngspice operating points at 120 random biases per region and corner, with the p-channel devices biased under a real n-well instead of the fit's mirrored frame. The largest errors were 1.4 % at VGS of 0.8 V and above and 1.2 % between 0.28 and 0.32 V. The worst point overall, 5.1 %, is a pfet_01v8 1.68/0.50 at sf below threshold with a VDS of 15 mV. tests/test_fit.py holds fixed off-grid points of each type at tt and fs_cold to 3 % above VGS 0.8 V and to 10 % near 0.3 V.
+doc/fit_accuracy.md compares the interpolated current with direct ngspice operating points at 120 random biases per region and corner, with the p-channel devices biased under a real n-well instead of the fit's mirrored frame. In the table written at commit 0f85abe the largest errors were 1.4 % at VGS of 0.8 V and above and 1.2 % between 0.28 and 0.32 V. The worst point overall, 2.7 %, is a pfet_01v8 1.68/0.50 at sf below threshold with a VDS of 15 mV. Before gmin was lowered, at commit 02d2461, the same point was 5.1 % off. tests/test_fit.py holds fixed off-grid points of each type at tt and fs_cold to 3 % above VGS 0.8 V and to 10 % near 0.3 V.
 
 ## Size and time
 
