@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sevit import benches, model, ncurve, ngspice, snm  # noqa: E402
+from sevit import benches, model, ncurve, snm  # noqa: E402
 
 DATASHEET = ROOT / "doc/cell8t.md"
 RUNS = ROOT / "build/bench"
@@ -29,20 +29,19 @@ LEAKAGE_CORNERS = ("tt", "ff", "fs")
 PLOT_CORNER = "tt"
 BEGIN = "<!-- begin: written by doc/cell8t_figures.py"
 END = "<!-- end: written by doc/cell8t_figures.py -->"
+SOURCES = ("benches", "sevit", "tests/cases", "xschem", "signoff")  # what the figures depend on
 METADATA = {"Software": None, "Comment": "written by doc/cell8t_figures.py from build/bench"}
 
 
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *SOURCES], cwd=ROOT,
                            capture_output=True, text=True)
     return done.stdout.strip() + (" with local changes" if state.stdout.strip() else "")
 
 
 def run_case(deck, corner, expect):
-    settings = model.corners()[corner]
-    return ngspice.bench(CASES / deck, folder=RUNS / deck.removesuffix(".sp") / corner, netlists=[NETLIST],
-                         expect=expect, section=settings["process"], vdd=settings["vdd"], temp=settings["temp"])
+    return benches.run_deck(CASES / deck, corner, NETLIST, RUNS / deck.removesuffix(".sp") / corner, expect)
 
 
 def run_all(corners):

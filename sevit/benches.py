@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sevit import model, ncurve, ngspice, snm
+from sevit.wrdata import CurveError
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/cell8t.spice"
@@ -24,26 +25,32 @@ class BenchError(RuntimeError):
     pass
 
 
-def run(name, corner, netlist=NETLIST, folder=None, limits=model.LIMITS):
-    """Figures of one bench at one corner of the limits file, on one cell netlist."""
-    if name not in BENCHES:
-        raise BenchError(f"no bench {name} ({', '.join(BENCHES)})")
+def run_deck(deck, corner, netlist=NETLIST, folder=None, expect=(), limits=model.LIMITS):
+    """Run a deck on one cell netlist at one corner of the limits file, and return its figures."""
     known = model.corners(limits)
     if corner not in known:
         raise BenchError(f"corner {corner} is not in {Path(limits).name} ({', '.join(known)})")
     if not Path(netlist).exists():
         raise BenchError(f"no netlist at {netlist}; run `make netlist` first")
-    bench, settings = BENCHES[name], known[corner]
+    settings = known[corner]
+    return ngspice.bench(deck, folder=folder, netlists=[netlist], expect=expect,
+                         section=settings["process"], vdd=settings["vdd"], temp=settings["temp"])
+
+
+def run(name, corner, netlist=NETLIST, folder=None, limits=model.LIMITS):
+    """Figures of one bench at one corner, with its post-processing."""
+    if name not in BENCHES:
+        raise BenchError(f"no bench {name} ({', '.join(BENCHES)})")
+    bench = BENCHES[name]
     if folder is None:
         with tempfile.TemporaryDirectory(prefix=f"sevit-{name}-") as scratch:
             return run(name, corner, netlist, scratch, limits)
 
-    figures = ngspice.bench(ROOT / bench.deck, folder=folder, netlists=[netlist], expect=bench.printed,
-                            section=settings["process"], vdd=settings["vdd"], temp=settings["temp"])
+    figures = run_deck(ROOT / bench.deck, corner, netlist, folder, bench.printed, limits)
     if bench.post:
         try:
             figures.update(bench.post(folder))
-        except snm.CurveError as error:
+        except CurveError as error:
             raise BenchError(f"{name} at {corner}: {error}") from None
     return figures
 

@@ -18,11 +18,10 @@ NCurve = namedtuple("NCurve", "a b c svnm sinm wtv wti crossings")  # volts and 
 def read_curve(path):
     """Return (v(q), current into Q) points of the N-curve, in sweep order."""
     columns = read_columns(path, ["v(q)", "iq"], MINIMUM_POINTS)
-    points = list(zip(columns["v(q)"], columns["iq"]))
     voltages = columns["v(q)"]
-    if voltages[-1] <= voltages[0] or any(later <= earlier for earlier, later in zip(voltages, voltages[1:])):
+    if any(later <= earlier for earlier, later in zip(voltages, voltages[1:])):
         raise CurveError(f"{path}: v(q) is not swept upwards")
-    return points
+    return list(zip(voltages, columns["iq"]))
 
 
 def crossings(points):

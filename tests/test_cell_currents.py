@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from sevit import model, netlist, ngspice
+from sevit import benches, model, netlist, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/cell8t.spice"
@@ -10,10 +10,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 OFF = {0: ("PU1", "PD2", "PG1"), 1: ("PU2", "PD1", "PG2")}  # devices off with the full supply across them, by stored Q
 
 
-def run_case(deck, corner, expect, path=None):
-    settings = model.corners()[corner]
-    return ngspice.bench(path or CASES / deck, netlists=[NETLIST], expect=expect,
-                         section=settings["process"], vdd=settings["vdd"], temp=settings["temp"])
+def run_case(deck, corner, expect):
+    return benches.run_deck(deck, corner, NETLIST, expect=expect)
 
 
 def devices():
@@ -31,7 +29,7 @@ def off_current(table, device, vdd):
 # and the simulation gives 2 % more than this at tt and 10 % less at ss.
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_read_current_against_saturation_currents(corner):
-    figures = run_case("read_current.sp", corner, ["iread_ua", "rx_mv"])
+    figures = run_case(CASES / "read_current.sp", corner, ["iread_ua", "rx_mv"])
     table, vdd = model.table(corner), model.corners()[corner]["vdd"]
     cell = devices()
     ra = table.current(cell["RA"].kind, cell["RA"].w, cell["RA"].l, vdd, vdd, 0.0)
@@ -48,7 +46,7 @@ def test_read_current_refuses_wrong_state(tmp_path):
     flipped = tmp_path / "read_current.sp"
     flipped.write_text(deck.replace(stored, ".nodeset v(q)={vdd} v(qb)=0"))
     with pytest.raises(ngspice.SimulationError, match="QB is not high"):
-        run_case(None, "tt", ["iread_ua"], path=flipped)
+        run_case(flipped, "tt", ["iread_ua"])
 
 
 # LEAKAGE
@@ -57,7 +55,7 @@ def test_read_current_refuses_wrong_state(tmp_path):
 # gmin as the fit does, and the rest is junction leakage of the diffusions at VDD.
 @pytest.mark.parametrize("corner", ["tt", "ff", "fs"])
 def test_leakage_against_off_currents(corner):
-    figures = run_case("leakage.sp", corner, ["leak_q0_pa", "leak_q1_pa"])
+    figures = run_case(CASES / "leakage.sp", corner, ["leak_q0_pa", "leak_q1_pa"])
     table, vdd = model.table(corner), model.corners()[corner]["vdd"]
     cell = devices()
     for stored in (0, 1):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sevit import benches, model, ngspice, snm
+from sevit import benches, snm
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/cell8t.spice"
@@ -34,9 +34,7 @@ def test_crossings_against_butterfly(tmp_path, corner, count):
     figures = benches.run("ncurve", corner, NETLIST, tmp_path / "ncurve")
     assert figures["crossings"] == count
 
-    settings = model.corners()[corner]
-    ngspice.bench(CASES / "write_port_butterfly.sp", folder=tmp_path / "butterfly", netlists=[NETLIST],
-                  section=settings["process"], vdd=settings["vdd"], temp=settings["temp"])
+    benches.run_deck(CASES / "write_port_butterfly.sp", corner, NETLIST, tmp_path / "butterfly")
     found = meetings(snm.read_curve(tmp_path / "butterfly/forced_q.txt", "q"),
                      snm.read_curve(tmp_path / "butterfly/forced_qb.txt", "qb"))
     assert len(found) == count
