@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sevit import benches, snm
+from sevit import benches, model, netlist, snm
+from sevit.wrdata import read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/cell8t.spice"
@@ -52,3 +53,30 @@ def test_signs_at_tt(tmp_path):
     figures = benches.run("ncurve", "tt", NETLIST, tmp_path)
     assert 0 < figures["a_mv"] < figures["b_mv"] < figures["c_mv"] <= 1200
     assert figures["sinm_ua"] > 0 > figures["wti_ua"]
+
+
+# The current into Q is what PD1 draws from Q less what PG1 (from WBL at VDD) and PU1 feed into
+# it. At the SINM peak and at the WTI trough the fit tables give it from the bench's own Q and
+# QB, device by device, and the sizes come from the netlist.
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_peak_currents_against_tables(tmp_path, corner):
+    figures = benches.run("ncurve", corner, NETLIST, tmp_path)
+    curve = read_columns(tmp_path / "ncurve.txt", ["v(q)", "iq", "v(qb)"], 20)
+    points = list(zip(curve["v(q)"], curve["iq"], curve["v(qb)"]))
+    a, b, c = (figures[name] / 1000 for name in ("a_mv", "b_mv", "c_mv"))
+    peak = max((point for point in points if a <= point[0] <= b), key=lambda point: point[1])
+    trough = min((point for point in points if b <= point[0] <= c), key=lambda point: point[1])
+
+    table, vdd = model.table(corner), model.corners()[corner]["vdd"]
+    cell = netlist.read(NETLIST, "cell8t").devices
+    pd, pg, pu = cell["PD1"], cell["PG1"], cell["PU1"]
+
+    def into_q(q, qb):
+        return (table.channel_current(pd.kind, pd.w, pd.l, qb, q, 0.0)
+                - table.channel_current(pg.kind, pg.w, pg.l, vdd, vdd, q)
+                - table.current(pu.kind, pu.w, pu.l, vdd - qb, vdd - q, 0.0))
+
+    assert figures["sinm_ua"] == pytest.approx(1e6 * peak[1], abs=1e-3)
+    assert figures["wti_ua"] == pytest.approx(1e6 * trough[1], abs=1e-3)
+    assert peak[1] == pytest.approx(into_q(peak[0], peak[2]), rel=0.05)
+    assert trough[1] == pytest.approx(into_q(trough[0], trough[2]), rel=0.05)

@@ -147,6 +147,7 @@ The benches added with the N-curve were checked the same way at commit 0f85abe, 
 | read SNM, tt | 514.44 mV in both lobes | series noise sources in the closed latch with RWL at VDD and VVSS at 0 flip it at 514.25 mV (tests/test_snm_benches.py) | within 5 % |
 | N-curve A, B, C, tt | 228.0, 580.3 and 1200.0 mV | the points where the two halves of the butterfly with WWL at VDD meet: 228.0, 580.3 and 1200.0 mV (tests/test_ncurve_bench.py) | within 5 mV |
 | N-curve A, B, C, sf | 174.2, 364.9 and 1080.0 mV, five crossings | 174.2, 364.9 and 1080.0 mV, five meeting points | within 5 mV |
+| N-curve SINM and WTI, tt and sf | 45.53 and -0.815 uA at tt, 40.30 and -0.690 uA at sf | the current of PD1 less those of PG1 and PU1, from the fit tables at the bench's Q and QB: 45.53 and -0.814 uA at tt, 40.30 and -0.690 uA at sf | within 5 % |
 | read current, tt and ss | 41.47 and 17.35 uA | I_RA I_RD / (I_RA + I_RD) from the saturation currents of the fit tables: 40.66 and 19.34 uA (tests/test_cell_currents.py) | within 20 % |
 | leakage, tt, ff and fs | 0.239, 60.3 and 88.7 pA with Q = 0 | the off currents of PU1, PD2 and PG1 from the fit tables: 0.227, 58.2 and 86.5 pA, and the same for Q = 1 with PU2, PD1 and PG2 | within 25 % |
 
