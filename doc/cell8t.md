@@ -140,7 +140,7 @@ At low supply the rule decides the figure. We ran benches/hold.sp on the schemat
 
 The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.
 
-The benches added with the N-curve were checked the same way at commit 0f85abe, on the schematic:
+The benches added with the N-curve were checked the same way on the schematic, by the tests named in the table. The figures come from runs at commit 0f85abe, and those of the SINM and WTI row from a run at commit bab0f58, where that test was added.
 
 | figure | bench | second method | agreement |
 |---|---|---|---|
