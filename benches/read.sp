@@ -30,6 +30,8 @@ set wr_vecnames
 alter rforceq = 1
 dc vforceq 0 $supply 1m
 wrdata forced_q.txt v(q) v(qb)
+let rbl_ua = -1e6 * i(vrbl)[0]
+echo "rbl_ua = $&rbl_ua"
 
 * QB FORCED, Q READ
 alter rforceq = 1e12

@@ -15,7 +15,7 @@ Bench = namedtuple("Bench", "deck post printed")  # deck under the root, post-pr
 
 BENCHES = {
     "hold": Bench("benches/hold.sp", snm.figures, ()),
-    "read": Bench("benches/read.sp", snm.figures, ()),
+    "read": Bench("benches/read.sp", snm.figures, ("rbl_ua",)),
     "ncurve": Bench("benches/ncurve.sp", ncurve.figures, ()),
     "write": Bench("benches/write.sp", None, ("trip_q1_mv", "trip_q0_mv", "trip_mv", "margin_mv")),
 }

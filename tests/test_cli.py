@@ -34,8 +34,8 @@ def test_unknown_cell_is_refused():
 def test_bench_prints_figures_by_corner(capsys, tmp_path):
     assert cli.main(["bench", "read", "--corners", "tt", "--out", str(tmp_path)]) == 0
     header, row = capsys.readouterr().out.splitlines()
-    assert header.split() == ["read", "snm_mv", "snm_low_mv", "snm_high_mv", "crossings"]
-    assert row.split()[0] == "tt" and 400 < float(row.split()[1]) < 600
+    assert header.split() == ["read", "rbl_ua", "snm_mv", "snm_low_mv", "snm_high_mv", "crossings"]
+    assert row.split()[0] == "tt" and 400 < float(row.split()[2]) < 600
     assert (tmp_path / "read/tt/forced_q.txt").exists()
 
 

@@ -56,13 +56,17 @@ def test_snm_against_noise_sources(tmp_path, bench, bias):
 
 
 # With no current into a gate at dc, the read stack cannot load QB, so the read butterfly is the
-# hold butterfly. sf at -40 C has the smallest hold SNM.
+# hold butterfly. sf at -40 C has the smallest hold SNM. The read bench also prints the RBL
+# current at Q = 0 of its first sweep, which shows that the read port conducts while it runs.
 @pytest.mark.parametrize("corner", ["tt", "sf"])
 def test_read_snm_equals_hold(tmp_path, corner):
     hold = benches.run("hold", corner, NETLIST, tmp_path / "hold")
     read = benches.run("read", corner, NETLIST, tmp_path / "read")
     assert read["crossings"] == hold["crossings"] == 3
     assert read["snm_mv"] == pytest.approx(hold["snm_mv"], abs=1.0)
+
+    stack = benches.run_deck(CASES / "read_current.sp", corner, NETLIST, expect=["iread_ua"])
+    assert read["rbl_ua"] == pytest.approx(stack["iread_ua"], rel=0.01)
 
 
 # LOW SUPPLY

@@ -128,7 +128,7 @@ Standby leakage of one cell, VVSS at VDD (tests/cases/leakage.sp):
 | bench | figure | method |
 |---|---|---|
 | benches/hold.sp | snm_mv, snm_low_mv, snm_high_mv, crossings | Q and then QB forced through a switched 1 ohm resistor, one cell for both halves, squares found by `python3 -m sevit.snm` |
-| benches/read.sp | the same | as hold.sp with RWL at VDD and VVSS at 0 |
+| benches/read.sp | the same, and rbl_ua | as hold.sp with RWL at VDD and VVSS at 0. rbl_ua is the RBL current at Q = 0 of the first sweep, which shows that the read port conducts |
 | benches/ncurve.sp | svnm_mv, sinm_ua, wtv_mv, wti_ua, crossings, and the crossings a_mv, b_mv, c_mv | dc sweep of a source on Q in 1 mV steps, `python3 -m sevit.ncurve` on the current into Q |
 | benches/write.sp | trip_q1_mv, trip_q0_mv, trip_mv, margin_mv | dc sweep of WWL for each write, the second after a reset that changes the stored state and bit lines, and a check that the resting supply current is unchanged across the resets |
 | tests/cases/read_current.sp | iread_ua, rx_mv | operating point with Q = 0 |
