@@ -80,7 +80,7 @@ The N-curve is taken with WWL at VDD and both write bit lines at VDD, the state 
 
 The read current is the current that RBL delivers with RWL at VDD, VVSS at 0 and Q at 0, so that QB holds RD on. RX is the node between RA and RD. The leakage is the current that one cell returns through VSS in standby, with WWL and RWL low and the bit lines, RBL and VVSS at VDD. It is all the cell draws from those lines and VDD together. The leakage deck lowers gmin to 1e-15 S, because ngspice's default of 1 pS puts 1.2 pA across every reverse-biased junction at 1.2 V. That would make the tt figure about 10 pA, against 0.24 pA of device leakage.
 
-<!-- begin: written by doc/cell8t_figures.py at commit d63933f; do not edit -->
+<!-- begin: written by doc/cell8t_figures.py at commit 84b2009; do not edit -->
 Read and hold SNM, same netlist and corner:
 
 | corner | VDD (V) | temperature (C) | hold SNM (mV) | read SNM (mV) | read - hold (mV) | read crossings |
