@@ -4,6 +4,7 @@ cell8t_read.png and cell8t_ncurve.png) from runs on the schematic netlist.
 Run `make netlist` first, then `python doc/cell8t_figures.py` from the project folder with the
 venv's Python. The tables replace the block between the two markers in doc/cell8t.md.
 """
+import os
 import re
 import subprocess
 import sys
@@ -46,7 +47,7 @@ def run_case(deck, corner, expect):
 
 def run_all(corners):
     jobs = [(name, corner) for name in ("hold", "read", "ncurve") for corner in corners]
-    with ThreadPoolExecutor() as pool:
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:  # one ngspice process a core
         benched = {job: pool.submit(benches.run, *job, NETLIST, RUNS / job[0] / job[1]) for job in jobs}
         read = {corner: pool.submit(run_case, "read_current.sp", corner, ["iread_ua", "rx_mv"])
                 for corner in READ_CORNERS}

@@ -59,7 +59,8 @@ def bench(args):
     try:
         names = list(model.corners()) if args.corners == "all" else [
             name.strip() for name in args.corners.split(",") if name.strip()]
-        results = {name: benches.run_corners(name, names, netlist=args.netlist, out=args.out, jobs=args.jobs)
+        results = {name: benches.run_corners(name, names, netlist=args.netlist or benches.NETLIST,
+                                             out=args.out or benches.RUNS, jobs=args.jobs)
                    for name in dict.fromkeys(args.benches)}
     except (benches.BenchError, model.ModelError, SimulationError) as error:
         print(f"sevit bench: {error}", file=sys.stderr)
@@ -105,9 +106,8 @@ def main(argv=None):
     benched = commands.add_parser("bench", help="run cell benches at corners of the limits file")
     benched.add_argument("benches", nargs="+", choices=["hold", "read", "ncurve", "write"])
     benched.add_argument("--corners", default="all", help="corner names, comma-separated, or all (the default)")
-    benched.add_argument("--netlist", type=Path, default=ROOT / "build/netlist/cell8t.spice",
-                         help="cell8t netlist (default the schematic's)")
-    benched.add_argument("--out", type=Path, default=ROOT / "build/bench", help="folder for the run folders")
+    benched.add_argument("--netlist", type=Path, help="cell8t netlist (default the schematic's)")
+    benched.add_argument("--out", type=Path, help="folder for the run folders (default build/bench)")
     benched.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
     benched.set_defaults(run=bench)
 
