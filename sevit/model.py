@@ -290,11 +290,13 @@ def table(corner, folder=None, temp=None, limits=LIMITS):
     stamp = path.stat().st_mtime_ns if path.exists() else None
     fitted = _cached(path, stamp, corner)
     wanted = known[corner]
-    if (fitted.header.get("process"), fitted.temp, fitted.header.get("corner_vdd")) != (
-            wanted["process"], wanted["temp"], wanted["vdd"]):
-        raise ModelError(f"{path} was fitted for {fitted.header.get('process')} at {fitted.temp} C, while"
-                         f" {Path(limits).name} now gives {wanted['process']} at {wanted['temp']} C;"
-                         " run `make fit` again")
+    pairs = {"process": (fitted.header.get("process"), wanted["process"]),
+             "temperature": (fitted.temp, wanted["temp"]),
+             "corner supply": (fitted.header.get("corner_vdd"), wanted["vdd"])}
+    changed = [f"{name} {got!r} where {Path(limits).name} gives {want!r}"
+               for name, (got, want) in pairs.items() if got != want]
+    if changed:
+        raise ModelError(f"{path} was fitted with {', '.join(changed)}; run `make fit` again")
     if temp is not None and abs(temp - fitted.temp) > 1e-9:
         raise ModelError(f"temperature {temp:g} C is outside the tables: corner {corner} is fitted at"
                          f" {fitted.temp:g} C only")

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 from sevit import benches, model, netlist, ngspice
 
@@ -36,7 +37,26 @@ def test_read_current_against_saturation_currents(corner):
     rd = table.current(cell["RD"].kind, cell["RD"].w, cell["RD"].l, vdd, vdd, 0.0)
 
     assert figures["iread_ua"] == pytest.approx(1e6 * ra * rd / (ra + rd), rel=0.2)
-    assert 0 < figures["rx_mv"] < 500
+
+
+# RA runs from RBL to RX with its source raised by RX, and RD from RX to VVSS, both with the
+# full supply on their gates. RX settles where the two currents are equal, which the fit tables
+# place at 196.9 mV at tt and 149.7 mV at ss.
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_rx_against_current_balance(corner):
+    figures = run_case(CASES / "read_current.sp", corner, ["iread_ua", "rx_mv"])
+    table, vdd = model.table(corner), model.corners()[corner]["vdd"]
+    ra, rd = devices()["RA"], devices()["RD"]
+
+    def access(rx):
+        return table.current(ra.kind, ra.w, ra.l, vdd - rx, vdd - rx, rx)
+
+    def driver(rx):
+        return table.current(rd.kind, rd.w, rd.l, vdd, rx, 0.0)
+
+    rx = brentq(lambda node: access(node) - driver(node), 0.001, vdd / 2, xtol=1e-6)
+    assert figures["rx_mv"] == pytest.approx(1000 * rx, rel=0.05)
+    assert figures["iread_ua"] == pytest.approx(1e6 * driver(rx), rel=0.05)
 
 
 def test_read_current_refuses_wrong_state(tmp_path):

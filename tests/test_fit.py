@@ -86,13 +86,32 @@ def test_gate_capacitance_against_oxide_and_ac(tmp_path):
     assert 1.0 <= saturated / measured["gate_p"] < 1.06
 
 
-def test_drain_capacitance_against_a_fresh_deck(tmp_path):
+def xschem_line(name, nodes, path=ROOT / "build/netlist/cell8t.spice"):
+    """One device of the cell's netlist as xschem wrote it, continuation lines joined and its
+    nodes replaced, so that the reference does not share fit.instance() with the tables."""
+    joined = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip():
+            joined.append(line.strip())
+    found = [line for line in joined if line.split()[0].upper() == name.upper()]
+    assert len(found) == 1, f"{path} holds {len(found)} lines of {name}"
+    words = found[0].split()
+    assert "ad=" in found[0] and "pd=" in found[0], found[0]
+    return " ".join(["x1", *nodes, *words[5:]])
+
+
+# PG1 is the cell's nfet_01v8 0.84/0.15, drain on WBL, with the diffusion geometry that xschem
+# gives it. Its drain junction at 0.625 V is 0.436 fF at tt.
+def test_drain_capacitance_against_the_schematic_device(tmp_path):
     table = model.table("tt")
     deck = "\n".join([
         "vg g 0 0", "vd d 0 0.625",
-        fit.instance("x1", "d", "g", "0", "0", "nfet_01v8", 0.84, 0.15),
+        xschem_line("XPG1", ["d", "g", "0", "0"]),
         ".control", "op", "echo junction = $&@m.x1.msky130_fd_pr__nfet_01v8[capbd]", ".endc", ".end"])
     measured = ngspice.run(deck, title="drain junction capacitance", folder=tmp_path, expect=["junction"])
+    assert 0.3e-15 < measured["junction"] < 0.6e-15
     assert abs(table.drain_capacitance("nfet_01v8", 0.84, 0.15, 0.625) / measured["junction"] - 1) < 0.01
     assert table.drain_capacitance("nfet_01v8", 0.84, 0.15, 0.0) > table.drain_capacitance("nfet_01v8", 0.84, 0.15, 1.2)
 

@@ -58,3 +58,18 @@ def test_sweep_with_points_missing_fails(tmp_path):
     raw_file(tmp_path / "raise00_fine.raw", names, [row])
     with pytest.raises(fit.FitError, match=r"1 bias points at source raise 0 mV, 2006 expected"):
         fit.assemble(tmp_path, [("nfet_01v8", 0.42, 0.15)])
+
+
+# The sweeps of the second source raise (25 mV) written where the first (0 mV) belongs. Every
+# point is on the grid and both files are whole, so only the source voltage tells them apart.
+def test_sweep_at_the_wrong_source_raise_fails(tmp_path):
+    raised = fit.RAISE[1] / 1000
+    names = ["v(v-sweep)", "v(ngate)", "v(ndrain)", "v(nsource)", "i(vi0)"] + [
+        f"@m.x0.msky130_fd_pr__nfet_01v8[{name}]" for name in ("cgg", "cgso", "cgdo", "cgbo", "capbd")]
+    for suffix, drains in (("", [0] + list(range(fit.DRAIN_STEP, fit.TOP + 1, fit.DRAIN_STEP))),
+                           ("_fine", fit.FINE_DRAIN)):
+        rows = [[gate / 1000, gate / 1000, raised + drain / 1000, raised, 1e-9] + [1e-16] * 5
+                for drain in drains for gate in fit.GATE]
+        raw_file(tmp_path / f"raise00{suffix}.raw", names, rows)
+    with pytest.raises(fit.FitError, match=r"raise00.raw: the source sits at 0.025 V, not at 0 V"):
+        fit.assemble(tmp_path, [("nfet_01v8", 0.42, 0.15)])

@@ -164,11 +164,17 @@ def test_table_of_another_corner_fails(tmp_path, arrays):
         model.table("ss", folder=write(tmp_path, arrays, name="ss").parent)
 
 
-def test_table_fitted_at_another_temperature_than_the_limits_fails(tmp_path, arrays):
+# Each of the three fields that tie a table to its corner is refused on its own
+@pytest.mark.parametrize("field, value, named", [
+    ("temp", 25, r"temperature 25 where sram8t.limits.toml gives 27"),
+    ("process", "ss", r"process 'ss' where sram8t.limits.toml gives 'tt'"),
+    ("corner_vdd", 1.08, r"corner supply 1.08 where sram8t.limits.toml gives 1.2"),
+])
+def test_table_fitted_for_another_corner_than_the_limits_fails(tmp_path, arrays, field, value, named):
     header = json.loads(str(arrays["header"]))
-    header["temp"] = 25
+    header[field] = value
     arrays["header"] = np.array(json.dumps(header))
-    with pytest.raises(model.ModelError, match=r"run `make fit` again"):
+    with pytest.raises(model.ModelError, match=rf"{named}; run `make fit` again"):
         model.table("tt", folder=write(tmp_path, arrays).parent)
 
 

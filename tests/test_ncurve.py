@@ -34,9 +34,9 @@ def run_ncurve(folder):
 
 # Five crossings at the places that the schematic gave at sf, -40 C and 1.2 V (design review R-5),
 # with a second dip between B and C after the first.
-def five(first_dip, second_dip):
-    return curve([(0.0, -120e-6), (0.228, 0.0), (0.32, 50e-6), (0.404, 0.0), (0.48, first_dip), (0.559, 0.0),
-                  (0.67, 2e-6), (0.780, 0.0), (1.0, second_dip), (1.2, 0.0)])
+def five(first_dip, second_dip, bump=2e-6, start=-120e-6):
+    return curve([(0.0, start), (0.228, 0.0), (0.32, 50e-6), (0.404, 0.0), (0.48, first_dip), (0.559, 0.0),
+                  (0.67, bump), (0.780, 0.0), (1.0, second_dip), (1.2, 0.0)])
 
 
 @pytest.mark.parametrize("first_dip, second_dip", [(-4e-6, -1e-6), (-1e-6, -4e-6)])
@@ -49,6 +49,20 @@ def test_five_crossings(first_dip, second_dip):
     assert result.svnm == pytest.approx(0.176, abs=1e-6)
     assert result.sinm == pytest.approx(50e-6, rel=1e-6)
     assert result.wtv == pytest.approx(0.796, abs=1e-6)
+    assert result.wti == pytest.approx(-4e-6, rel=1e-6)
+
+
+# SINM is taken before B and WTI after it. A bump between B and C taller than the peak before B,
+# and a start below A deeper or shallower than the trough after B, must leave both figures alone.
+# The current between A and B is positive by the crossing rule, so the only dip before B lies
+# before A.
+@pytest.mark.parametrize("bump, start", [(80e-6, -120e-6), (80e-6, -2e-6), (2e-6, -2e-6)],
+                         ids=["tall_bump_deep_start", "tall_bump_shallow_start", "low_bump_shallow_start"])
+def test_windows_part_at_b(bump, start):
+    result = ncurve.measure(five(-4e-6, -1e-6, bump, start))
+    assert result.crossings == 5
+    assert result.b == pytest.approx(0.404, abs=1e-6)
+    assert result.sinm == pytest.approx(50e-6, rel=1e-6)
     assert result.wti == pytest.approx(-4e-6, rel=1e-6)
 
 

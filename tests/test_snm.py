@@ -71,18 +71,25 @@ def test_unequal_lobes():
     assert high == pytest.approx(0.4125, abs=1e-6)
 
 
-def test_unequal_lobes_mirrored(tmp_path):
+def test_unequal_lobes_mirrored():
     curves = butterfly(inverter(0.45, 0.55, 1.2), inverter(0.4, 0.8, 1.2), 1.2)
     low, high, crossings = snm.measure(*mirrored(*curves))
     assert crossings == 3
     assert low == pytest.approx(0.4125, abs=1e-6)
     assert high == pytest.approx(0.4625, abs=1e-6)
 
-    write(tmp_path, *mirrored(*curves))
+
+# snm_mv is the smaller lobe, whichever of the two it is
+@pytest.mark.parametrize("flip, printed", [
+    (False, ["snm_mv = 412.50", "snm_low_mv = 462.50", "snm_high_mv = 412.50", "crossings = 3"]),
+    (True, ["snm_mv = 412.50", "snm_low_mv = 412.50", "snm_high_mv = 462.50", "crossings = 3"]),
+], ids=["high_smaller", "low_smaller"])
+def test_unequal_lobes_printed(tmp_path, flip, printed):
+    curves = butterfly(inverter(0.45, 0.55, 1.2), inverter(0.4, 0.8, 1.2), 1.2)
+    write(tmp_path, *(mirrored(*curves) if flip else curves))
     done = run_snm(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.split("\n")[:4] == ["snm_mv = 412.50", "snm_low_mv = 412.50", "snm_high_mv = 462.50",
-                                            "crossings = 3"]
+    assert done.stdout.split("\n")[:4] == printed
 
 
 # SYNTHETIC BUTTERFLIES
