@@ -140,7 +140,7 @@ At low supply the rule decides the figure. We ran benches/hold.sp on the schemat
 
 The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.
 
-The benches added with the N-curve were checked the same way on the schematic, by the tests named in the table. The figures come from runs at commit 0f85abe, and those of the SINM and WTI row from a run at commit bab0f58, where that test was added.
+The benches added with the N-curve were checked the same way on the schematic, by the tests named in the table. The figures come from runs at commit 0f85abe, those of the SINM and WTI row from a run at commit bab0f58, and those of the RX row from the steps of that test, run at commit bc6562c, where it was added.
 
 | figure | bench | second method | agreement |
 |---|---|---|---|
@@ -149,6 +149,7 @@ The benches added with the N-curve were checked the same way on the schematic, b
 | N-curve A, B, C, sf | 174.2, 364.9 and 1080.0 mV, five crossings | 174.2, 364.9 and 1080.0 mV, five meeting points | within 5 mV |
 | N-curve SINM and WTI, tt and sf | 45.53 and -0.815 uA at tt, 40.30 and -0.690 uA at sf | the current of PD1 less those of PG1 and PU1, from the fit tables at the bench's Q and QB: 45.53 and -0.814 uA at tt, 40.30 and -0.690 uA at sf | within 5 % |
 | read current, tt and ss | 41.47 and 17.35 uA | I_RA I_RD / (I_RA + I_RD) from the saturation currents of the fit tables: 40.66 and 19.34 uA (tests/test_cell_currents.py) | within 20 % |
+| RX, tt and ss | 196.95 and 149.69 mV | the node where the currents of RA (source raised by RX) and RD (in its linear region) from the fit tables are equal: 196.94 and 149.69 mV, carrying 41.47 and 17.35 uA (tests/test_cell_currents.py) | within 5 % |
 | leakage, tt, ff and fs | 0.239, 60.3 and 88.7 pA with Q = 0 | the off currents of PU1, PD2 and PG1 from the fit tables: 0.227, 58.2 and 86.5 pA, and the same for Q = 1 with PU2, PD1 and PG2 | within 25 % |
 
 The stack estimate treats both read devices as saturated. In the cell RD runs in its linear region with RX at 197 mV (tt), and RA runs with its source raised by that much, so the simulated current is 2 % above the estimate at tt and 10 % below it at ss. The leakage of the cell is 2 to 5 % above the sum of the three off currents, and the rest is the leakage of the junctions that hold VDD against the substrate.

@@ -36,9 +36,11 @@ A bias point that would put a terminal above 1.45 V is left out. Because the gat
 
 Besides the current, each table holds the gate capacitance over gate voltage and VDS with the source on the rail, and the drain junction capacitance over VDS (capbd). The gate capacitance is the sum of ngspice's cgg, cgso, cgdo and cgbo. In the linear region and below threshold that sum equals the gate capacitance from an ac analysis to 0.01 %. In saturation it ran above it, by 2.6 % for an nfet_01v8 0.84/0.15 at VGS = VDS = 1.0 V and by 4.1 % for a pfet_01v8 0.42/0.25 at VSG 1.2 V and VSD 1.0 V. The cause was not traced.
 
+The drain junction capacitance is checked against an operating point of PG1 as xschem writes it into build/netlist/cell8t.spice, because a reference built with the fit's own instance line would share any error in its diffusion geometry. For the nfet_01v8 0.84/0.15 at tt and a drain at 0.625 V both give 0.436 fF (the steps of tests/test_fit.py, run at commit bc6562c). With the drain and source areas of the fit's instance line doubled and the tt table fitted again, the table gave 0.686 fF and the test failed.
+
 ## Interpolation
 
-sevit/model.py interpolates in bias only, with monotone cubic (Fritsch-Carlson) steps along VDS, then the source raise, then the gate. Along the gate and the source raise it works on the logarithm of the current wherever the four points of a step are positive. Along VDS it works on the current itself, because the current falls to zero at VDS = 0. The plan asked for the logarithm below threshold only. On the 18 off-grid points of tests/test_fit.py at fs_cold, switching to the current above 100 nA per square left a 6.1 % error on an nfet_01v8_lvt 0.42/0.15 at VGS 0.81 V on a 0.625 V source raise, and the logarithm everywhere left 1.8 %. The model never extrapolates. A size off the menu, a corner that the limits file does not name, a temperature other than the corner's and a bias outside the table each raise an error that names it. A query needs the whole grid cell around it, so at the top of the table the drain must stay one grid step below 1.45 V. Every bias of a cell at 1.32 V is inside.
+sevit/model.py interpolates in bias only, with monotone cubic (Fritsch-Carlson) steps along VDS, then the source raise, then the gate. Along the gate and the source raise it works on the logarithm of the current wherever the four points of a step are positive. Along VDS it works on the current itself, because the current falls to zero at VDS = 0. The plan asked for the logarithm below threshold only. On the 18 off-grid points of tests/test_fit.py at fs_cold, switching to the current above 100 nA per square left a 6.1 % error on an nfet_01v8_lvt 0.42/0.15 at VGS 0.81 V on a 0.625 V source raise, and the logarithm everywhere left 1.8 %. The model never extrapolates. A size off the menu, a corner that the limits file does not name, a temperature other than the corner's, a table fitted for another process, temperature or corner supply than the limits file gives, and a bias outside the table each raise an error that names it. A query needs the whole grid cell around it, so at the top of the table the drain must stay one grid step below 1.45 V. Every bias of a cell at 1.32 V is inside.
 
 ## Accuracy
 
