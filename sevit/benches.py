@@ -4,7 +4,7 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sevit import model, ncurve, ngspice, snm
+from sevit import model, ncurve, ngspice, retention, snm
 from sevit.wrdata import CurveError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +18,7 @@ BENCHES = {
     "read": Bench("benches/read.sp", snm.figures, ("rbl_ua",)),
     "ncurve": Bench("benches/ncurve.sp", ncurve.figures, ()),
     "write": Bench("benches/write.sp", None, ("trip_q1_mv", "trip_q0_mv", "trip_mv", "margin_mv")),
+    "retention": Bench("benches/retention.sp", retention.figures, ()),
 }
 
 
@@ -25,33 +26,45 @@ class BenchError(RuntimeError):
     pass
 
 
-def run_deck(deck, corner, netlist=NETLIST, folder=None, expect=(), limits=model.LIMITS):
-    """Run a deck on one cell netlist at one corner of the limits file, and return its figures."""
+def settings(corner, limits=model.LIMITS):
+    """Process, supply and temperature of a corner of the limits file, as run_deck takes them."""
     known = model.corners(limits)
     if corner not in known:
         raise BenchError(f"corner {corner} is not in {Path(limits).name} ({', '.join(known)})")
+    chosen = known[corner]
+    return {"process": chosen["process"], "vdd": chosen["vdd"], "temp": chosen["temp"]}
+
+
+def run_deck(deck, corner, netlist=NETLIST, folder=None, expect=(), limits=model.LIMITS, seed=None):
+    """Run a deck on one cell netlist at a corner, and return its figures.
+
+    corner is a name of the limits file or a dict of process, vdd and temp. With a seed the
+    process runs with the kit's mismatch.
+    """
+    chosen = corner if isinstance(corner, dict) else settings(corner, limits)
     if not Path(netlist).exists():
         raise BenchError(f"no netlist at {netlist}; run `make netlist` first")
-    settings = known[corner]
-    return ngspice.bench(deck, folder=folder, netlists=[netlist], expect=expect,
-                         section=settings["process"], vdd=settings["vdd"], temp=settings["temp"])
+    section = chosen["process"] + ("_mm" if seed is not None else "")
+    return ngspice.bench(deck, folder=folder, netlists=[netlist], expect=expect, section=section,
+                         vdd=chosen["vdd"], temp=chosen["temp"], seed=seed)
 
 
-def run(name, corner, netlist=NETLIST, folder=None, limits=model.LIMITS):
+def run(name, corner, netlist=NETLIST, folder=None, limits=model.LIMITS, seed=None):
     """Figures of one bench at one corner, with its post-processing."""
     if name not in BENCHES:
         raise BenchError(f"no bench {name} ({', '.join(BENCHES)})")
     bench = BENCHES[name]
     if folder is None:
         with tempfile.TemporaryDirectory(prefix=f"sevit-{name}-") as scratch:
-            return run(name, corner, netlist, scratch, limits)
+            return run(name, corner, netlist, scratch, limits, seed)
 
-    figures = run_deck(ROOT / bench.deck, corner, netlist, folder, bench.printed, limits)
+    figures = run_deck(ROOT / bench.deck, corner, netlist, folder, bench.printed, limits, seed)
     if bench.post:
         try:
             figures.update(bench.post(folder))
         except CurveError as error:
-            raise BenchError(f"{name} at {corner}: {error}") from None
+            where = corner if isinstance(corner, str) else "{process} {vdd} V {temp} C".format(**corner)
+            raise BenchError(f"{name} at {where}: {error}") from None
     return figures
 
 

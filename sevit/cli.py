@@ -104,7 +104,7 @@ def main(argv=None):
     fitted.set_defaults(run=fit)
 
     benched = commands.add_parser("bench", help="run cell benches at corners of the limits file")
-    benched.add_argument("benches", nargs="+", choices=["hold", "read", "ncurve", "write"])
+    benched.add_argument("benches", nargs="+", choices=["hold", "read", "ncurve", "write", "retention"])
     benched.add_argument("--corners", default="all", help="corner names, comma-separated, or all (the default)")
     benched.add_argument("--netlist", type=Path, help="cell8t netlist (default the schematic's)")
     benched.add_argument("--out", type=Path, help="folder for the run folders (default build/bench)")

@@ -16,9 +16,14 @@ GAP_FLOOR = 1e-5
 Butterfly = namedtuple("Butterfly", "low high crossings")  # square sides in volts, crossing count
 
 
-def read_curve(path, forced):
-    """Return the (v(q), v(qb)) points of one half of the butterfly, in sweep order."""
-    columns = read_columns(path, ["v(q)", "v(qb)"], MINIMUM_POINTS)
+def read_curve(path, forced, least_fall=0.5, columns=None):
+    """Return the (v(q), v(qb)) points of one half of the butterfly, in sweep order.
+
+    The read node must fall by least_fall times the span of the sweep. Below the retention
+    voltage an inverter has no gain, so the retention bench asks only that it falls.
+    """
+    if columns is None:
+        columns = read_columns(path, ["v(q)", "v(qb)"], MINIMUM_POINTS)
     points = list(zip(columns["v(q)"], columns["v(qb)"]))
 
     # The forced node must rise through the sweep and the other node must fall, so a file left
@@ -29,7 +34,8 @@ def read_curve(path, forced):
     span = driven[-1] - driven[0]
     if span <= 0 or any(later < earlier for earlier, later in zip(driven, driven[1:])):
         raise CurveError(f"{path}: v({forced}) is not swept upwards")
-    if read[0] - read[-1] < span / 2:
+    fall = read[0] - read[-1]
+    if fall <= 0 or fall < span * least_fall:
         raise CurveError(f"{path}: the read node does not fall across the sweep, not an inverter curve")
     return points
 

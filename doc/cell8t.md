@@ -62,6 +62,13 @@ All figures come from the run `.ci/run` on a clean clone of commit 9bdbac9 (`sig
 
 Every row of the cell is met with at least 76 mV to spare. The same margin means that a fourfold pull-up (the planted fault pullup_4x) still leaves 222.3 mV at fs and 194.3 mV for the worst sample at fs_cold, so neither fault entry is caught at these sizes. Both stay in signoff/pending until sizing for least area narrows the margin.
 
+## Retention and the crossings of the ranges
+
+<!-- begin: written by doc/cell8t_corners.py at no run yet; do not edit -->
+<!-- end: written by doc/cell8t_corners.py -->
+
+![retention voltage over mismatch](cell8t_retention.png)
+
 ## Read, N-curve, read current and leakage
 
 These benches carry no row of the specification, so signoff does not run them. `sevit bench read ncurve` runs them at every corner of the limits file, and doc/cell8t_figures.py runs them together with the two decks of tests/cases and writes the tables below and the plots beside this file. The tables and plots here were written by `python doc/cell8t_figures.py` on 2026-12-25, at the commit that the block names. All of them run on the schematic netlist, in ngspice's HSPICE mode as signoff runs its benches.
