@@ -1,0 +1,49 @@
+from pathlib import Path
+
+import pytest
+
+from sevit import benches, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+NETLIST = benches.NETLIST
+HELD = ["q0_low", "qb0_low", "q1_low", "qb1_low", "q0_end", "q1_end"]
+
+
+@pytest.fixture(scope="module")
+def retention(tmp_path_factory):
+    return benches.run("retention", "tt", NETLIST, tmp_path_factory.mktemp("retention"))
+
+
+def held_at(low_mv, folder):
+    deck = (CASES / "retention_transient.sp").read_text().replace(".param low=0.5", f".param low={low_mv / 1000}")
+    assert f".param low={low_mv / 1000}" in deck
+    (folder / "deck").mkdir()
+    (folder / "deck/retention_transient.sp").write_text(deck)
+    return ngspice.bench(folder / "deck/retention_transient.sp", folder=folder / "run", netlists=[NETLIST],
+                         expect=HELD)
+
+
+# SCHEMATIC AT TT
+# The butterfly crosses three times down to 0.13 V, where its lobes are 0.89 mV, under the 1 mV
+# that counts, and once at 0.12 V.
+def test_retention_at_tt(retention):
+    assert retention["drv_mv"] == pytest.approx(140, abs=1e-6)
+    assert retention["steps"] == 116
+    assert retention["drv_snm_low_mv"] == pytest.approx(retention["drv_snm_high_mv"], rel=0.02)
+
+
+# TRANSIENT
+@pytest.mark.parametrize("offset_mv", [20, 0])
+def test_state_kept_at_and_above_retention(retention, tmp_path, offset_mv):
+    nodes = held_at(retention["drv_mv"] + offset_mv, tmp_path)
+    assert nodes["qb0_low"] - nodes["q0_low"] > 0.05
+    assert nodes["q1_low"] - nodes["qb1_low"] > 0.05
+    assert nodes["q0_end"] < 0.1 * 1.2
+    assert nodes["q1_end"] > 0.9 * 1.2
+
+
+def test_state_lost_below_retention(retention, tmp_path):
+    nodes = held_at(retention["drv_mv"] - 20, tmp_path)
+    assert abs(nodes["qb0_low"] - nodes["q0_low"]) < 0.003
+    assert abs(nodes["q1_low"] - nodes["qb1_low"]) < 0.003

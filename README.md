@@ -34,7 +34,7 @@ The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
 | command | does |
 |---|---|
 | `sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2` | sweeps every size of spec/sizes.toml at each corner into build/fit/, one table per corner (`make fit`, which `make test` needs) |
-| `sevit bench read ncurve` | runs cell benches on the schematic netlist at every corner of the limits file (`--corners tt,sf` for some) and prints their figures; run folders under build/bench/ |
+| `sevit bench read ncurve` | runs cell benches (hold, read, ncurve, write, retention) on the schematic netlist at every corner of the limits file (`--corners tt,sf` for some) and prints their figures; run folders under build/bench/ |
 | `sevit layout cell` | writes build/gds/cell8t.gds from build/netlist/cell8t.spice |
 | `sevit layout array` | writes build/gds/cell8t_2x2.gds, four cells mirrored about their shared edges |
 | `sevit netlist cell8t_2x2` | writes build/netlist/cell8t_2x2.spice, the schematic of that array |
