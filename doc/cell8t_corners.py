@@ -36,7 +36,14 @@ METADATA = {"Software": None, "Comment": "written by doc/cell8t_corners.py from 
 
 # Seeds of our own, apart from the 1 to 40 that signoff gives its samples
 SEEDS = range(20001, 20041)
-SAMPLED = ("tt", "sf")
+
+# SAMPLED CORNERS
+# ss at -40 C is a crossing, sampled because its nominal retention voltage equals that of sf
+SAMPLED = {
+    "tt": {"process": "tt", "vdd": 1.2, "temp": 27},
+    "sf": {"process": "sf", "vdd": 1.08, "temp": -40},
+    "ss_-40C": {"process": "ss", "vdd": 1.08, "temp": -40},
+}
 
 # CROSSINGS
 # Supply and temperature ranges crossed where the limits file runs only one end
@@ -73,9 +80,11 @@ def bounds(limits=model.LIMITS):
 def run_all(netlist, jobs):
     known = model.corners()
     work = {}
-    for corner in SAMPLED:
+    for name, corner in SAMPLED.items():
+        if name in known and any(known[name][key] != corner[key] for key in corner):
+            raise SystemExit(f"corner {name} is not the one of {model.LIMITS.name}")
         for seed in SEEDS:
-            work[("retention", corner, seed)] = known[corner]
+            work[("retention", name, seed)] = corner
     for process, temp, vdd in CROSSINGS:
         for bench in CROSSING_BENCHES:
             work[(bench, f"{process}_{temp}C_{vdd:.2f}V", None)] = {"process": process, "vdd": vdd, "temp": temp}
@@ -109,7 +118,8 @@ def tables(results, rows):
     for corner in SAMPLED:
         values = [results[("retention", corner, seed)]["drv_mv"] for seed in SEEDS]
         worst = max(SEEDS, key=lambda seed: results[("retention", corner, seed)]["drv_mv"])
-        sample_rows.append([corner, f"{len(values)}", f"{SEEDS[0]} to {SEEDS[-1]}", f"{min(values):.0f}",
+        settings = SAMPLED[corner]
+        sample_rows.append([settings["process"], f"{settings['vdd']:.2f}", f"{settings['temp']}", f"{len(values)}", f"{SEEDS[0]} to {SEEDS[-1]}", f"{min(values):.0f}",
                             f"{statistics.mean(values):.1f}", f"{statistics.stdev(values):.1f}",
                             judged(max(values), rows["retention.drv_mv"]), f"{worst}"])
 
@@ -122,7 +132,7 @@ def tables(results, rows):
                               judged(kept["drv_mv"], rows["retention.drv_mv"])])
 
     lines = ["Retention voltage over mismatch, 40 samples a corner:", ""]
-    lines += table(["corner", "samples", "seeds", "least (mV)", "mean (mV)", "standard deviation (mV)",
+    lines += table(["process", "VDD (V)", "temperature (C)", "samples", "seeds", "least (mV)", "mean (mV)", "standard deviation (mV)",
                     "greatest (mV)", "seed of the greatest"], sample_rows)
     lines += ["", "Hold, write and retention at the crossings of the supply and temperature ranges:", ""]
     lines += table(["process", "VDD (V)", "temperature (C)", "hold SNM (mV)", "hold crossings",
@@ -147,7 +157,9 @@ def histogram(results, limit, path):
     edges = [low - 5 + 10 * step for step in range(round((high - low) / 10) + 2)]
     for corner in SAMPLED:
         values = [results[("retention", corner, seed)]["drv_mv"] for seed in SEEDS]
-        axes.hist(values, bins=edges, alpha=0.6, label=f"{corner}, {len(values)} samples")
+        settings = SAMPLED[corner]
+        axes.hist(values, bins=edges, alpha=0.6,
+                  label=f"{settings['process']}, {settings['temp']} C, {len(values)} samples")
     axes.axvline(limit, color="black", linewidth=0.8, linestyle="--", label=f"stretch row, {limit} mV")
     axes.set(xlabel="retention voltage (mV), 10 mV steps", ylabel="samples",
              title="cell8t retention over mismatch, extracted cell")
