@@ -11,6 +11,13 @@ vwblb wblb vdd 0
 vrbl rbl vdd 0
 vvvss vvss vdd 0
 
+* GMIN
+* Near the retention voltage the devices carry femtoamperes at -40 C. ngspice's default gmin of
+* 1 pS then puts a plateau into each inverter curve, and it raised the nominal figure at ss and
+* -40 C from 310 to 450 mV. With gmin from 1e-15 to 1e-17 S the figure at sf and -40 C stayed
+* at 380 mV, and from 1e-15 to 1e-21 S the one at tt stayed at 100 mV.
+.option gmin=1e-15
+
 * LOOP CUT
 * As in hold.sp: each storage node is driven through its own resistor, 1 ohm to force it and
 * 1 Tohm to leave it free, so a mismatch sample stays the same cell through every step.

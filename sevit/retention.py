@@ -10,8 +10,8 @@ FLOOR = 0.05  # last supply of the bench, V
 SETTLED = 1e-6  # supply values of a step agree to this, V
 
 # A closed lobe counts as holding a state only if it holds a square of 1 mV. Solver tolerances
-# from reltol 1e-3 to 1e-6 and four times the sweep points moved the schematic's lobes at tt by
-# less than 1 uV, so numerical noise cannot make or open a lobe of this size.
+# from reltol 1e-3 to 1e-6 and four times the sweep points moved the schematic's lobes at tt and
+# 0.10 to 0.12 V by less than 1 uV, so numerical noise cannot make or open a lobe of this size.
 LOBE = 1e-3
 
 FILE = re.compile(r"step(\d+)_(q|qb)\.txt$")
