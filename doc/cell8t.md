@@ -59,8 +59,10 @@ All figures come from the run `.ci/run` on a clean clone of commit 9bdbac9 (`sig
 | hold_snm_mc | tt | 40 | 460.5 | 503.6 | 536.4 | at least 150 |
 | hold_snm_mc | sf | 40 | 292.2 | 348.2 | 399.2 | at least 150 |
 | write_margin_mc | fs_cold | 40 | 226.3 | 271.5 | 301.3 | at least 150 |
+| retention, own samples | tt | 40 | 100 | 130.5 | 200 | at most 500, stretch |
+| retention, own samples | sf | 40 | 360 | 397.5 | 420 | at most 500, stretch |
 
-Every row of the cell is met with at least 76 mV to spare, and the stretch row retention (at most 500 mV) with 120 mV at sf. The same margin means that a fourfold pull-up (the planted fault pullup_4x) still leaves 222.3 mV at fs and 194.3 mV for the worst sample at fs_cold, so neither fault entry is caught at these sizes. Both stay in signoff/pending until sizing for least area narrows the margin.
+The two retention rows are not signoff's. doc/cell8t_corners.py drew them at commit 8d6ed40 with seeds of our own, as the retention section describes. Every row of the cell is met with at least 76 mV to spare, and the stretch row retention (at most 500 mV) with 120 mV at sf and 80 mV in the worst sample. The same margin means that a fourfold pull-up (the planted fault pullup_4x) still leaves 222.3 mV at fs and 194.3 mV for the worst sample at fs_cold, so neither fault entry is caught at these sizes. Both stay in signoff/pending until sizing for least area narrows the margin.
 
 ## Retention and the crossings of the ranges
 
