@@ -7,9 +7,7 @@ folder with the venv's Python. The tables replace the block between the two mark
 """
 import argparse
 import os
-import re
 import statistics
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -23,14 +21,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from datasheet_blocks import commit, table, write_block  # noqa: E402
 from sevit import benches, model  # noqa: E402
 
 DATASHEET = ROOT / "doc/cell8t.md"
 PLOT = ROOT / "doc/cell8t_retention.png"
 RUNS = ROOT / "build/corners"
 NETLIST = ROOT / "build/signoff/sram8t/netlists/cell8t.spice"
-BEGIN = "<!-- begin: written by doc/cell8t_corners.py"
-END = "<!-- end: written by doc/cell8t_corners.py -->"
 SOURCES = ("benches", "sevit", "xschem", "signoff")  # what the figures depend on
 METADATA = {"Software": None, "Comment": "written by doc/cell8t_corners.py from build/corners"}
 
@@ -56,13 +53,6 @@ CROSSINGS = [
     ("fs", -40, 1.32),
 ]
 CROSSING_BENCHES = ("hold", "write", "retention")
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *SOURCES], cwd=ROOT,
-                           capture_output=True, text=True)
-    return done.stdout.strip() + (" with local changes" if state.stdout.strip() else "")
 
 
 def bounds(limits=model.LIMITS):
@@ -100,10 +90,6 @@ def run_all(netlist, jobs):
 
 # TABLES
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(row) + " |" for row in rows]
-
 
 def judged(value, row):
     if "min" in row and value < row["min"]:
@@ -113,11 +99,16 @@ def judged(value, row):
     return f"{value:.1f}"
 
 
+def samples(results):
+    """Retention voltage of every sample, by sampled corner and seed."""
+    return {corner: {seed: results[("retention", corner, seed)]["drv_mv"] for seed in SEEDS} for corner in SAMPLED}
+
+
 def tables(results, rows):
     sample_rows = []
-    for corner in SAMPLED:
-        values = [results[("retention", corner, seed)]["drv_mv"] for seed in SEEDS]
-        worst = max(SEEDS, key=lambda seed: results[("retention", corner, seed)]["drv_mv"])
+    for corner, drawn in samples(results).items():
+        values = list(drawn.values())
+        worst = max(drawn, key=drawn.get)
         settings = SAMPLED[corner]
         sample_rows.append([settings["process"], f"{settings['vdd']:.2f}", f"{settings['temp']}", f"{len(values)}", f"{SEEDS[0]} to {SEEDS[-1]}", f"{min(values):.0f}",
                             f"{statistics.mean(values):.1f}", f"{statistics.stdev(values):.1f}",
@@ -140,23 +131,16 @@ def tables(results, rows):
     return lines
 
 
-def replace_block(text, lines, stamp):
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.DOTALL)
-    if not pattern.search(text):
-        raise SystemExit(f"{DATASHEET} has no block between {BEGIN!r} and {END!r}")
-    block = "\n".join([f"{BEGIN} at {stamp}; do not edit -->"] + lines + [END])
-    return pattern.sub(lambda _: block, text)
-
-
 # PLOT
 
 def histogram(results, limit, path):
     figure, axes = plt.subplots(figsize=(6, 3.5))
-    low = min(value["drv_mv"] for key, value in results.items() if key[0] == "retention" and key[2] is not None)
-    high = max(value["drv_mv"] for key, value in results.items() if key[0] == "retention" and key[2] is not None)
+    drawn = samples(results)
+    every = [value for values in drawn.values() for value in values.values()]
+    low, high = min(every), max(every)
     edges = [low - 5 + 10 * step for step in range(round((high - low) / 10) + 2)]
-    for corner in SAMPLED:
-        values = [results[("retention", corner, seed)]["drv_mv"] for seed in SEEDS]
+    for corner, by_seed in drawn.items():
+        values = list(by_seed.values())
         settings = SAMPLED[corner]
         axes.hist(values, bins=edges, alpha=0.6,
                   label=f"{settings['process']}, {settings['temp']} C, {len(values)} samples")
@@ -181,10 +165,10 @@ def main():
         raise SystemExit(f"{args.netlist} is not a netlist extracted by Magic")
 
     rows = bounds()
-    stamp = f"commit {commit()}"
+    stamp = f"commit {commit(ROOT, SOURCES)}"
     results = run_all(args.netlist, args.jobs)
     histogram(results, rows["retention.drv_mv"]["max"], PLOT)
-    DATASHEET.write_text(replace_block(DATASHEET.read_text(), tables(results, rows), stamp))
+    write_block(DATASHEET, "doc/cell8t_corners.py", tables(results, rows), stamp)
     print(f"wrote doc/cell8t.md tables and {PLOT.name} at {stamp}")
 
 

@@ -5,8 +5,6 @@ Run `make netlist` first, then `python doc/cell8t_figures.py` from the project f
 venv's Python. The tables replace the block between the two markers in doc/cell8t.md.
 """
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from datasheet_blocks import commit, table, write_block  # noqa: E402
 from sevit import benches, model, ncurve, snm  # noqa: E402
 
 DATASHEET = ROOT / "doc/cell8t.md"
@@ -28,17 +27,8 @@ NETLIST = benches.NETLIST
 READ_CORNERS = ("tt", "ss")
 LEAKAGE_CORNERS = ("tt", "ff", "fs")
 PLOT_CORNER = "tt"
-BEGIN = "<!-- begin: written by doc/cell8t_figures.py"
-END = "<!-- end: written by doc/cell8t_figures.py -->"
 SOURCES = ("benches", "sevit", "tests/cases", "xschem", "signoff")  # what the figures depend on
 METADATA = {"Software": None, "Comment": "written by doc/cell8t_figures.py from build/bench"}
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *SOURCES], cwd=ROOT,
-                           capture_output=True, text=True)
-    return done.stdout.strip() + (" with local changes" if state.stdout.strip() else "")
 
 
 def run_case(deck, corner, expect):
@@ -59,10 +49,6 @@ def run_all(corners):
 
 
 # TABLES
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
 def tables(corners, benched, read, leakage):
@@ -101,14 +87,6 @@ def tables(corners, benched, read, leakage):
     return lines
 
 
-def replace_block(text, lines, stamp):
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.DOTALL)
-    if not pattern.search(text):
-        raise SystemExit(f"{DATASHEET} has no block between {BEGIN!r} and {END!r}")
-    block = "\n".join([f"{BEGIN} at {stamp}; do not edit -->"] + lines + [END])
-    return pattern.sub(lambda _: block, text)
-
-
 # PLOTS
 
 def butterfly(folder, title, path):
@@ -143,7 +121,7 @@ def ncurve_plot(folder, figures, title, path):
 
 def main():
     corners = list(model.corners())
-    stamp = f"commit {commit()}"
+    stamp = f"commit {commit(ROOT, SOURCES)}"
     benched, read, leakage = run_all(corners)
 
     settings = model.corners()[PLOT_CORNER]
@@ -155,7 +133,7 @@ def main():
               ROOT / "doc/cell8t_read.png")
     ncurve_plot(RUNS / "ncurve" / PLOT_CORNER, curve, f"N-curve, {where}", ROOT / "doc/cell8t_ncurve.png")
 
-    DATASHEET.write_text(replace_block(DATASHEET.read_text(), tables(corners, benched, read, leakage), stamp))
+    write_block(DATASHEET, "doc/cell8t_figures.py", tables(corners, benched, read, leakage), stamp)
     print(f"wrote doc/cell8t.md tables and three plots at {stamp}")
 
 
