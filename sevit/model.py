@@ -45,6 +45,13 @@ def _hermite(x, stencil_x, stencil_y):
     between the middle two. A missing outer point (NaN) gives the one-sided end slope, and two
     missing outer points a straight line.
     """
+    m1, m2 = _slopes(stencil_x, stencil_y)
+    x1, x2 = stencil_x[..., 1], stencil_x[..., 2]
+    return _cubic(x, x1, x2 - x1, stencil_y[..., 1], stencil_y[..., 2], m1, m2)
+
+
+def _slopes(stencil_x, stencil_y):
+    """End slopes of the middle interval of each four-point stencil."""
     x0, x1, x2, x3 = np.moveaxis(stencil_x, -1, 0)
     y0, y1, y2, y3 = np.moveaxis(stencil_y, -1, 0)
     h0, h1, h2 = x1 - x0, x2 - x1, x3 - x2
@@ -56,6 +63,10 @@ def _hermite(x, stencil_x, stencil_y):
         m2 = np.where(np.isnan(d2), _end_slope(d1, d0, h1, h0), m2)
     m1 = np.where(np.isnan(m1), d1, m1)
     m2 = np.where(np.isnan(m2), d1, m2)
+    return m1, m2
+
+
+def _cubic(x, x1, h1, y1, y2, m1, m2):
     t = (x - x1) / h1
     return ((2 * t**3 - 3 * t**2 + 1) * y1 + (t**3 - 2 * t**2 + t) * h1 * m1
             + (-2 * t**3 + 3 * t**2) * y2 + (t**3 - t**2) * h1 * m2)
@@ -132,6 +143,9 @@ class Table:
         self._gate_capacitance = arrays["gate_capacitance"]
         self._drain_capacitance = arrays["drain_capacitance"]
         self._check()
+        self._numbers = {(kind, round(float(w), 6), round(float(l), 6)): number
+                         for number, (kind, w, l) in enumerate(zip(self.devices, self.width, self.length))}
+        self._drain_slopes = {}
 
     def _check(self):
         sizes = len(self.devices)
@@ -175,9 +189,9 @@ class Table:
     def index(self, device, w, l):
         if device not in DEVICES:
             raise ModelError(f"{device} is not a fitted device type ({', '.join(DEVICES)})")
-        for number, (kind, width, length) in enumerate(zip(self.devices, self.width, self.length)):
-            if kind == device and abs(width - w) < 1e-6 and abs(length - l) < 1e-6:
-                return number
+        number = self._numbers.get((device, round(float(w), 6), round(float(l), 6)))
+        if number is not None:
+            return number
         menu = self.sizes(device)
         if not menu:
             raise ModelError(f"{self.path} has no {device}")
@@ -209,16 +223,42 @@ class Table:
                 f"bias outside the table of {device} at {self.corner}: VDS {vds[where]:.4g} V on a source"
                 f" raise of {vsb[where]:.4g} V is within a grid step of the drain's top of {self.top:g} V")
 
-        grid = values[_clip(step, self.raise_axis)[..., :, None, None],
-                      _clip(gate_index, self.gate_axis)[..., None, :, None],
-                      _clip(drain, self.drain_axis)[..., None, None, :]].astype(float)
-        grid = np.where(step_in[..., :, None, None] & gate_in[..., None, :, None]
-                        & drain_in[..., None, None, :], grid, np.nan)
-
-        along_drain = _hermite(vds[..., None, None], drain_x[..., None, None, :], grid)
-        along_raise = _stage(vsb[..., None], step_x[..., None, :], np.moveaxis(along_drain, -1, -2))
+        # DRAIN, THEN SOURCE RAISE, THEN GATE
+        # The drain slopes of every grid interval are worked out once a size. A source on the
+        # rail sits on the first raise point, where the raise step gives back that row.
+        first, second = self._slopes_of(size)
+        start = drain[..., 1]
+        drain_x1 = self.drain_axis[start]
+        drain_h1 = self.drain_axis[start + 1] - drain_x1
+        grounded = not vsb.any()
+        steps = step[..., 1:2] if grounded else step
+        steps_in = step_in[..., 1:2] if grounded else step_in
+        rows = _clip(steps, self.raise_axis)[..., :, None]
+        columns = _clip(gate_index, self.gate_axis)[..., None, :]
+        at = (rows, columns, start[..., None, None])
+        along_drain = _cubic(vds[..., None, None], drain_x1[..., None, None], drain_h1[..., None, None],
+                             values[at].astype(float), values[at[0], at[1], at[2] + 1].astype(float),
+                             first[at], second[at])
+        along_drain = np.where(steps_in[..., :, None] & gate_in[..., None, :], along_drain, np.nan)
+        if grounded:
+            along_raise = along_drain[..., 0, :]
+        else:
+            along_raise = _stage(vsb[..., None], step_x[..., None, :], np.moveaxis(along_drain, -1, -2))
         result = _stage(gate, gate_x, along_raise)
         return result if result.ndim else float(result)
+
+    def _slopes_of(self, size):
+        """Hermite end slopes along VDS of every grid interval of one size, as _hermite finds them."""
+        if size not in self._drain_slopes:
+            axis, values = self.drain_axis, self._current[size].astype(float)
+            stencil = np.arange(len(axis) - 1)[:, None] + np.arange(-1, 3)
+            inside = (stencil >= 0) & (stencil < len(axis))
+            where = _clip(stencil, axis)
+            first, second = _slopes(np.where(inside, axis[where], np.nan),
+                                    np.where(inside, values[..., where], np.nan))
+            pad = np.full(first.shape[:-1] + (1,), np.nan)
+            self._drain_slopes[size] = (np.concatenate([first, pad], axis=-1), np.concatenate([second, pad], axis=-1))
+        return self._drain_slopes[size]
 
     def channel_current(self, device, w, l, vg, vd, vs):
         """Current from drain to source in A, terminals given from the body rail, either order.
