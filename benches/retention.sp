@@ -13,18 +13,19 @@ vvvss vvss vdd 0
 
 * GMIN
 * Near the retention voltage the devices carry femtoamperes at -40 C. ngspice's default gmin of
-* 1 pS then puts a plateau into each inverter curve, and it raised the nominal figure at ss and
-* -40 C from 310 to 450 mV. With gmin from 1e-15 to 1e-17 S the figure at sf and -40 C stayed
-* at 380 mV, and from 1e-15 to 1e-21 S the one at tt stayed at 100 mV.
+* 1 pS puts a plateau into each inverter curve, so it is lowered to the value that the fit tables
+* use. At 1e-17 S the figure at sf moved from 220 to 210 mV and the one at tt stayed at 110 mV.
 .option gmin=1e-15
 
 * LOOP CUT
-* As in hold.sp: each storage node is driven through its own resistor, 1 ohm to force it and
-* 1 Tohm to leave it free, so a mismatch sample stays the same cell through every step.
+* Each storage node is driven through its own resistor, 1 ohm to force it and 1e18 ohm to leave
+* it free, so a mismatch sample stays the same cell through every step. The 1 Tohm of hold.sp is
+* not free here: at -40 C it draws more than the devices carry and held the retention voltage at
+* sf at 380 mV, where the cell holds down to 220 mV.
 vforceq forceq 0 0
-rforceq forceq q 1e12
+rforceq forceq q 1e18
 vforceqb forceqb 0 0
-rforceqb forceqb qb 1e12
+rforceqb forceqb qb 1e18
 
 .control
 op
@@ -51,13 +52,13 @@ while k <= steps
   alter vdd dc = $level
 
   * Q FORCED, QB READ
-  alter rforceqb = 1e12
+  alter rforceqb = 1e18
   alter rforceq = 1
   dc vforceq 0 $level $point
   wrdata step{$tag}_q.txt v(q) v(qb) v(vdd)
 
   * QB FORCED, Q READ
-  alter rforceq = 1e12
+  alter rforceq = 1e18
   alter rforceqb = 1
   dc vforceqb 0 $level $point
   wrdata step{$tag}_qb.txt v(q) v(qb) v(vdd)

@@ -25,9 +25,9 @@ def held_at(low_mv, folder):
 
 
 # SCHEMATIC AT TT
-# The lobes are 1.27 mV at 0.10 V, and the curves cross once at 0.09 V.
+# The lobes are 3.09 mV at 0.11 V and 0.09 mV at 0.10 V, and the curves cross once at 0.09 V.
 def test_retention_at_tt(retention):
-    assert retention["drv_mv"] == pytest.approx(100, abs=1e-6)
+    assert retention["drv_mv"] == pytest.approx(110, abs=1e-6)
     assert retention["steps"] == 116
     assert retention["drv_snm_low_mv"] == pytest.approx(retention["drv_snm_high_mv"], rel=0.02)
 
