@@ -73,6 +73,22 @@ def bench(args):
     return 0
 
 
+def size(args):
+    from sevit import cell, model
+
+    if not args.predict_only:
+        print("sevit size: the search is not written yet; --predict-only prints what the cell equations"
+              " give for the schematic's sizes", file=sys.stderr)
+        return 2
+    try:
+        predicted = cell.predict()
+    except (cell.CellError, model.ModelError) as error:
+        print(f"sevit size: {error}", file=sys.stderr)
+        return 1
+    print(cell.report(predicted))
+    return 0
+
+
 def signoff(args):
     if shutil.which("signoff") is None:
         print("sevit: the signoff command is not on PATH", file=sys.stderr)
@@ -110,6 +126,12 @@ def main(argv=None):
     benched.add_argument("--out", type=Path, help="folder for the run folders (default build/bench)")
     benched.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
     benched.set_defaults(run=bench)
+
+    sized = commands.add_parser("size", help="size a cell from the equations on the fit tables")
+    sized.add_argument("cell", choices=["cell"])
+    sized.add_argument("--predict-only", action="store_true",
+                       help="print the predictions at every corner for the sizes in xschem/cell8t.sch")
+    sized.set_defaults(run=size)
 
     judged = commands.add_parser("signoff", help="run signoff on signoff/sram8t.toml")
     judged.add_argument("--extracted", action="store_true", help="the whole run, with extraction and benches")

@@ -81,6 +81,10 @@ def figures(folder):
         result = measure(points)
     except CurveError as error:
         raise CurveError(f"{path}: {error}") from None
+    return summary(result)
+
+
+def summary(result):
     return {"svnm_mv": 1000 * result.svnm, "sinm_ua": 1e6 * result.sinm, "wtv_mv": 1000 * result.wtv,
             "wti_ua": 1e6 * result.wti, "crossings": result.crossings, "a_mv": 1000 * result.a,
             "b_mv": 1000 * result.b, "c_mv": 1000 * result.c}

@@ -120,7 +120,10 @@ def measure(forced_q, forced_qb):
 def figures(folder):
     """The hold bench's figures from the two halves that a bench run wrote into folder."""
     curves = {node: read_curve(Path(folder) / name, node) for node, name in CURVES.items()}
-    result = measure(curves["q"], curves["qb"])
+    return summary(measure(curves["q"], curves["qb"]))
+
+
+def summary(result):
     return {"snm_mv": 1000 * min(result.low, result.high), "snm_low_mv": 1000 * result.low,
             "snm_high_mv": 1000 * result.high, "crossings": result.crossings}
 

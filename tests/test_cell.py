@@ -1,0 +1,177 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from sevit import cell, model, retention, snm
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build/netlist/cell8t.spice"
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return cell.schematic_sizes(NETLIST)
+
+
+@pytest.fixture(scope="module")
+def tt(sizes):
+    return cell.Cell("tt", sizes)
+
+
+# ROOTS
+
+def test_falling_root_against_brentq():
+    scale = np.array([0.2, 1.0, 5.0, 40.0])
+    offset = np.array([0.001, 0.3, 0.9, 1.199])
+
+    def falling(y):
+        return scale * (offset - y) * (1 + y**2)
+
+    got = cell.falling_root(falling, np.zeros(4), np.full(4, 1.2))
+    for index in range(len(scale)):
+        expected = brentq(lambda y: falling(np.full(4, y))[index], 0.0, 1.2, xtol=1e-12)
+        assert got[index] == pytest.approx(expected, abs=1e-7)
+
+
+def test_falling_root_with_a_root_on_the_bracket_end():
+    assert cell.falling_root(lambda y: 1.2 - y, 0.0, 1.2) == pytest.approx(1.2, abs=1e-9)
+    assert cell.falling_root(lambda y: -y, 0.0, 1.2) == pytest.approx(0.0, abs=1e-9)
+
+
+# REFUSALS
+
+def test_size_off_the_menu_fails_with_the_models_message(sizes):
+    wrong = dict(sizes, PU1=cell.Size("pfet_01v8", 0.43, 0.25))
+    with pytest.raises(model.ModelError, match=r"pfet_01v8 W 0.43 L 0.25 um is not on the menu"):
+        cell.Cell("tt", wrong)
+
+
+def test_corner_not_in_the_limits_fails(sizes):
+    with pytest.raises(model.ModelError, match=r"corner nocorner is not in"):
+        cell.Cell("nocorner", sizes)
+
+
+def test_missing_device_fails(sizes):
+    wrong = {name: size for name, size in sizes.items() if name != "RD"}
+    with pytest.raises(cell.CellError, match=r"no size for RD"):
+        cell.Cell("tt", wrong)
+
+
+def netlist_copy(tmp_path, change):
+    path = tmp_path / "cell8t.spice"
+    path.write_text(change(NETLIST.read_text()))
+    return path
+
+
+def test_netlist_without_a_device_fails(tmp_path):
+    def drop(text):
+        lines = text.splitlines()
+        start = next(index for index, line in enumerate(lines) if line.startswith("XRD "))
+        return "\n".join(lines[:start] + lines[start + 2:]) + "\n"
+
+    with pytest.raises(cell.CellError, match=r"cell8t has no RD"):
+        cell.schematic_sizes(netlist_copy(tmp_path, drop))
+
+
+def test_netlist_with_another_device_type_fails(tmp_path):
+    def retype(text):
+        lines = text.splitlines()
+        start = next(index for index, line in enumerate(lines) if line.startswith("XRD "))
+        lines[start] = lines[start].replace("nfet_01v8_lvt", "nfet_01v8")
+        return "\n".join(lines) + "\n"
+
+    with pytest.raises(cell.CellError, match=r"RD is nfet_01v8, the equations know it as nfet_01v8_lvt"):
+        cell.schematic_sizes(netlist_copy(tmp_path, retype))
+
+
+def test_garbled_netlist_fails(tmp_path):
+    with pytest.raises(cell.CellError, match=r"make netlist"):
+        cell.schematic_sizes(netlist_copy(tmp_path, lambda text: text.replace(".ends", "")))
+
+
+# A CELL THAT CANNOT HOLD
+# At 80 mV the butterfly of the cell at tt crosses once, so the SNM is zero, as the hold bench's
+# closed-lobe rule gives it.
+def test_cell_that_cannot_hold_has_no_margin(tt):
+    figures = tt.hold(supply=0.08)
+    assert figures["crossings"] == 1
+    assert figures["snm_mv"] == 0.0
+
+
+# SHORTCUTS
+# A symmetric latch solves one half where the bias is symmetric and one write direction. The full
+# solve of both halves must give the same figures.
+def test_symmetric_shortcuts_agree_with_the_full_solve(sizes):
+    short = cell.Cell("sf", sizes)
+    full = cell.Cell("sf", sizes)
+    full.symmetric = False
+    assert short.symmetric
+    for function in ("hold", "write", "retention"):
+        got, expected = getattr(short, function)(), getattr(full, function)()
+        for name, value in expected.items():
+            assert got[name] == pytest.approx(value, rel=1e-6, abs=1e-9), (function, name)
+
+
+# HARDER WRITE
+# A wider pull-up on one side holds its node high harder, so the write that pulls that node down
+# trips later. The margin follows the harder write, whichever side it is on.
+@pytest.mark.parametrize("wide", ["PU1", "PU2"])
+def test_margin_follows_the_harder_write(sizes, wide):
+    wider = dict(sizes, **{wide: cell.Size("pfet_01v8", 0.84, 0.25)})
+    figures = cell.Cell("fs", wider).write()
+    harder, easier = ("trip_q1_mv", "trip_q0_mv") if wide == "PU1" else ("trip_q0_mv", "trip_q1_mv")
+    assert figures[harder] > figures[easier] + 10
+    assert figures["trip_mv"] == figures[harder]
+    assert figures["margin_mv"] == pytest.approx(1080 - figures[harder])
+
+
+def test_mirrored_cells_swap_their_trips(sizes):
+    left = cell.Cell("fs", dict(sizes, PU1=cell.Size("pfet_01v8", 0.84, 0.25))).write()
+    right = cell.Cell("fs", dict(sizes, PU2=cell.Size("pfet_01v8", 0.84, 0.25))).write()
+    assert left["trip_q1_mv"] == pytest.approx(right["trip_q0_mv"], abs=0.5)
+    assert left["trip_q0_mv"] == pytest.approx(right["trip_q1_mv"], abs=0.5)
+
+
+# SEARCHES AGAINST SCANS
+
+def test_retention_search_matches_every_step(tt):
+    count = math.floor((tt.vdd - retention.FLOOR) / retention.STEP + 0.5)
+    levels = np.round(tt.vdd - retention.STEP * np.arange(count + 1), 9)
+    butterflies = tt.butterflies(levels, 0.0, levels, levels, cell.SEARCH_POINTS)
+    held = [retention.holds(snm.measure(*halves)) for halves in butterflies]
+    run = held.index(False) - 1
+    assert all(held[:run + 1])
+    assert tt.retention()["drv_mv"] == pytest.approx(1000 * levels[run])
+
+
+def test_write_trip_matches_a_scan(tt):
+    trip = tt.write()["trip_q1_mv"] / 1000
+    scan = trip + np.arange(-20, 21) * 1e-3
+    halves = tt.butterflies(tt.vdd, scan, 0.0, tt.vdd, cell.SEARCH_POINTS)
+    kept = np.array([snm.measure(*pair).crossings >= 3 for pair in halves])
+    assert kept[:20].all() and not kept[21:].any()
+
+
+# THE CALL
+
+def test_predict_only_prints_every_corner():
+    done = subprocess.run([sys.executable, "-m", "sevit", "size", "cell", "--predict-only"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    header, *rows = done.stdout.splitlines()
+    assert header.split()[1:] == list(model.corners())
+    labels = [label for _, _, label in cell.COLUMNS]
+    assert [line[:len(labels[0])] for line in rows[:1]] == [labels[0]]
+    assert sum(any(line.startswith(label) for label in labels) for line in rows) == len(labels)
+
+
+def test_size_without_predict_only_says_it_is_not_written():
+    done = subprocess.run([sys.executable, "-m", "sevit", "size", "cell"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode != 0
+    assert "--predict-only" in done.stderr
