@@ -17,6 +17,14 @@ vvvss vvss vdd 0
 * use. At 1e-17 S the figure at sf moved from 220 to 210 mV and the one at tt stayed at 110 mV.
 .option gmin=1e-15
 
+* CONVERGENCE
+* On the extracted cell at sf and fs_cold the operating point at the start of each sweep fails
+* Newton, gmin and source stepping and is found by ngspice's transient fallback, and points
+* inside a sweep fail too. With the default ten gmin and source steps the free node then jumped
+* by up to 62 mV within a sweep, the curves crossed up to 111 times, and steps with lobes of
+* 40 mV failed. A hundred steps each leave at most 8 crossings there.
+.option gminsteps=100 srcsteps=100
+
 * LOOP CUT
 * Each storage node is driven through its own resistor, 1 ohm to force it and 1e18 ohm to leave
 * it free, so a mismatch sample stays the same cell through every step. The 1 Tohm of hold.sp is
