@@ -15,7 +15,7 @@ Findings of the design review
      - answered by
    * - DR-1
      - In the kit's combined models the fs section pairs the slow NMOS with the fast PMOS, so fs (and fs at -40 C) limits the write, not sf.
-     - The limits carry the fs_cold corner. ``signoff run signoff/sram8t.toml`` judges write_margin at all six corners and write_margin_mc over 40 samples at fs_cold, on the extracted cell. In the CI run of commit 0221b40 the two lowest margins were 278.3 mV at fs_cold and 290.8 mV at fs, against 356.3 mV at ss and 504.8 mV at sf, so fs limits the write as the finding said. The write, disturb and leakage predictions at fs and ff come with ``sevit size`` (plan step 3).
+     - The limits carry the fs_cold corner. ``signoff run signoff/sram8t.toml`` judges write_margin at all six corners and write_margin_mc over 40 samples at fs_cold, on the extracted cell. In the CI run of commit 0221b40 the two lowest margins were 278.3 mV at fs_cold and 290.8 mV at fs, against 356.3 mV at ss and 504.8 mV at sf, so fs limits the write as the finding said. tests/test_predictions_bench.py holds the write-margin and leakage predictions of the cell equations against the benches at all six corners, fs, fs_cold and ff included. The disturb prediction comes with the disturb step of the plan.
    * - DR-2
      - The extracted tile is too slow for three benches at five corners.
      - Plan step 6. The tile will have two benches at tt, ss and ff. Open as ``sevit:cell:tile16``.
