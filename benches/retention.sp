@@ -21,7 +21,7 @@ vvvss vvss vdd 0
 * On the extracted cell at sf and fs_cold the operating point at the start of each sweep fails
 * Newton, gmin and source stepping and is found by ngspice's transient fallback, and points
 * inside a sweep fail too. With the default ten gmin and source steps the free node then jumped
-* by up to 62 mV within a sweep, the curves crossed up to 111 times, and steps with lobes of
+* by up to 96 mV within a sweep, the curves crossed up to 111 times, and steps with lobes of
 * 40 mV failed. A hundred steps each leave at most 8 crossings there.
 .option gminsteps=100 srcsteps=100
 
