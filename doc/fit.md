@@ -56,3 +56,147 @@ doc/fit_accuracy.md compares the interpolated current with direct ngspice operat
 | `make fit`, 6 corners on 8 cores | 147 s |
 
 These times come from `make fit` on 2026-12-25 on the 8-core machine of this session, at the code of commit 02d2461. On 2 cores in CI the six corners took 508 s (doc/budget.md). Two fits of the same corner write the same bytes, because each entry of the npz file has a fixed date and the header names only the table's own corner, process, temperature, supply, model file, menu, simulator and simulator options (R-6).
+
+## Cell equations
+
+sevit/cell.py works out the figures of the cell benches from the tables, for cell8t at any corner of the limits file and any sizes on the menu. A size off the menu or a corner that the limits file does not name fails with the model's message. `sevit size cell --predict-only` prints every figure at every corner for the sizes of xschem/cell8t.sch (read from the netlist that xschem writes).
+
+```
+sevit size cell --predict-only
+```
+
+Each storage node is solved by current balance. With one node forced, the other settles where the current of its pull-up equals that of its pull-down plus the current that its write access device draws toward the bit line. Each of these currents moves one way with the free node, so the node has one root between 0 and the supply. It is found for all forced points at once, with four halvings of the bracket and four Illinois steps. The counts are fixed, so an evaluation always does the same work. A symmetric latch under a symmetric bias solves one half and mirrors it.
+
+The table gives the drain current of a device, which holds the junction of its drain diffusion. That is right for the pull-up and the pull-down, whose drain is the storage node. For an access device whose bit line stands above the node, the table reads the bit line as the drain. The equations then take off the junction of the bit-line diffusion, which leaks to the body and never reaches the node, and the junction of the node's own diffusion. The junction is the table's current at VDS = 0 on a source raised to the bias, sampled every 1 mV. At the corner's supply these currents are too small to matter. At a 50 mV supply at ss and 85 C, the lowest step of the retention search, the junction of the 0.84 um access device carries 0.33 pA and the 0.42 um pull-down 0.21 pA with its gate low, so without the correction the free node is pushed to the supply and the two halves share no range.
+
+| function | figures | how |
+|---|---|---|
+| hold | snm_mv, snm_low_mv, snm_high_mv, crossings | the butterfly with both word lines low, 121 points a half, measured by sevit/snm.py as the hold bench is |
+| read | the same | RD touches the latch only at its gate, and the kit's models carry no gate current (igcmod = 0), so the read butterfly is the hold butterfly |
+| write | trip_q1_mv, trip_q0_mv, trip_mv, margin_mv, margin_q1_mv, margin_q0_mv | the stored state lasts while the butterfly with the write bias crosses three times. Four rounds of seven tries close the word-line bracket to VDD / 4096. A symmetric latch works out one direction |
+| ncurve | svnm_mv, sinm_ua, wtv_mv, wti_ua, a_mv, b_mv, c_mv, crossings | Q forced at 241 points, QB solved with the write port half-selected, the current into Q measured by sevit/ncurve.py |
+| retention | drv_mv, drv_snm_low_mv, drv_snm_high_mv | the retention bench's 10 mV steps and its rule for a holding step. Rounds of up to seven steps narrow the run of holding steps from the top, on the assumption that a cell that fails at one supply fails at every lower one |
+| read_current | iread_ua, rx_mv | RX where RA and RD carry the same current, with QB at VDD |
+| leakage | leak_q0_pa, leak_q1_pa | the three devices off with the full supply across them, two junctions of the other access device, and the read stack, whose middle node floats where the currents of RA and RD leave through its junctions |
+
+The searches for the write trip and the retention voltage use 41 points a half, because there only the crossings and lobes of a few mV count. Against 121 points the trips moved by less than 1 mV and the retention voltages not at all, at tt, ss, sf and fs_cold.
+
+A cell that cannot hold is handled as the benches handle it. A butterfly with one crossing has an SNM of zero. A cell that holds no state with the word line low, or keeps it with the word line at VDD, has no write trip, and one that fails at its own supply or still holds at 50 mV has no retention voltage. Those figures are NaN.
+
+The equations found a fault in the retention bench. Its free storage node was tied through 1 Tohm to 0 V, and at -40 C that resistor draws more current than the devices carry. The equations gave 220 mV at sf where the bench gave 380 mV, and with the same 1 pS added to the equations they gave the bench's figures at every corner. The bench now leaves the node on 1e18 ohm, and on the schematic it gives the equations' figures (commit 647870d). On the extracted cell the free node then needed a hundred gmin and source steps to converge at sf and fs_cold (commit ec7a3ae), as doc/cell8t.md describes.
+
+tests/test_predictions_bench.py holds every figure against its bench on the schematic netlist, for the sizes of xschem/cell8t.sch at the six corners and for a second set at tt and fs (PU 1.68/0.25, PD 0.84/0.15, PG 0.42/0.15, RA and RD 0.84/0.15 um), which moves every device. A prediction more than 20 % from its bench is a miss. A miss does not fail CI, but it must stand in signoff/pending as `sevit:predict:SIZES:FUNCTION:CORNER` with both numbers, and a listed row that no longer misses fails. The table below is written by doc/fit_predictions.py from one run of the same cases.
+
+<!-- begin: written by doc/fit_predictions.py at commit 8f28c53; do not edit -->
+Predictions against the benches on the schematic netlist, 96 cases:
+
+| sizes | function | corner | predicted | simulated | error | state |
+|---|---|---|---|---|---|---|
+| cell | hold_snm | tt | 512.9 mV | 514.4 mV | -0.30 % |  |
+| cell | hold_snm | ss | 474 mV | 474.5 mV | -0.11 % |  |
+| cell | hold_snm | ff | 538.3 mV | 538.5 mV | -0.04 % |  |
+| cell | hold_snm | sf | 359 mV | 358.9 mV | +0.02 % |  |
+| cell | hold_snm | fs | 422.5 mV | 423.2 mV | -0.17 % |  |
+| cell | hold_snm | fs_cold | 458.4 mV | 458.7 mV | -0.06 % |  |
+| cell | read_snm | tt | 512.9 mV | 514.4 mV | -0.30 % |  |
+| cell | read_snm | ss | 474 mV | 474.5 mV | -0.11 % |  |
+| cell | read_snm | ff | 538.3 mV | 538.5 mV | -0.04 % |  |
+| cell | read_snm | sf | 359 mV | 358.9 mV | +0.02 % |  |
+| cell | read_snm | fs | 422.5 mV | 423.2 mV | -0.17 % |  |
+| cell | read_snm | fs_cold | 458.4 mV | 458.7 mV | -0.06 % |  |
+| cell | write_margin_q1 | tt | 452.2 mV | 451.8 mV | +0.09 % |  |
+| cell | write_margin_q1 | ss | 356.9 mV | 356.3 mV | +0.16 % |  |
+| cell | write_margin_q1 | ff | 558.3 mV | 558.3 mV | +0.00 % |  |
+| cell | write_margin_q1 | sf | 504.5 mV | 504.8 mV | -0.05 % |  |
+| cell | write_margin_q1 | fs | 291.2 mV | 291.3 mV | -0.03 % |  |
+| cell | write_margin_q1 | fs_cold | 279.4 mV | 278.8 mV | +0.21 % |  |
+| cell | write_margin_q0 | tt | 452.2 mV | 451.8 mV | +0.09 % |  |
+| cell | write_margin_q0 | ss | 356.9 mV | 356.3 mV | +0.16 % |  |
+| cell | write_margin_q0 | ff | 558.3 mV | 558.3 mV | +0.00 % |  |
+| cell | write_margin_q0 | sf | 504.5 mV | 504.8 mV | -0.05 % |  |
+| cell | write_margin_q0 | fs | 291.2 mV | 291.3 mV | -0.03 % |  |
+| cell | write_margin_q0 | fs_cold | 279.4 mV | 278.8 mV | +0.21 % |  |
+| cell | svnm | tt | 352.5 mV | 352.3 mV | +0.03 % |  |
+| cell | svnm | ss | 367.6 mV | 367.6 mV | +0.00 % |  |
+| cell | svnm | ff | 331.1 mV | 331 mV | +0.01 % |  |
+| cell | svnm | sf | 191.5 mV | 190.7 mV | +0.40 % |  |
+| cell | svnm | fs | 447 mV | 446.5 mV | +0.11 % |  |
+| cell | svnm | fs_cold | 439.2 mV | 438.2 mV | +0.22 % |  |
+| cell | sinm | tt | 45.52 uA | 45.53 uA | -0.01 % |  |
+| cell | sinm | ss | 19.21 uA | 19.21 uA | +0.00 % |  |
+| cell | sinm | ff | 66.79 uA | 66.81 uA | -0.03 % |  |
+| cell | sinm | sf | 40.33 uA | 40.3 uA | +0.07 % |  |
+| cell | sinm | fs | 17.99 uA | 17.99 uA | +0.00 % |  |
+| cell | sinm | fs_cold | 13.32 uA | 13.31 uA | +0.05 % |  |
+| cell | wtv | tt | 619.5 mV | 619.7 mV | -0.02 % |  |
+| cell | wtv | ss | 522 mV | 522 mV | -0.00 % |  |
+| cell | wtv | ff | 683.1 mV | 683.2 mV | -0.01 % |  |
+| cell | wtv | sf | 714.3 mV | 715.1 mV | -0.11 % |  |
+| cell | wtv | fs | 455.3 mV | 455.9 mV | -0.12 % |  |
+| cell | wtv | fs_cold | 486.3 mV | 487.3 mV | -0.20 % |  |
+| cell | wti | tt | -0.8136 uA | -0.8154 uA | -0.22 % |  |
+| cell | wti | ss | -0.6834 uA | -0.6847 uA | -0.19 % |  |
+| cell | wti | ff | -3.073 uA | -3.074 uA | -0.02 % |  |
+| cell | wti | sf | -0.6886 uA | -0.6896 uA | -0.14 % |  |
+| cell | wti | fs | -1.79 uA | -1.791 uA | -0.06 % |  |
+| cell | wti | fs_cold | -0.2732 uA | -0.2772 uA | -1.42 % |  |
+| cell | retention | tt | 110 mV | 110 mV | +0.00 % |  |
+| cell | retention | ss | 210 mV | 210 mV | +0.00 % |  |
+| cell | retention | ff | 140 mV | 140 mV | +0.00 % |  |
+| cell | retention | sf | 220 mV | 220 mV | +0.00 % |  |
+| cell | retention | fs | 350 mV | 350 mV | +0.00 % |  |
+| cell | retention | fs_cold | 230 mV | 230 mV | +0.00 % |  |
+| cell | read_current | tt | 41.47 uA | 41.47 uA | +0.00 % |  |
+| cell | read_current | ss | 17.35 uA | 17.35 uA | +0.00 % |  |
+| cell | read_current | ff | 67.47 uA | 67.47 uA | -0.00 % |  |
+| cell | read_current | sf | 43.06 uA | 43.06 uA | +0.01 % |  |
+| cell | read_current | fs | 17.23 uA | 17.23 uA | +0.01 % |  |
+| cell | read_current | fs_cold | 17.64 uA | 17.65 uA | -0.03 % |  |
+| cell | leakage_q0 | tt | 0.2392 pA | 0.2392 pA | +0.00 % |  |
+| cell | leakage_q0 | ss | 6.52 pA | 6.52 pA | -0.00 % |  |
+| cell | leakage_q0 | ff | 60.26 pA | 60.26 pA | -0.00 % |  |
+| cell | leakage_q0 | sf | 0.01429 pA | 0.01429 pA | +0.04 % |  |
+| cell | leakage_q0 | fs | 88.65 pA | 88.65 pA | -0.00 % |  |
+| cell | leakage_q0 | fs_cold | 0.01159 pA | 0.01158 pA | +0.07 % |  |
+| cell | leakage_q1 | tt | 0.2373 pA | 0.2373 pA | +0.00 % |  |
+| cell | leakage_q1 | ss | 6.413 pA | 6.413 pA | +0.00 % |  |
+| cell | leakage_q1 | ff | 60.26 pA | 60.26 pA | +0.00 % |  |
+| cell | leakage_q1 | sf | 0.01257 pA | 0.01257 pA | +0.04 % |  |
+| cell | leakage_q1 | fs | 88.53 pA | 88.53 pA | +0.00 % |  |
+| cell | leakage_q1 | fs_cold | 0.01 pA | 0.009995 pA | +0.07 % |  |
+| second | hold_snm | tt | 499.4 mV | 501 mV | -0.30 % |  |
+| second | hold_snm | fs | 462.2 mV | 463.1 mV | -0.20 % |  |
+| second | read_snm | tt | 499.4 mV | 501 mV | -0.30 % |  |
+| second | read_snm | fs | 462.2 mV | 463.1 mV | -0.20 % |  |
+| second | write_margin_q1 | tt | 280.8 mV | 279.8 mV | +0.37 % |  |
+| second | write_margin_q1 | fs | 77.92 mV | 76.79 mV | +1.47 % |  |
+| second | write_margin_q0 | tt | 280.8 mV | 279.8 mV | +0.37 % |  |
+| second | write_margin_q0 | fs | 77.92 mV | 76.79 mV | +1.47 % |  |
+| second | svnm | tt | 455.2 mV | 455.1 mV | +0.04 % |  |
+| second | svnm | fs | 511.2 mV | 511 mV | +0.04 % |  |
+| second | sinm | tt | 98.26 uA | 98.26 uA | -0.00 % |  |
+| second | sinm | fs | 46.69 uA | 46.69 uA | -0.00 % |  |
+| second | wtv | tt | 653.5 mV | 653.7 mV | -0.03 % |  |
+| second | wtv | fs | 510.8 mV | 511.1 mV | -0.07 % |  |
+| second | wti | tt | -7.672 uA | -7.68 uA | -0.10 % |  |
+| second | wti | fs | -10.67 uA | -10.67 uA | -0.04 % |  |
+| second | retention | tt | 100 mV | 100 mV | +0.00 % |  |
+| second | retention | fs | 130 mV | 130 mV | +0.00 % |  |
+| second | read_current | tt | 90.66 uA | 90.65 uA | +0.01 % |  |
+| second | read_current | fs | 43.58 uA | 43.58 uA | +0.00 % |  |
+| second | leakage_q0 | tt | 0.1497 pA | 0.1497 pA | -0.00 % |  |
+| second | leakage_q0 | fs | 7.416 pA | 7.416 pA | +0.00 % |  |
+| second | leakage_q1 | tt | 0.1478 pA | 0.1478 pA | -0.00 % |  |
+| second | leakage_q1 | fs | 7.315 pA | 7.315 pA | -0.00 % |  |
+
+The largest error is +1.47 % (sevit:predict:second:write_margin_q1:fs), and 0 cases miss by more than 20 %. The 56 bench runs took 54 s on 6 processes.
+
+Time of one evaluation of every figure at the six corners:
+
+| item | seconds |
+|---|---|
+| cell equations, first evaluation after loading the tables | 1.28 |
+| cell equations, median of the next 5 | 1.33 |
+| the 42 ngspice runs that it stands for (7 benches at 6 corners), summed one process each | 188 |
+| ratio of the ngspice runs to one evaluation | 141 |
+<!-- end: written by doc/fit_predictions.py -->
