@@ -35,7 +35,8 @@ METADATA = {"Software": None, "Comment": "written by doc/cell8t_corners.py from 
 SEEDS = range(20001, 20041)
 
 # SAMPLED CORNERS
-# ss at -40 C is a crossing, sampled because its nominal retention voltage equals that of sf
+# ss at -40 C is a crossing that the limits file does not run. It was sampled when ngspice's default
+# gmin gave it the same nominal retention voltage as sf, and stays for comparison
 SAMPLED = {
     "tt": {"process": "tt", "vdd": 1.2, "temp": 27},
     "sf": {"process": "sf", "vdd": 1.08, "temp": -40},

@@ -18,7 +18,13 @@ FILE = re.compile(r"step(\d+)_(q|qb)\.txt$")
 
 
 def read_step(folder, index):
-    """Supply and the two butterfly halves of one supply step."""
+    """Supply and the two butterfly halves of one supply step.
+
+    A half whose read node ends no lower than it starts is None. Its inverter has no gain at that
+    supply, so the step holds no state. At 50 mV, sf and -40 C the extracted cell's read node
+    falls by about 2 mV over the sweep, and solver noise of 3 mV at the first points can make it
+    end higher than it starts.
+    """
     halves, supplies = {}, []
     for forced in ("q", "qb"):
         path = Path(folder) / f"step{index}_{forced}.txt"
@@ -26,7 +32,10 @@ def read_step(folder, index):
         supply = columns["v(vdd)"]
         if max(supply) - min(supply) > SETTLED:
             raise CurveError(f"{path}: v(vdd) moves during the sweep")
-        halves[forced] = snm.read_curve(path, forced, least_fall=0.0, columns=columns)
+        try:
+            halves[forced] = snm.read_curve(path, forced, least_fall=0.0, columns=columns)
+        except snm.NoFall:
+            halves[forced] = None
         supplies.append(supply[0])
     if abs(supplies[0] - supplies[1]) > SETTLED:
         raise CurveError(f"step {index}: the two halves were swept at {supplies[0]} V and {supplies[1]} V")
@@ -34,7 +43,10 @@ def read_step(folder, index):
 
 
 def series(folder):
-    """(supply, Butterfly) of every step, from the corner's supply down to the floor."""
+    """(supply, Butterfly) of every step, from the corner's supply down to the floor.
+
+    The Butterfly is None for a step with a half that does not fall.
+    """
     found = {}
     for path in Path(folder).glob("step*.txt"):
         match = FILE.match(path.name)
@@ -52,14 +64,15 @@ def series(folder):
         supply, forced_q, forced_qb = read_step(folder, index)
         if steps and abs(steps[0][0] - STEP * index - supply) > SETTLED:
             raise CurveError(f"step {index}: the supply is {supply} V, not {STEP * 1000:.0f} mV under step {index - 1}")
-        steps.append((supply, snm.measure(forced_q, forced_qb)))
+        flat = forced_q is None or forced_qb is None
+        steps.append((supply, None if flat else snm.measure(forced_q, forced_qb)))
     if abs(steps[-1][0] - FLOOR) > SETTLED:
         raise CurveError(f"{folder}: the last step is at {steps[-1][0]} V, the bench ends at {FLOOR} V")
     return steps
 
 
 def holds(butterfly):
-    return butterfly.crossings >= 3 and min(butterfly.low, butterfly.high) >= LOBE
+    return butterfly is not None and butterfly.crossings >= 3 and min(butterfly.low, butterfly.high) >= LOBE
 
 
 def figures(folder):

@@ -16,11 +16,15 @@ GAP_FLOOR = 1e-5
 Butterfly = namedtuple("Butterfly", "low high crossings")  # square sides in volts, crossing count
 
 
+class NoFall(CurveError):
+    """The read node of a half ends no lower than it starts, so the half is no inverter curve."""
+
+
 def read_curve(path, forced, least_fall=0.5, columns=None):
     """Return the (v(q), v(qb)) points of one half of the butterfly, in sweep order.
 
-    The read node must fall by least_fall times the span of the sweep. Below the retention
-    voltage an inverter has no gain, so the retention bench asks only that it falls.
+    The read node must fall by least_fall times the span of the sweep, or NoFall is raised. Below
+    the retention voltage an inverter has no gain, so the retention bench asks only that it falls.
     """
     if columns is None:
         columns = read_columns(path, ["v(q)", "v(qb)"], MINIMUM_POINTS)
@@ -36,7 +40,7 @@ def read_curve(path, forced, least_fall=0.5, columns=None):
         raise CurveError(f"{path}: v({forced}) is not swept upwards")
     fall = read[0] - read[-1]
     if fall <= 0 or fall < span * least_fall:
-        raise CurveError(f"{path}: the read node does not fall across the sweep, not an inverter curve")
+        raise NoFall(f"{path}: the read node does not fall across the sweep, not an inverter curve")
     return points
 
 

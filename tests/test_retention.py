@@ -15,6 +15,7 @@ WIDE, NARROW = 5e-3, 0.5e-3  # intended lobes, V
 # A sweep step of 0.5 mV measures the lobes of 0.9 mV at 190 mV and 1.1 mV at 200 mV within 15 uV
 # of their intended width.
 SWEEP = 0.5e-3
+RISING = "rising"  # a step whose read nodes end 1 mV above where they start
 
 
 def inverter(low, high, vdd):
@@ -25,14 +26,16 @@ def inverter(low, high, vdd):
 def write_series(folder, lobes, step_mv=10):
     """Both halves of every supply step from 300 mV down to 50 mV, as the retention bench writes them.
 
-    lobes(supply_mv) gives the (low, high) lobe of that step in volts, or None for a cell whose
-    curves cross once.
+    lobes(supply_mv) gives the (low, high) lobe of that step in volts, None for a cell whose
+    curves cross once, or RISING for a cell whose read nodes rise by 1 mV over the sweep.
     """
     for index, supply_mv in enumerate(range(TOP_MV, FLOOR_MV - 1, -step_mv)):
         vdd = supply_mv / 1000
         pair = lobes(supply_mv)
         if pair is None:
             qb_inverter = q_inverter = inverter(-vdd, 2 * vdd, vdd)
+        elif pair is RISING:
+            qb_inverter = q_inverter = lambda x, vdd=vdd: 0.6 * vdd + 1e-3 * x / vdd
         else:
             low, high = pair
             qb_inverter, q_inverter = inverter(low, vdd - high, vdd), inverter(high, vdd - low, vdd)
@@ -101,6 +104,24 @@ def test_monostable_step_ends_the_run(tmp_path, broken):
     assert retention.figures(tmp_path)["drv_mv"] == 200
 
 
+# A half whose read node does not fall holds no state. Below the break it changes nothing, at the
+# top the cell has no retention voltage, and inside the run it ends the run.
+@pytest.mark.parametrize("rising_mv, drv_mv", [(100, 200), (60, 200), (250, 260)],
+                         ids=["below_the_break", "next_to_the_floor", "inside_the_run"])
+def test_rising_step_holds_nothing(tmp_path, rising_mv, drv_mv):
+    def lobes(supply_mv):
+        return RISING if supply_mv == rising_mv else narrowing(200, 150)(supply_mv)
+
+    write_series(tmp_path, lobes)
+    assert retention.figures(tmp_path)["drv_mv"] == drv_mv
+
+
+def test_rising_top_step_fails(tmp_path):
+    write_series(tmp_path, lambda supply_mv: RISING if supply_mv == TOP_MV else narrowing(200, 150)(supply_mv))
+    with pytest.raises(CurveError, match="at the top supply, 0.3 V, the cell holds no two lobes"):
+        retention.figures(tmp_path)
+
+
 # BROKEN SERIES
 def remove(*names):
     def damage(folder):
@@ -123,7 +144,9 @@ def rewrite(name, edit):
     (rewrite("step3_q.txt", lambda text: text.replace("2.70000000e-01", "supply", 1)),
      "step3_q.txt:2: not a number"),
     (rewrite("step3_qb.txt", lambda text: ""), "step3_qb.txt: empty"),
-], ids=["missing_step", "one_half", "last_step_removed", "garbled", "empty_file"])
+    (lambda folder: (folder / "step3_q.txt").write_text((folder / "step3_qb.txt").read_text()),
+     r"step3_q.txt: v\(q\) is not swept upwards"),
+], ids=["missing_step", "one_half", "last_step_removed", "garbled", "empty_file", "other_half"])
 def test_broken_series_fails(tmp_path, damage, message):
     write_series(tmp_path, narrowing(200, 150))
     damage(tmp_path)
