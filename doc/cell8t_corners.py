@@ -35,11 +35,14 @@ METADATA = {"Software": None, "Comment": "written by doc/cell8t_corners.py from 
 SEEDS = range(20001, 20041)
 
 # SAMPLED CORNERS
+# fs at 85 C has the highest nominal retention voltage of the six corners since the retention bench
+# left its free node free (commit 647870d), and sf had it before.
 # ss at -40 C is a crossing that the limits file does not run. It was sampled when ngspice's default
 # gmin gave it the same nominal retention voltage as sf, and stays for comparison
 SAMPLED = {
     "tt": {"process": "tt", "vdd": 1.2, "temp": 27},
     "sf": {"process": "sf", "vdd": 1.08, "temp": -40},
+    "fs": {"process": "fs", "vdd": 1.08, "temp": 85},
     "ss_-40C": {"process": "ss", "vdd": 1.08, "temp": -40},
 }
 
