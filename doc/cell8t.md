@@ -43,73 +43,82 @@ The stretch row cell_area asks for at most 8 um2 and is missed. Placing the read
 
 ## Figures
 
-All figures come from the run `.ci/run` on a clean clone of commit 9bdbac9 (`signoff run signoff/sram8t.toml`, two cores, 2026-12-25), on the extracted cell with resistance and capacitance. The corner figures are the same as in the run of commit 0221b40, before the SNM was confined to closed lobes. The hold SNM is the side of the largest square in the smaller closed lobe of the butterfly, with WWL and RWL low. Every butterfly of the run, at the six corners and in the 80 hold samples, crossed three times. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1). The retention column comes from a later run, `signoff run signoff/sram8t.toml` at commit 8d6ed40 on six cores, where the hold and write figures were the same. The retention voltage is described in its own section below.
+All figures come from the run `.ci/run` on a clean clone of commit 9bdbac9 (`signoff run signoff/sram8t.toml`, two cores, 2026-12-25), on the extracted cell with resistance and capacitance. The corner figures are the same as in the run of commit 0221b40, before the SNM was confined to closed lobes. The hold SNM is the side of the largest square in the smaller closed lobe of the butterfly, with WWL and RWL low. Every butterfly of the run, at the six corners and in the 80 hold samples, crossed three times. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1). The retention column comes from a later run, `signoff run signoff/sram8t.toml` at commit ec7a3ae on eight cores, where the hold and write figures were the same. The retention voltage is described in its own section below.
 
 | corner | process | VDD (V) | temperature (C) | hold SNM (mV) | write margin (mV) | retention (mV) |
 |---|---|---|---|---|---|---|
-| tt | tt | 1.20 | 27 | 522.2 | 451.3 | 100 |
+| tt | tt | 1.20 | 27 | 522.2 | 451.3 | 110 |
 | ss | ss | 1.08 | 85 | 476.9 | 356.3 | 220 |
 | ff | ff | 1.32 | 85 | 552.3 | 557.3 | 140 |
-| sf | sf | 1.08 | -40 | 361.5 | 504.8 | 380 |
+| sf | sf | 1.08 | -40 | 361.5 | 504.8 | 240 |
 | fs | fs | 1.08 | 85 | 425.3 | 290.8 | 350 |
-| fs_cold | fs | 1.08 | -40 | 459.4 | 278.3 | 160 |
+| fs_cold | fs | 1.08 | -40 | 459.4 | 278.3 | 250 |
 
 | mismatch row | corner | samples | least (mV) | mean (mV) | greatest (mV) | bound (mV) |
 |---|---|---|---|---|---|---|
 | hold_snm_mc | tt | 40 | 460.5 | 503.6 | 536.4 | at least 150 |
 | hold_snm_mc | sf | 40 | 292.2 | 348.2 | 399.2 | at least 150 |
 | write_margin_mc | fs_cold | 40 | 226.3 | 271.5 | 301.3 | at least 150 |
-| retention, own samples | tt | 40 | 100 | 130.5 | 200 | at most 500, stretch |
-| retention, own samples | sf | 40 | 360 | 397.5 | 420 | at most 500, stretch |
+| retention, own samples | tt | 40 | 80 | 149.5 | 250 | at most 500, stretch |
+| retention, own samples | sf | 40 | 200 | 254.8 | 310 | at most 500, stretch |
+| retention, own samples | fs | 40 | 310 | 387.0 | 490 | at most 500, stretch |
 
-The two retention rows are not signoff's. doc/cell8t_corners.py drew them at commit 8d6ed40 with seeds of our own, as the retention section describes. Every row of the cell is met with at least 76 mV to spare, and the stretch row retention (at most 500 mV) with 120 mV at sf and 80 mV in the worst sample. The same margin means that a fourfold pull-up (the planted fault pullup_4x) still leaves 222.3 mV at fs and 194.3 mV for the worst sample at fs_cold, so neither fault entry is caught at these sizes. Both stay in signoff/pending until sizing for least area narrows the margin.
+The three retention rows are not signoff's. doc/cell8t_corners.py drew them at commit e0aaca4 with seeds of our own, as the retention section describes. Every row of the cell is met with at least 76 mV to spare. The stretch row retention (at most 500 mV) is met with 150 mV at the nominal fs corner, but only with 10 mV in the worst sample at fs. The same margin means that a fourfold pull-up (the planted fault pullup_4x) still leaves 222.3 mV at fs and 194.3 mV for the worst sample at fs_cold, so neither fault entry is caught at these sizes. Both stay in signoff/pending until sizing for least area narrows the margin.
 
 ## Retention and the crossings of the ranges
 
-The data retention voltage is the lowest supply at which the cell still holds both states. benches/retention.sp lowers VDD from the corner's supply to 50 mV in 10 mV steps within one run, with both word lines low and the write bit lines, RBL and VVSS following VDD. At every step it writes the hold butterfly, and `python3 -m sevit.retention` measures the closed lobes with the code of the hold SNM. A step holds if the curves cross at least three times and both closed lobes hold a square of at least 1 mV. drv_mv is the lowest supply of the unbroken run of holding steps from the top, and a cell that holds at 50 mV or fails at its own supply gives no figure and fails the run.
+The data retention voltage is the lowest supply at which the cell still holds both states. benches/retention.sp lowers VDD from the corner's supply to 50 mV in 10 mV steps within one run, with both word lines low and the write bit lines, RBL and VVSS following VDD. At every step it writes the hold butterfly, and `python3 -m sevit.retention` measures the closed lobes with the code of the hold SNM. A step holds if the curves cross at least three times and both closed lobes hold a square of at least 1 mV. A half whose read node ends no lower than it starts has no gain, and its step holds nothing. On the extracted cell this happened at 50 mV in one sample at sf (seed 20022), where the read node falls by about 2 mV and solver noise of 3 mV at the first points made it end higher than it started. drv_mv is the lowest supply of the unbroken run of holding steps from the top, and a cell that holds at 50 mV or fails at its own supply gives no figure and fails the run.
 
-The bench lowers gmin to 1e-15 S. Near the retention voltage the devices carry femtoamperes at -40 C, and ngspice's default of 1 pS puts a plateau into each inverter curve. On the extracted cell the default raised the nominal figure at ss and -40 C from 310 to 450 mV, at sf from 380 to 450 mV and at tt from 100 to 140 mV. With gmin from 1e-15 to 1e-17 S the figure at sf stayed at 380 mV, and from 1e-15 to 1e-21 S the one at tt stayed at 100 mV. These runs were made at commit 48001fb with the option added to a copy of the deck.
+Near the retention voltage the devices carry femtoamperes at -40 C, and three settings of the bench follow from that.
+
+- gmin is 1e-15 S, the value of the fit tables. ngspice's default of 1 pS puts a plateau into each inverter curve. With the default, the extracted cell's figure at sf rose from 380 to 450 mV in a run at commit 48001fb, when the free node was still loaded as described next.
+- The free node of each half is tied to its source through 1e18 ohm. Until commit 647870d this was the 1 Tohm of hold.sp, which draws 1 pA at 1 V, more than the devices carry at -40 C. It held the schematic's figure at sf at 380 mV where the cell holds down to 220 mV, and the one at fs_cold at 160 mV against 230 mV. The cell equations of doc/fit.md, which have no such resistor, gave the right figures first.
+- ngspice takes a hundred gmin steps and a hundred source steps. On the extracted cell at sf and fs_cold the operating point at the start of each sweep fails Newton's method and both kinds of stepping, and ngspice finds it by its transient fallback, which signoff notes. Points inside a sweep fail as well. With the default ten steps the free node jumped by up to 96 mV within one sweep and the curves crossed up to 111 times, so the figures (310 mV at sf, 210 mV at fs_cold) followed the noise. A tighter reltol and vntol, a larger itl2, a finer sweep, pivtol and rshunt did not help in copies of the deck at commit 647870d. The hundred steps leave the schematic's figures where they were.
 
 The 1 mV square is far above the numerical noise of the butterfly. On the schematic at tt we ran the bench from 0.12 V down with reltol from 1e-3 to 1e-6 and with four times the sweep points, and the lobes at 0.12, 0.11 and 0.10 V moved by less than 1 uV. The square is not a noise margin, so drv_mv is a dc figure.
 
-On the schematic at tt the lobes are 19.76 mV at 0.15 V, 7.51 mV at 0.12 V and 1.27 mV at 0.10 V, and the curves cross once at 0.09 V, so drv_mv is 100 mV. tests/test_retention_bench.py holds this against a transient of two cells, one storing 0 and one storing 1 (tests/cases/retention_transient.sp, with the same gmin). VDD is lowered in 10 us, held for 60 ms and restored in 1 ms. The runs were made at commit 8d6ed40.
+The extracted figures at sf and fs_cold still stand 20 mV above the schematic's (240 against 220 mV, and 250 against 230 mV). In each, one step fails with five to eight crossings where its neighbours hold smooth lobes. At sf the extracted lobes are 12.6 mV at 0.24 V, then the step at 0.23 V fails, and 3.9 mV follow at 0.22 V. The schematic's lobes there are 12.58, 8.03 and 3.89 mV. We take the failed steps as numerical. They err towards a higher retention voltage, and the stretch row is set by fs at 350 mV, where the extracted and schematic figures agree and no operating point needs the fallback. The mismatch samples at sf and at -40 C below carry the same roughness.
+
+On the schematic at tt the lobes are 21.24 mV at 0.15 V, 7.24 mV at 0.12 V, 3.09 mV at 0.11 V and 0.09 mV at 0.10 V, and the curves cross once at 0.09 V, so drv_mv is 110 mV (`sevit bench retention` at commit ec7a3ae). tests/test_retention_bench.py holds this against a transient of two cells, one storing 0 and one storing 1 (tests/cases/retention_transient.sp, with the same gmin). VDD is lowered in 10 us, held for 60 ms and restored in 1 ms. The rows below were run at commit ec7a3ae. At 100 mV both cells kept their values as well, so the 1 mV square of the bench places drv_mv one step above the lowest supply that a slow transient survives.
 
 | low supply (mV) | cell storing 0, Q and QB at the end of the hold (mV) | cell storing 1, Q and QB (mV) | after the restore |
 |---|---|---|---|
-| 120, drv_mv + 20 | 27.7, 119.5 | 119.5, 27.7 | both values kept |
-| 100, drv_mv | 69.2, 93.2 | 93.3, 68.8 | both values kept |
-| 80, drv_mv - 20 | 69.1, 69.1 | 69.1, 69.1 | the nodes had met, and both cells came back with Q high |
+| 130, drv_mv + 20 | 20.2, 129.7 | 129.7, 20.2 | both values kept |
+| 110, drv_mv | 40.1, 108.8 | 108.8, 40.1 | both values kept |
+| 100, drv_mv - 10 | 69.2, 93.2 | 93.3, 68.8 | both values kept |
+| 90, drv_mv - 20 | 76.5, 76.6 | 76.6, 76.5 | the nodes had met, and both cells came back with Q high |
 
-The restore matters as well. In a copy of the deck with the restore shortened to 10 us, both cells came back with the opposite value from 0.11 V, and the cell storing 0 came back as 1 from 0.10 V, while from 0.12 V both kept their values. A supply switch that restores a retained array must therefore ramp slowly, and 1 ms was enough at tt.
+The restore matters as well. In a copy of the deck with the restore shortened to 10 us (commit 8d6ed40), both cells came back with the opposite value from 0.11 V, and the cell storing 0 came back as 1 from 0.10 V, while from 0.12 V both kept their values. A supply switch that restores a retained array must therefore ramp slowly, and 1 ms was enough at tt.
 
-<!-- begin: written by doc/cell8t_corners.py at commit 8d6ed40; do not edit -->
+<!-- begin: written by doc/cell8t_corners.py at commit e0aaca4; do not edit -->
 Retention voltage over mismatch, 40 samples a corner:
 
 | process | VDD (V) | temperature (C) | samples | seeds | least (mV) | mean (mV) | standard deviation (mV) | greatest (mV) | seed of the greatest |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 40 | 20001 to 20040 | 100 | 130.5 | 21.8 | 200.0 | 20037 |
-| sf | 1.08 | -40 | 40 | 20001 to 20040 | 360 | 397.5 | 15.1 | 420.0 | 20003 |
-| ss | 1.08 | -40 | 40 | 20001 to 20040 | 290 | 329.2 | 15.1 | 360.0 | 20019 |
+| tt | 1.20 | 27 | 40 | 20001 to 20040 | 80 | 149.5 | 34.2 | 250.0 | 20037 |
+| sf | 1.08 | -40 | 40 | 20001 to 20040 | 200 | 254.8 | 30.6 | 310.0 | 20001 |
+| fs | 1.08 | 85 | 40 | 20001 to 20040 | 310 | 387.0 | 37.1 | 490.0 | 20037 |
+| ss | 1.08 | -40 | 40 | 20001 to 20040 | 160 | 216.0 | 30.6 | 290.0 | 20018 |
 
 Hold, write and retention at the crossings of the supply and temperature ranges:
 
 | process | VDD (V) | temperature (C) | hold SNM (mV) | hold crossings | write margin (mV) | retention (mV) |
 |---|---|---|---|---|---|---|
-| ss | 1.08 | -40 | 493.4 | 3 | 355.8 | 310.0 |
+| ss | 1.08 | -40 | 493.4 | 3 | 355.8 | 230.0 |
 | ff | 1.08 | 85 | 457.7 | 3 | 389.3 | 140.0 |
-| ff | 1.32 | -40 | 530.0 | 3 | 560.8 | 230.0 |
+| ff | 1.32 | -40 | 530.0 | 3 | 560.8 | 90.0 |
 | sf | 1.08 | 85 | 392.5 | 3 | 467.8 | 110.0 |
-| sf | 1.32 | -40 | 447.3 | 3 | 625.3 | 380.0 |
-| fs | 1.32 | -40 | 606.0 | 3 | 438.8 | 160.0 |
+| sf | 1.32 | -40 | 447.3 | 3 | 625.3 | 240.0 |
+| fs | 1.32 | -40 | 606.0 | 3 | 438.8 | 250.0 |
 <!-- end: written by doc/cell8t_corners.py -->
 
 ![retention voltage over mismatch](cell8t_retention.png)
 
-The mismatch and crossing runs are outside CI. `python doc/cell8t_corners.py` ran them at commit 8d6ed40 on six cores, one ngspice process and run folder a job under build/corners/, on the cell that `signoff run signoff/sram8t.toml` extracted with resistance and capacitance at commit f0a06ba (the layout is the same). The samples use the kit's mismatch sections with seeds 20001 to 20040, apart from the seeds 1 to 40 of signoff's samples. Every run uses the typical resistor and capacitor models, and every bench here is a dc sweep.
+The mismatch and crossing runs are outside CI. `python doc/cell8t_corners.py` ran them at commit e0aaca4 on eight cores, one ngspice process and run folder a job under build/corners/, on the cell that `signoff run signoff/sram8t.toml` extracted with resistance and capacitance at commit 8f28c53 (the layout is the same). The samples use the kit's mismatch sections with seeds 20001 to 20040, apart from the seeds 1 to 40 of signoff's samples. Every run uses the typical resistor and capacitor models, and every bench here is a dc sweep.
 
-The retention voltage of an array is that of its worst cell. The worst of the 120 samples needs 420 mV, at sf with seed 20003, 80 mV under the 500 mV of the stretch row. At sf and at ss, both at -40 C, the figure comes more from the corner than from mismatch. The nominal cell needs 380 and 310 mV there, and the samples spread by 15 mV (one standard deviation). At tt the samples run from 100 mV, the nominal figure, to 200 mV. We sampled ss at -40 C as well, a crossing that the limits file does not run, because with ngspice's default gmin its nominal figure was as high as that of sf.
+The retention voltage of an array is that of its worst cell. The worst of the 160 samples needs 490 mV, at fs and 85 C with seed 20037, 10 mV under the 500 mV of the stretch row. fs at 85 C is also the corner with the highest nominal figure, 350 mV, and its samples spread by 37 mV (one standard deviation) around a mean of 387 mV. A 16x16 tile holds 256 cells. If the spread were normal, the worst of 256 cells would lie on average 2.83 standard deviations above the mean, at 492 mV, and one tile in four would hold a cell over 500 mV (3.05 standard deviations). That estimate extrapolates from 40 samples and was not simulated. The cell as sized meets the stretch row in every sample drawn, but a tile of it is not shown to. The other corners stand well under the row: the worst samples need 310 mV at sf, 290 mV at ss at -40 C and 250 mV at tt, against nominal figures of 240, 230 and 110 mV. We sampled ss at -40 C as well, a crossing that the limits file does not run. It was sampled when ngspice's default gmin gave it the same nominal figure as sf, and stays for comparison. Until the retention bench left its free node free (commit 647870d), the 1 Tohm resistor on that node held the figures at sf and ss near 400 and 330 mV and their spread at 15 mV.
 
-At the crossings every binding row holds. The least hold SNM is 392.5 mV (sf, 85 C, 1.08 V) and the least write margin 355.8 mV (ss, -40 C, 1.08 V), against 150 mV each. Cold raises the retention voltage at ss, ff and sf (310, 230 and 380 mV at -40 C against 220, 140 and 110 mV at 85 C) and lowers it at fs (160 mV against 350 mV). The supply that a run starts from does not change the figure. sf at -40 C gives 380 mV from 1.08 V (the corner sf) and from 1.32 V, and fs at -40 C gives 160 mV from both.
+At the crossings every binding row holds. The least hold SNM is 392.5 mV (sf, 85 C, 1.08 V) and the least write margin 355.8 mV (ss, -40 C, 1.08 V), against 150 mV each. Cold raises the retention voltage at ss and sf (230 and 240 mV at -40 C against 220 and 110 mV at 85 C) and lowers it at ff and fs (90 and 250 mV against 140 and 350 mV). The supply that a run starts from does not change the figure. sf at -40 C gives 240 mV from 1.08 V (the corner sf) and from 1.32 V, fs at -40 C gives 250 mV from both, and ff at 85 C gives 140 mV from both.
 
 ## Read, N-curve, read current and leakage
 
@@ -186,7 +195,7 @@ Standby leakage of one cell, VVSS at VDD (tests/cases/leakage.sp):
 
 The hold SNM is measured only inside closed lobes. sevit.snm finds where the two halves of the butterfly cross, and each lobe runs from the middle crossing to the outer crossing that closes it. Beyond the outer crossings the curves part again, and a square placed there would stand for a state that the cell cannot hold. A cell whose curves cross fewer than three times is monostable, so its SNM is zero. Where they cross more than three times, the first and the last closed lobe are measured, because those hold the two stored states. Gaps under 10 uV count as zero. A touch of the two curves is then no crossing, and a lobe that reaches the rail at the edge of the sweep is closed there.
 
-At low supply the rule decides the figure. We ran benches/hold.sp on the schematic at tt and 27 C, as tests/test_snm_benches.py runs it, at commit 9bdbac9. The butterfly crosses three times at 0.15 V, with lobes of 6.43 mV, and once at 0.12 V, where the SNM is zero. On the same curves the code of commit 531c428, which took the widest gap anywhere along the axis, gave 8.84 mV at 0.15 V and 14.81 mV at 0.12 V. hold.sp keeps ngspice's default gmin of 1 pS, which bends the curves at such supplies. With gmin at 1e-15 S, as the retention bench runs, the lobes at 0.15 V are 19.76 mV and the curves cross three times down to 0.10 V.
+At low supply the rule decides the figure. We ran benches/hold.sp on the schematic at tt and 27 C, as tests/test_snm_benches.py runs it, at commit 9bdbac9. The butterfly crosses three times at 0.15 V, with lobes of 6.43 mV, and once at 0.12 V, where the SNM is zero. On the same curves the code of commit 531c428, which took the widest gap anywhere along the axis, gave 8.84 mV at 0.15 V and 14.81 mV at 0.12 V. hold.sp keeps ngspice's default gmin of 1 pS and its 1 Tohm loop cut, which bend the curves at such supplies. The retention bench, with neither, gives lobes of 21.24 mV at 0.15 V, and its curves cross three times down to 0.10 V.
 
 The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.
 
