@@ -22,8 +22,6 @@ BISECTIONS = 4
 SECANTS = 4
 WAYS = 7  # tries a round in the searches for the write trip and the retention voltage
 TRIP_ROUNDS = 4
-RETENTION_STEP = retention.STEP
-RETENTION_FLOOR = retention.FLOOR
 JUNCTION_GRID = np.arange(0, 1351) / 1000  # reverse biases of the junction samples, V
 
 Size = namedtuple("Size", "kind w l")
@@ -281,8 +279,8 @@ class Cell:
         above it holds. A cell that fails at its own supply or holds at the floor has no figure
         (NaN).
         """
-        count = math.floor((self.vdd - RETENTION_FLOOR) / RETENTION_STEP + 0.5)
-        levels = np.round(self.vdd - RETENTION_STEP * np.arange(count + 1), 9)
+        count = math.floor((self.vdd - retention.FLOOR) / retention.STEP + 0.5)
+        levels = np.round(self.vdd - retention.STEP * np.arange(count + 1), 9)
         found = {}
 
         def holds(steps):
