@@ -99,6 +99,7 @@ def simulate(chosen, folder, jobs=None, schematic=benches.NETLIST):
     """Bench figures for the cases, {(sizes, bench, corner): (figures, seconds)}, one run folder a run."""
     runs = sorted({(case.sizes, FUNCTIONS[case.function].bench, case.corner) for case in chosen})
     netlists = {name: netlist_for(name, Path(folder) / "netlists", schematic) for name in {run[0] for run in runs}}
+    corners = model.corners()
 
     def one(run):
         sizes, bench, corner = run
@@ -110,7 +111,7 @@ def simulate(chosen, folder, jobs=None, schematic=benches.NETLIST):
         else:
             figures = benches.run(bench, corner, netlists[sizes], where)
         if bench == "write":
-            vdd = 1000 * model.corners()[corner]["vdd"]
+            vdd = 1000 * corners[corner]["vdd"]
             figures.update(margin_q1_mv=vdd - figures["trip_q1_mv"], margin_q0_mv=vdd - figures["trip_q0_mv"])
         return figures, time.perf_counter() - started
 
