@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -48,7 +49,7 @@ def test_a_listed_miss_with_both_numbers_passes():
 ])
 def test_a_listed_miss_with_other_numbers_fails(text, named):
     problems = predictions.audit([comparison(130.0, 100.0)], {KEY: text})
-    assert len(problems) == 1 and __import__("re").search(named, problems[0])
+    assert len(problems) == 1 and re.search(named, problems[0])
 
 
 def test_a_listed_row_that_no_longer_misses_fails():
