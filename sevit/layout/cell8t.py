@@ -1,26 +1,43 @@
 from pathlib import Path
 
+import klayout.db as db
+
 from sevit import netlist
 from sevit.layout import primitives as draw
 from sevit.layout.rules import rule, snap
 
+DEVICES = ("PU1", "PU2", "PD1", "PD2", "PG1", "PG2", "RA", "RD")
 PAIRS = (("PU1", "PU2"), ("PD1", "PD2"), ("PG1", "PG2"))
 EDGE = snap(rule("difftap.3") / 2 + 0.0025)  # diff to the cell edge, so that mirrored cells keep difftap.3
 TAP = 0.26  # tap strip width on the shared edges
+TOLERANCE = 1e-4  # um between an asked and a drawn size, a tenth of the database unit
+
+
+class DrawError(ValueError):
+    """The generator cannot draw these sizes, or drew another W or L than the one asked."""
+
+
+def mismatch(size):
+    """Why the layout cannot take these sizes as a pair, or None."""
+    for left, right in PAIRS:
+        if tuple(size[left]) != tuple(size[right]):
+            return f"{left} and {right} differ, the layout draws a symmetric latch"
+    if size["RA"][0] != size["RD"][0]:
+        return "RA and RD differ in W, the read stack is one diffusion"
+    return None
 
 
 def sizes(path):
     """W and L of each device of cell8t, with the two halves of the latch required to match."""
     devices = netlist.read(path, "cell8t").devices
-    for name in ("PU1", "PU2", "PD1", "PD2", "PG1", "PG2", "RA", "RD"):
+    for name in DEVICES:
         if name not in devices:
             raise netlist.NetlistError(f"{path}: cell8t has no device {name}")
-    for left, right in PAIRS:
-        if (devices[left].w, devices[left].l) != (devices[right].w, devices[right].l):
-            raise netlist.NetlistError(f"{path}: {left} and {right} differ, the layout draws a symmetric latch")
-    if devices["RA"].w != devices["RD"].w:
-        raise netlist.NetlistError(f"{path}: RA and RD differ in W, the read stack is one diffusion")
-    return {name: (device.w, device.l) for name, device in devices.items()}
+    size = {name: (device.w, device.l) for name, device in devices.items()}
+    reason = mismatch(size)
+    if reason:
+        raise netlist.NetlistError(f"{path}: {reason}")
+    return size
 
 
 def build(netlist_path, gds_path):
@@ -31,7 +48,63 @@ def build(netlist_path, gds_path):
     return canvas.write(Path(gds_path))
 
 
+def footprint(size):
+    """Width and height of the cell boundary in um, for a dict of device name to (W, L) in um.
+
+    The cell is drawn in memory and checked as build() checks it, so a size that the layout cannot
+    take, or would draw at another W or L, raises DrawError.
+    """
+    missing = [name for name in DEVICES if name not in size]
+    if missing:
+        raise DrawError(f"no size for {', '.join(missing)}")
+    reason = mismatch(size)
+    if reason:
+        raise DrawError(reason)
+    geometry = draw_cell(draw.Canvas("cell8t"), size)
+    return geometry["width"], geometry["height"]
+
+
 def draw_cell(canvas, size):
+    """Draw cell8t on the canvas, then measure every gate and hold it to the asked W and L."""
+    try:
+        geometry, channels = draw_shapes(canvas, size)
+    except DrawError:
+        raise
+    except ValueError as error:
+        raise DrawError(f"cannot draw cell8t: {error}") from error
+    drawn = measure(canvas, channels)
+    check(size, drawn)
+    return {**geometry, "drawn": drawn}
+
+
+def measure(canvas, channels):
+    """W along y and L along x of the gate through each channel point, in um."""
+    dbu = canvas.layout.dbu
+    poly = db.Region(canvas.cell.shapes(canvas.layers["poly"]))
+    diff = db.Region(canvas.cell.shapes(canvas.layers["diff"]))
+    gates = list((poly & diff).merged().each())
+    drawn = {}
+    for name, (x, y) in channels.items():
+        point = db.Point(round(x / dbu), round(y / dbu))
+        found = [gate for gate in gates if gate.inside(point)]
+        if not found:
+            raise DrawError(f"{name}: no gate drawn at its channel ({x:.4f}, {y:.4f}) um")
+        if len(found) > 1 or not found[0].is_box():
+            raise DrawError(f"{name}: the gate drawn at ({x:.4f}, {y:.4f}) um is not one rectangle")
+        box = found[0].bbox()
+        drawn[name] = (round(box.height() * dbu, 4), round(box.width() * dbu, 4))
+    return drawn
+
+
+def check(size, drawn):
+    for name, (w, l) in drawn.items():
+        asked_w, asked_l = size[name]
+        if abs(w - asked_w) > TOLERANCE or abs(l - asked_l) > TOLERANCE:
+            raise DrawError(f"{name} is drawn at W {w:g} L {l:g} um, not at the asked W {asked_w:g} "
+                            f"L {asked_l:g} um")
+
+
+def draw_shapes(canvas, size):
     (w_pu, l_pu), (w_pd, l_pd), (w_pg, l_pg) = size["PU1"], size["PD1"], size["PG1"]
     (w_read, l_ra), l_rd = size["RA"], size["RD"][1]
     cut = rule("licon.1")
@@ -131,7 +204,7 @@ def draw_cell(canvas, size):
     rwl_pad = snap(x_rbl + 0.23 + 0.14 + 0.16 - 0.115)
     y_ra = snap(min(read_bottom - endcap - rule("poly.2") - pad_y / 2, read_bottom - clear))
     if y_ra < tap_top + clear_p:
-        raise ValueError("no room for the RWL contact under the read stack")
+        raise DrawError("no room for the RWL contact under the read stack")
     canvas.box("poly", ra_left, y_ra, ra_left + l_ra, read_top + endcap)
     canvas.box("poly", ra_left, y_ra - pad_y / 2, rwl_pad, y_ra + pad_y / 2)
     draw.poly_contact(canvas, rwl_pad, y_ra)
@@ -198,4 +271,15 @@ def draw_cell(canvas, size):
     for name, x in (("Q", x_node), ("QB", mirror(x_node))):
         draw.pin(canvas, "met1", name, x - 0.145, y_node - 0.145, x + 0.145, y_node + 0.145)
 
-    return {"width": width, "height": height}
+    # CHANNELS
+    channels = {
+        "PG1": (pg_left + l_pg / 2, (n_bottom + pg_top) / 2),
+        "PG2": (mirror(pg_left + l_pg / 2), (n_bottom + pg_top) / 2),
+        "PD1": (g1, (n_bottom + n_top) / 2),
+        "PD2": (g2, (n_bottom + n_top) / 2),
+        "PU1": (g1, (p_bottom + p_top) / 2),
+        "PU2": (g2, (p_bottom + p_top) / 2),
+        "RA": (x_ra, (read_bottom + read_top) / 2),
+        "RD": (x_rd, (read_bottom + read_top) / 2),
+    }
+    return {"width": width, "height": height}, channels
