@@ -74,19 +74,17 @@ def bench(args):
 
 
 def size(args):
-    from sevit import cell, model
+    from sevit import model, size as sizing
+    from sevit.benches import BenchError
 
-    if not args.predict_only:
-        print("sevit size: the search is not written yet; --predict-only prints what the cell equations"
-              " give for the schematic's sizes", file=sys.stderr)
-        return 2
     try:
-        predicted = cell.predict()
-    except (cell.CellError, model.ModelError) as error:
+        sizing.size_cell(args.spec, predict_only=args.predict_only, jobs=args.jobs)
+    except (sizing.SizeError, model.ModelError, BenchError, SimulationError) as error:
         print(f"sevit size: {error}", file=sys.stderr)
         return 1
-    print(cell.report(predicted))
-    return 0
+    if args.predict_only:
+        return 0
+    return subprocess.run(["make", "all"], cwd=ROOT).returncode
 
 
 def signoff(args):
@@ -127,10 +125,11 @@ def main(argv=None):
     benched.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
     benched.set_defaults(run=bench)
 
-    sized = commands.add_parser("size", help="size a cell from the equations on the fit tables")
+    sized = commands.add_parser("size", help="size a cell from the equations on the fit tables and confirm it")
     sized.add_argument("cell", choices=["cell"])
-    sized.add_argument("--predict-only", action="store_true",
-                       help="print the predictions at every corner for the sizes in xschem/cell8t.sch")
+    sized.add_argument("--spec", type=Path, default=ROOT / "spec/cell8t.toml", help="sizing spec (default spec/cell8t.toml)")
+    sized.add_argument("--predict-only", action="store_true", help="print the choice of the equations and write nothing")
+    sized.add_argument("--jobs", type=int, help="ngspice processes at once in the confirmation (default: one a core)")
     sized.set_defaults(run=size)
 
     judged = commands.add_parser("signoff", help="run signoff on signoff/sram8t.toml")

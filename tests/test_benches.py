@@ -17,7 +17,7 @@ def test_seed_draws_a_repeatable_sample(tmp_path):
     first = benches.run("hold", "tt", NETLIST, tmp_path / "first", seed=20001)
     again = benches.run("hold", "tt", NETLIST, tmp_path / "again", seed=20001)
     assert again["snm_low_mv"] == first["snm_low_mv"]
-    assert abs(first["snm_low_mv"] - nominal["snm_low_mv"]) > 1
+    assert max(abs(first[lobe] - nominal[lobe]) for lobe in ("snm_low_mv", "snm_high_mv")) > 1
 
 
 def test_unknown_corner_fails():

@@ -1,6 +1,4 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -122,7 +120,7 @@ def test_symmetric_shortcuts_agree_with_the_full_solve(sizes):
 # trips later. The margin follows the harder write, whichever side it is on.
 @pytest.mark.parametrize("wide", ["PU1", "PU2"])
 def test_margin_follows_the_harder_write(sizes, wide):
-    wider = dict(sizes, **{wide: cell.Size("pfet_01v8", 0.84, 0.25)})
+    wider = dict(sizes, **{wide: cell.Size("pfet_01v8", 0.84, sizes[wide].l)})
     figures = cell.Cell("fs", wider).write()
     harder, easier = ("trip_q1_mv", "trip_q0_mv") if wide == "PU1" else ("trip_q0_mv", "trip_q1_mv")
     assert figures[harder] > figures[easier] + 10
@@ -131,8 +129,8 @@ def test_margin_follows_the_harder_write(sizes, wide):
 
 
 def test_mirrored_cells_swap_their_trips(sizes):
-    left = cell.Cell("fs", dict(sizes, PU1=cell.Size("pfet_01v8", 0.84, 0.25))).write()
-    right = cell.Cell("fs", dict(sizes, PU2=cell.Size("pfet_01v8", 0.84, 0.25))).write()
+    left = cell.Cell("fs", dict(sizes, PU1=cell.Size("pfet_01v8", 0.84, sizes["PU1"].l))).write()
+    right = cell.Cell("fs", dict(sizes, PU2=cell.Size("pfet_01v8", 0.84, sizes["PU2"].l))).write()
     assert left["trip_q1_mv"] == pytest.approx(right["trip_q0_mv"], abs=0.5)
     assert left["trip_q0_mv"] == pytest.approx(right["trip_q1_mv"], abs=0.5)
 
@@ -155,23 +153,3 @@ def test_write_trip_matches_a_scan(tt):
     halves = tt.butterflies(tt.vdd, scan, 0.0, tt.vdd, cell.SEARCH_POINTS)
     kept = np.array([snm.measure(*pair).crossings >= 3 for pair in halves])
     assert kept[:20].all() and not kept[21:].any()
-
-
-# THE CALL
-
-def test_predict_only_prints_every_corner():
-    done = subprocess.run([sys.executable, "-m", "sevit", "size", "cell", "--predict-only"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stderr
-    header, *rows = done.stdout.splitlines()
-    assert header.split()[1:] == list(model.corners())
-    labels = [label for _, _, label in cell.COLUMNS]
-    assert [line[:len(labels[0])] for line in rows[:1]] == [labels[0]]
-    assert sum(any(line.startswith(label) for label in labels) for line in rows) == len(labels)
-
-
-def test_size_without_predict_only_says_it_is_not_written():
-    done = subprocess.run([sys.executable, "-m", "sevit", "size", "cell"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60)
-    assert done.returncode != 0
-    assert "--predict-only" in done.stderr

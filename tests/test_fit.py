@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sevit import fit, model, ngspice
+from sevit import cell, fit, model, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build/fit"
@@ -102,18 +102,19 @@ def xschem_line(name, nodes, path=ROOT / "build/netlist/cell8t.spice"):
     return " ".join(["x1", *nodes, *words[5:]])
 
 
-# PG1 is the cell's nfet_01v8 0.84/0.15, drain on WBL, with the diffusion geometry that xschem
-# gives it. Its drain junction at 0.625 V is 0.436 fF at tt.
+# PG1 is the cell's write access nfet_01v8, drain on WBL, with the diffusion geometry that xschem
+# gives it. At 0.84/0.15 um its drain junction at 0.625 V is 0.436 fF at tt.
 def test_drain_capacitance_against_the_schematic_device(tmp_path):
     table = model.table("tt")
+    w, l = cell.schematic_sizes()["PG1"][1:]
     deck = "\n".join([
         "vg g 0 0", "vd d 0 0.625",
         xschem_line("XPG1", ["d", "g", "0", "0"]),
         ".control", "op", "echo junction = $&@m.x1.msky130_fd_pr__nfet_01v8[capbd]", ".endc", ".end"])
     measured = ngspice.run(deck, title="drain junction capacitance", folder=tmp_path, expect=["junction"])
     assert 0.3e-15 < measured["junction"] < 0.6e-15
-    assert abs(table.drain_capacitance("nfet_01v8", 0.84, 0.15, 0.625) / measured["junction"] - 1) < 0.01
-    assert table.drain_capacitance("nfet_01v8", 0.84, 0.15, 0.0) > table.drain_capacitance("nfet_01v8", 0.84, 0.15, 1.2)
+    assert abs(table.drain_capacitance("nfet_01v8", w, l, 0.625) / measured["junction"] - 1) < 0.01
+    assert table.drain_capacitance("nfet_01v8", w, l, 0.0) > table.drain_capacitance("nfet_01v8", w, l, 1.2)
 
 
 def test_fs_gives_two_corners_and_nocorner_fails():

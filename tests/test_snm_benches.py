@@ -100,21 +100,21 @@ def largest_square(lower, upper):
     return best
 
 
-def hold_at(vdd, folder):
-    ngspice.bench(ROOT / "benches/hold.sp", folder=folder, netlists=[NETLIST], vdd=vdd)
+def hold_at(vdd, folder, netlist):
+    ngspice.bench(ROOT / "benches/hold.sp", folder=folder, netlists=[netlist], vdd=vdd)
     done = subprocess.run([sys.executable, "-m", "sevit.snm", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
 
 
-# At 0.15 V the butterfly still crosses three times. The squares are placed a second way, in the
+# At 0.15 V the butterfly of the starting cell still crosses three times. The squares are placed a second way, in the
 # Q, QB plane: for the Q-low lobe above the diagonal, with the lower-left corner on the forced-QB
 # curve and the upper-right corner under the forced-Q curve, and mirrored about Q = QB for the
 # Q-high lobe. The curves open again beyond the outer crossings, and the open stretch beyond the
 # Q-high crossing lies below the diagonal, so the search for the Q-low lobe never reaches it.
-def test_hold_at_150_mv(tmp_path):
-    figures = hold_at(0.15, tmp_path)
+def test_hold_at_150_mv(tmp_path, start_netlist):
+    figures = hold_at(0.15, tmp_path, start_netlist)
     assert figures["crossings"] == 3
 
     forced_q = sorted(snm.read_curve(tmp_path / "forced_q.txt", "q"))
@@ -128,8 +128,8 @@ def test_hold_at_150_mv(tmp_path):
 
 # At 0.12 V the butterfly crosses once and the cell holds no state, although the curves still
 # part by more than 10 mV beyond the crossing.
-def test_hold_at_120_mv(tmp_path):
-    figures = hold_at(0.12, tmp_path)
+def test_hold_at_120_mv(tmp_path, start_netlist):
+    figures = hold_at(0.12, tmp_path, start_netlist)
     assert figures["crossings"] == 1
     assert figures["snm_mv"] == figures["snm_low_mv"] == figures["snm_high_mv"] == 0.0
 

@@ -1,0 +1,16 @@
+from pathlib import Path
+
+import pytest
+
+from sevit import benches, cell, predictions
+
+# The plan's starting sizes. Tests that pin figures of the bench code, rather than of the sized
+# cell, run on them so that a new sizing does not move their numbers.
+START = cell.sizes(pu=(0.42, 0.25), pd=(0.42, 0.15), pg=(0.84, 0.15), ra=(0.42, 0.15), rd=(0.42, 0.15))
+
+
+@pytest.fixture(scope="session")
+def start_netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("start") / "cell8t.spice"
+    path.write_text(predictions.resized(Path(benches.NETLIST).read_text(), START))
+    return path

@@ -1,0 +1,305 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sevit import cell, size
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC_TEXT = size.SPEC.read_text()
+
+
+def spec_copy(tmp_path, old=None, new=None, name="cell8t.toml"):
+    text = SPEC_TEXT
+    if old is not None:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return size.load()
+
+
+# SPEC FILE
+
+def test_the_spec_reads_bounds_and_corners_from_the_limits_file(spec):
+    rows = {row.name: row for row in spec.rows}
+    assert list(rows) == ["hold_snm", "hold_snm_mc", "write_margin", "write_margin_mc", "leakage"]
+    assert (rows["hold_snm"].bound, rows["hold_snm"].sense, len(rows["hold_snm"].corners)) == (150, "min", 6)
+    assert (rows["hold_snm_mc"].corners, rows["hold_snm_mc"].samples) == (("tt", "sf"), 40)
+    assert (rows["write_margin_mc"].corners, rows["write_margin_mc"].samples) == (("fs_cold",), 40)
+    assert (rows["leakage"].bound, rows["leakage"].sense, rows["leakage"].corners) == (2, "max", ("tt", "ss", "ff"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, "cannot be read"),
+    ('name = "hold_snm"\n', 'name = "hold_snm\n', "not valid TOML"),
+    ('name = "leakage"', 'name = "noise_margin"', "'noise_margin' is not a row of sram8t.limits.toml"),
+    ('name = "leakage"', 'name = "cell_area"', "stretch row"),
+    ("widths = [0.42, 0.47, 0.53, 0.59, 0.67, 0.75, 0.84]\nlengths = [0.15, 0.18, 0.25, 0.35, 0.50]",
+     "widths = [0.42, 0.45]\nlengths = [0.15, 0.18, 0.25, 0.35, 0.50]", "width 0.45 um is not on the menu of pfet_01v8"),
+    ("model = 10.0", "model = -0.1", "the model guard is -0.1, below 0.0"),
+    ("mismatch = 61.0", "mismatch = -5.0", "the mismatch guard is -5.0, below 0.0"),
+    ("mismatch = 61.0", 'mismatch = "wide"', "the mismatch guard is 'wide', not a number"),
+    ('tie_break = "gate_area_um2"', 'tie_break = "leakage"', "the tie broken by gate area"),
+    ("trials = 600", "trials = 0", "trials must be a count"),
+    ("first_seed = 30001", "first_seed = 1.5", "first_seed must be a positive integer"),
+    ("step = 5.0", "step = 5.0\nsigma = 3.0", "[confirm]: unknown key sigma"),
+])
+def test_a_bad_spec_fails_with_a_message(tmp_path, old, new, message):
+    path = tmp_path / "missing.toml" if old is None else spec_copy(tmp_path, old, new)
+    with pytest.raises(size.SizeError, match=message.replace("(", r"\(").replace("[", r"\[")):
+        size.load(path)
+
+
+def test_a_growth_that_is_garbled_or_negative_fails(tmp_path):
+    path = spec_copy(tmp_path, "grown = []", "grown = [{round = 1, shortfall = -2.0, step = 5.0}]")
+    with pytest.raises(size.SizeError, match="growth shortfall is -2.0, below 0.0"):
+        size.load(path)
+    path = spec_copy(tmp_path, "grown = []", "grown = [{round = 1, step = 5.0}]")
+    with pytest.raises(size.SizeError, match="each growth has round, shortfall and step"):
+        size.load(path)
+
+
+def test_the_read_floor_is_the_bit_line_charge_over_the_time():
+    # 16 x 0.94 fF + 2 fF = 17.04 fF, 100 mV in 1 ns: 1.704 uA
+    read = {"rows": 16, "cell_ff": 0.94, "periphery_ff": 2.0, "swing_mv": 100.0, "time_ns": 1.0}
+    assert size.read_floor(read) == pytest.approx(1.704, rel=1e-9)
+    assert size.read_floor(read | {"time_ns": 2.0}) == pytest.approx(0.852, rel=1e-9)
+
+
+# CHOICE
+
+def trial(area, gates, feasible=True):
+    return size.Trial({}, area, gates, {}, {}, feasible)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_smaller_area_wins(order):
+    small, large = trial(13.0, 0.9), trial(13.5, 0.5)
+    pair = [small, large] if order == 0 else [large, small]
+    assert size.choose(pair) is small
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_equal_areas_go_to_the_smaller_gate_area(order):
+    small, large = trial(13.167, 0.628), trial(13.167, 0.714)
+    pair = [small, large] if order == 0 else [large, small]
+    assert size.choose(pair) is small
+
+
+def test_infeasible_and_unpredicted_trials_are_never_chosen():
+    assert size.choose([trial(1.0, 0.1, False), trial(1.0, 0.1, None)]) is None
+    kept = trial(13.5, 0.9)
+    assert size.choose([trial(1.0, 0.1, False), kept, trial(1.0, 0.1, None)]) is kept
+
+
+class Stub:
+    """Cell functions that return fixed figures, so the feasibility rule is tested alone."""
+
+    def __init__(self, hold, margin, leakage_pa):
+        self.figures = {"hold": {"snm_mv": hold}, "write": {"margin_mv": margin},
+                        "leakage": {"leak_q0_pa": leakage_pa, "leak_q1_pa": 1.0},
+                        "read_current": {"iread_ua": 10.0}}
+
+    def functions(self):
+        return {name: (lambda where, name=name: self.figures[name]) for name in self.figures}
+
+
+def judged(monkeypatch, spec, hold=400.0, margin=300.0, leakage_pa=10.0):
+    monkeypatch.setattr(size.Equations, "FUNCTIONS", Stub(hold, margin, leakage_pa).functions())
+    return size.Equations(spec).evaluate(cell.schematic_sizes(), stop_early=False)
+
+
+def test_a_figure_just_under_its_bound_and_guard_is_rejected(monkeypatch, spec):
+    rows = {row.name: row for row in spec.rows}
+    line = rows["write_margin_mc"].bound + size.guard(rows["write_margin_mc"])
+    results, feasible = judged(monkeypatch, spec, margin=line - 0.1)
+    assert not feasible
+    assert results[("write_margin_mc", "fs_cold")][1] == pytest.approx(-0.1)
+    results, feasible = judged(monkeypatch, spec, margin=line + 0.1)
+    assert feasible
+    assert results[("write_margin_mc", "fs_cold")][1] == pytest.approx(0.1)
+
+
+def test_a_leakage_just_over_its_bound_less_guard_is_rejected(monkeypatch, spec):
+    leakage = {row.name: row for row in spec.rows}["leakage"]
+    line = (leakage.bound - size.guard(leakage)) * 1000
+    assert not judged(monkeypatch, spec, leakage_pa=line + 0.1)[1]
+    assert judged(monkeypatch, spec, leakage_pa=line - 0.1)[1]
+
+
+def test_a_nan_figure_is_never_feasible(monkeypatch, spec):
+    assert not judged(monkeypatch, spec, margin=math.nan)[1]
+
+
+# GENERATOR CHECK IN THE SEARCH
+
+def test_a_size_that_the_generator_draws_otherwise_is_infeasible(spec):
+    choice = dict(spec.start)
+    choice["PU"] = (0.42, 0.215)
+    found = size.trial_of(size.device_sizes(choice), size.Equations(spec))
+    assert found.feasible is False and math.isinf(found.area) and found.figures == {}
+    assert size.violation(found, spec) == 1.0
+
+
+def test_a_read_stack_without_room_is_infeasible(spec):
+    choice = dict(spec.start)
+    choice["RA"] = choice["RD"] = (0.84, 0.15)
+    assert size.trial_of(size.device_sizes(choice), size.Equations(spec)).feasible is False
+
+
+# WRITE-BACK
+
+def test_the_write_back_changes_only_w_and_l_lines_and_the_patch_applies(tmp_path):
+    assert shutil.which("patch"), "patch is not installed"
+    (tmp_path / "xschem").mkdir()
+    schematic = tmp_path / "xschem/cell8t.sch"
+    old = size.SCHEMATIC.read_text()
+    schematic.write_text(old)
+    fault = tmp_path / "pullup_4x.patch"
+    fault.write_text(size.FAULT.read_text())
+
+    sizes = cell.sizes(pu=(0.59, 0.35), pd=(0.94, 0.18), pg=(1.06, 0.25), ra=(0.53, 0.18), rd=(0.53, 0.15))
+    new = size.resized_schematic(old, sizes)
+    changed = [(before, after) for before, after in zip(old.split("\n"), new.split("\n")) if before != after]
+    assert len(old.split("\n")) == len(new.split("\n"))
+    assert changed and all(before[:2] == after[:2] and before[:2] in ("W=", "L=") for before, after in changed)
+    assert "W=0.59" in new and "L=0.35" in new and "W=1.06" in new
+
+    patch = size.fault_patch(new, fault.read_text())
+    assert patch.split("\n")[0] == size.FAULT.read_text().split("\n")[0]
+    assert "from W=0.59 to W=2.36" in patch
+    schematic.write_text(new)
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-d", str(tmp_path), "-i", "-"], input=patch,
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "fuzz" not in done.stdout, done.stdout + done.stderr
+
+
+def test_the_patch_keeps_a_first_line_that_says_it_is_a_test_bug():
+    with pytest.raises(size.SizeError, match="deliberate test bug"):
+        size.fault_patch(size.SCHEMATIC.read_text(), "A patch\n--- a/x\n")
+
+
+def test_a_schematic_without_the_device_fails():
+    text = size.SCHEMATIC.read_text().replace("{name=PG2", "{name=PGX")
+    with pytest.raises(size.SizeError, match="0 attribute blocks named PG2"):
+        size.resized_schematic(text, cell.schematic_sizes())
+
+
+# CONFIRMATION
+
+def confirmation(spec, margins, holds=(400.0,)):
+    """Bench figures as simulate() returns them, every hold at holds and writes at margins by seed."""
+    results = {}
+    for run in size.runs_for(spec):
+        if run.bench == "write":
+            results[run] = {"margin_mv": margins[(run.seed or 0) % len(margins)]}
+        elif run.bench == "hold":
+            results[run] = {"snm_mv": holds[(run.seed or 0) % len(holds)]}
+        elif run.bench == "leakage":
+            results[run] = {"leak_q0_pa": 10.0, "leak_q1_pa": 20.0}
+        else:
+            results[run] = {"iread_ua": 17.0}
+    return results
+
+
+def test_a_mismatch_row_takes_the_worse_of_its_least_sample_and_mean_less_sigmas(spec):
+    # seeds 30001 to 30040 alternate between 260 and 160 mV: mean 210, sigma 50.6, least 160
+    found = {(entry.row.name, entry.corner): entry for entry in size.judge(spec, confirmation(spec, (260.0, 160.0)))}
+    write = found[("write_margin_mc", "fs_cold")]
+    assert (write.least, write.mean) == (160.0, 210.0)
+    assert write.sigma == pytest.approx(50.64, abs=0.01)
+    assert write.figure == pytest.approx(210.0 - 3 * 50.64, abs=0.05)
+    assert write.shortfall == pytest.approx(150 - write.figure)
+    assert found[("write_margin", "fs_cold")].shortfall == 0.0
+    assert found[("leakage", "ff")].figure == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("margins", [(170.0, 149.0), (149.0, 170.0)])
+def test_the_least_sample_misses_in_either_order(spec, margins):
+    found = {(entry.row.name, entry.corner): entry for entry in
+             size.judge(spec._replace(sigmas=0.0), confirmation(spec, margins))}
+    assert found[("write_margin_mc", "fs_cold")].figure == 149.0
+    assert found[("write_margin_mc", "fs_cold")].shortfall == pytest.approx(1.0)
+
+
+def test_a_missing_or_nan_bench_figure_fails(spec):
+    results = confirmation(spec, (300.0,))
+    broken = dict(results)
+    broken[size.Run("write", "fs", None)] = {"trip_mv": 800.0}
+    with pytest.raises(size.SizeError, match="printed no margin_mv"):
+        size.judge(spec, broken)
+    broken[size.Run("write", "fs", None)] = {"margin_mv": math.nan}
+    with pytest.raises(size.SizeError, match="no finite figure"):
+        size.judge(spec, broken)
+    del broken[size.Run("write", "fs", None)]
+    with pytest.raises(size.SizeError, match="no write run at fs"):
+        size.judge(spec, broken)
+
+
+def test_a_growth_is_the_worst_shortfall_and_the_step(spec):
+    confirmed = size.judge(spec, confirmation(spec, (260.0, 160.0)))
+    wider = size.grown(spec, confirmed, 1)
+    row = {row.name: row for row in wider.rows}["write_margin_mc"]
+    shortfall = round(150 - (210.0 - 3 * 50.64), 1)
+    assert row.grown == ({"round": 1, "shortfall": pytest.approx(shortfall, abs=0.1), "step": spec.step},)
+    before = {row.name: row for row in spec.rows}["write_margin_mc"]
+    assert size.guard(row) == pytest.approx(size.guard(before) + row.grown[0]["shortfall"] + spec.step)
+    assert [row.grown for row in wider.rows if row.name != "write_margin_mc"] == [()] * 4
+
+
+# SEARCH
+
+def test_the_same_seed_gives_the_same_sizes(spec):
+    first, _ = size.search(spec, trials=80)
+    second, _ = size.search(spec, trials=80)
+    assert first.sizes == second.sizes and size.rank(first) == size.rank(second)
+
+
+def test_a_run_with_grown_guards_is_repeated_from_the_written_spec(tmp_path, spec):
+    """The guard bands that a round grew are written back, and a search on the file chooses the same."""
+    path = spec_copy(tmp_path)
+    confirmed = size.judge(spec, confirmation(spec, (260.0, 160.0)))
+    wider = size.grown(spec._replace(path=path), confirmed, 1)
+    chosen, _ = size.search(wider, trials=80)
+    size.write_spec(path, wider)
+    again = size.load(path)
+    assert [row.grown for row in again.rows] == [row.grown for row in wider.rows]
+    repeated, _ = size.search(again, trials=80)
+    assert repeated.sizes == chosen.sizes
+    before = {row.name: row for row in spec.rows}["write_margin_mc"]
+    assert size.guard({row.name: row for row in again.rows}["write_margin_mc"]) == pytest.approx(
+        size.guard(before) + 91.9 + spec.step, abs=0.1)
+
+
+def test_the_schematic_holds_the_sizes_that_the_spec_chooses(spec):
+    chosen, judged_trials = size.search(spec)
+    assert len(judged_trials) == spec.trials
+    assert {name: (found.w, found.l) for name, found in chosen.sizes.items()} == {
+        name: (found.w, found.l) for name, found in cell.schematic_sizes().items()}
+
+
+def test_predict_only_prints_the_choice_and_writes_nothing():
+    before = {path: path.read_text() for path in (size.SCHEMATIC, size.FAULT, size.SPEC)}
+    done = subprocess.run([sys.executable, "-W", "ignore", "-m", "sevit", "size", "cell", "--predict-only"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    assert "chosen: area" in done.stdout and "every figure of the equations" in done.stdout
+    assert {path: path.read_text() for path in before} == before
+
+
+def test_size_without_a_spec_fails_and_writes_nothing(tmp_path):
+    before = size.SCHEMATIC.read_text()
+    done = subprocess.run([sys.executable, "-m", "sevit", "size", "cell", "--spec", str(tmp_path / "none.toml")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "cannot be read" in done.stderr
+    assert size.SCHEMATIC.read_text() == before
