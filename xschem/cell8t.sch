@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=PU1
 W=0.42
-L=0.25
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8
@@ -18,7 +18,7 @@ C {lab_pin.sym} 180 -400 0 0 {name=l9 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 220 -400 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=PU2
 W=0.42
-L=0.25
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8
@@ -53,7 +53,7 @@ C {lab_pin.sym} 820 -370 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 -400 0 0 {name=l24 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 820 -400 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=PG1
-W=0.84
+W=0.75
 L=0.15
 nf=1
 mult=1
@@ -65,7 +65,7 @@ C {lab_pin.sym} 220 -170 0 1 {name=l28 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 180 -200 0 0 {name=l29 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 220 -200 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=PG2
-W=0.84
+W=0.75
 L=0.15
 nf=1
 mult=1
