@@ -620,6 +620,7 @@ def size_cell(spec_path=SPEC, predict_only=False, jobs=None, out=RUNS, schematic
         confirmed = judge(spec, results)
         echo(confirmation_report(confirmed))
         read = results[Run("read_current", spec.read["corner"], None)]["iread_ua"]
+        echo(f"read current at {spec.read['corner']}: {read:.4g} uA, floor {read_floor(spec.read):.4g} uA")
         if read < read_floor(spec.read):
             raise SizeError(f"round {number}: the read stack gives {read:.3g} uA at {spec.read['corner']},"
                             f" under the floor of {read_floor(spec.read):.3g} uA, which has no guard band to grow")
