@@ -48,7 +48,7 @@ Findings of the design review
      - Plan step 5 (symmetric range, step from our own spread estimate at seed 11). Open as ``sevit:call:trim``.
    * - DR-12
      - Schematic fault patches stop applying after a resize.
-     - tests/test_fault_patches.py runs ``patch -p1 --dry-run`` on every patch under tests/faults in ``make test``. Regenerating the patches comes with ``sevit size`` (plan step 3).
+     - tests/test_fault_patches.py runs ``patch -p1 --dry-run`` on every patch under tests/faults in ``make test``. ``sevit size cell`` writes pullup_4x.patch again whenever it writes the schematic, keeping its first line and stating the new widths, and tests/test_size.py applies a patch written for a resized copy of the schematic with ``patch --dry-run``. The trim patch comes with ``sevit trim``.
 
 Cases of the second review
 --------------------------
@@ -74,8 +74,6 @@ Case 2-3 did not hold here. It said that a reset draws new mismatch inside one s
 Findings of the review of the sizing steps
 ------------------------------------------
 
-R-1, R-3 and R-7 are answered by the sizing step, and each is entered here when that step lands.
-
 .. list-table::
    :header-rows: 1
    :widths: 8 40 52
@@ -83,9 +81,15 @@ R-1, R-3 and R-7 are answered by the sizing step, and each is entered here when 
    * - id
      - finding
      - answered by
+   * - R-1
+     - The generator centres each gate, so a size on the 5 nm grid can be drawn at another W or L, and LVS or DRC then fails.
+     - Every size of spec/sizes.toml lies on the 10 nm grid, and the menu loader refuses one that does not (tests/test_sizes.py). sevit/layout/cell8t.py measures each gate it has drawn, as poly over diffusion through the device's channel, and raises DrawError when its W or L differs from the netlist's. tests/test_cell8t_layout.py draws every device group at every menu size of its type (75 each): the latch pairs draw all 75 exactly, and RA with RD draws 25 and refuses the 50 from 0.75 um on for want of room for the RWL contact. The same file builds a netlist with both pull-ups at L 0.215 um and gets the error, which names the device and both lengths. tests/test_size.py hands that size and the wide read stack to the search, which scores them infeasible without predicting them.
    * - R-2
      - Interpolating the kit's current in W and L cannot meet 3 %, because the current is not monotonic in L and weak inversion moves between neighbouring widths.
      - spec/sizes.toml is a menu of 15 widths and 5 lengths for each device type, and ``sevit fit`` sweeps all 225 sizes as instances of their own. sevit/model.py refuses a size off the menu and names the nearest menu sizes, and it interpolates in bias only. tests/test_fit.py compares the interpolated current at biases between grid points on all three axes with direct operating points, within 3 % at VGS of 0.8 V and above and 10 % at 0.28 to 0.32 V, for each device type at tt and fs_cold. tests/test_model.py checks that W 0.455 um is refused, and tests/test_sizes.py that the menu spans 0.42 to 2.0 um with neighbours at most 15 % apart.
+   * - R-3
+     - The starting cell is already the generator's least area, and many sizes draw the same area, so area alone cannot rank the candidates.
+     - spec/cell8t.toml states the objective, the drawn area at the array pitch with ties broken by the least total gate area, and the loader refuses any other. tests/test_size.py gives the choice two feasible candidates of different area, and two of equal area and different gate area, each pair in both orders. The run at commit 51a056d (doc/sizing.md) kept the area at 13.167 um2 and lowered the gate area from 0.714 to 0.628 um2, and doc/sizing_enumeration.py found no feasible size of lower gate area among the pull-up lengths and access-device sizes of the menu.
    * - R-4
      - ngspice ``reset`` restores the netlist temperature, so a cold corner fitted after a hot one in the same process is silently hot.
      - fs and fs_cold are fitted in two processes, each with ``.temp`` in its deck, and the fit uses no ``reset`` and no ``option temp``. tests/test_fit.py reads the fs_cold deck for ``.temp -40`` and for the absence of both, checks that the off current of a 0.42/0.25 um pfet_01v8 in the fs_cold table is under a tenth of the one in the fs table, and compares fs_cold against direct operating points from a fresh deck with ``.temp -40``.
@@ -95,6 +99,9 @@ R-1, R-3 and R-7 are answered by the sizing step, and each is entered here when 
    * - R-6
      - The header of a fit table named the whole ``--corners`` list, so a one-corner fit never matched the five-corner fit.
      - A table's header names its own corner, process, temperature, supply, model file, menu, simulator and simulator options, and tests/test_fit.py checks that it holds no other key. The same test file runs two one-corner fits of tt into two folders side by side and finds both byte for byte equal to the tt table of ``make fit``.
+   * - R-7
+     - Guard bands grown by confirmation rounds were kept in memory only, so ``--predict-only`` on a clean clone chose other sizes.
+     - A round that misses appends the round, the shortfall and the step to the row's ``grown`` list in spec/cell8t.toml, which the guard band sums. tests/test_size.py grows a band from a made-up confirmation, writes it into a copy of the spec, reads it back and finds that the search on the file chooses what the search on the grown spec chose. Another case runs the search on the committed spec and finds the sizes of xschem/cell8t.sch.
    * - R-8
      - The largest-square code took the widest gap between the two halves of the butterfly anywhere along the turned axis, also beyond the outer crossings where the curves open again. A monostable cell then got a positive SNM, and the figure rose as the gain fell.
      - sevit/snm.py measures each lobe only between the middle crossing and the outer crossing that closes it, gives zero for fewer than three crossings, and prints the count as ``crossings``. tests/test_snm.py runs the synthetic butterflies of tests/cases/butterflies (gain 0.6, 1.02, 1.1 and 1.5, a skewed pair that crosses once, and a pair that touches once and crosses once) and gap series just inside and just past the 10 uV floor. tests/test_snm_benches.py runs the hold bench on the schematic at tt: at 0.15 V it crosses three times and the lobes agree with a square search in the Q, QB plane, and at 0.12 V it crosses once and gives zero. A whole ``signoff run`` gave the same hold figures as the code before the change, to the printed 0.01 mV, at all six corners and in all 80 mismatch samples.

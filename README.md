@@ -35,14 +35,15 @@ The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
 |---|---|
 | `sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2` | sweeps every size of spec/sizes.toml at each corner into build/fit/, one table per corner (`make fit`, which `make test` needs) |
 | `sevit bench read ncurve` | runs cell benches (hold, read, ncurve, write, retention) on the schematic netlist at every corner of the limits file (`--corners tt,sf` for some) and prints their figures; run folders under build/bench/ |
-| `sevit size cell --predict-only` | prints what the cell equations on the fit tables give for every bench figure at every corner, for the sizes of xschem/cell8t.sch; the search itself is not written yet |
+| `sevit size cell` | chooses the sizes of cell8t from the menu by the cell equations under the rows of spec/cell8t.toml, confirms them with the benches (run folders under build/size/), writes them into xschem/cell8t.sch and the pullup_4x fault patch, then runs `make all` |
+| `sevit size cell --predict-only` | prints the choice of the equations with every row's margin, and every figure of the equations at the chosen sizes, and writes nothing |
 | `sevit layout cell` | writes build/gds/cell8t.gds from build/netlist/cell8t.spice |
 | `sevit layout array` | writes build/gds/cell8t_2x2.gds, four cells mirrored about their shared edges |
 | `sevit netlist cell8t_2x2` | writes build/netlist/cell8t_2x2.spice, the schematic of that array |
 | `sevit signoff` | `signoff run signoff/sram8t.toml --only drc,lvs`, output and exit code passed through |
 | `sevit signoff --extracted` | the whole run |
 
-Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables and the cell equations on them, and doc/cell8t.md the cell and its bench figures.
+Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables and the cell equations on them, doc/sizing.md the sizing call and its last run, and doc/cell8t.md the cell and its bench figures.
 
 ## Layout of the tree
 
@@ -51,7 +52,7 @@ Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the 
 | xschem/ | schematics and symbols |
 | bin/ | the `sevit` launcher |
 | sevit/ | the package, with sevit/layout/ for the cell generators |
-| spec/ | the size menu of the fit |
+| spec/ | the size menu of the fit, and the sizing spec of the cell (guard bands, device menus, search) |
 | benches/ | ngspice benches |
 | signoff/ | configuration, the specification's limits (a copy) and the pending list |
 | doc/ | datasheet, device tables, design review table, CI budget |

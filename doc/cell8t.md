@@ -17,15 +17,17 @@ cell8t is the read-decoupled 8T bitcell of the sevit tile. A 6T latch stores the
 
 ## Devices
 
-The sizes are the starting sizes of the plan. They come from xschem/cell8t.sch, and the layout reads them from the netlist that xschem writes.
+`sevit size cell --spec spec/cell8t.toml` chose the sizes at commit 51a056d and wrote them into xschem/cell8t.sch (commit 6d8035d). doc/sizing.md gives the run. The layout reads the sizes from the netlist that xschem writes.
 
-| device | model | W (um) | L (um) | drain, gate, source |
-|---|---|---|---|---|
-| PU1, PU2 | sky130_fd_pr__pfet_01v8 | 0.42 | 0.25 | Q, QB, VDD / QB, Q, VDD |
-| PD1, PD2 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | Q, QB, VSS / QB, Q, VSS |
-| PG1, PG2 | sky130_fd_pr__nfet_01v8 | 0.84 | 0.15 | WBL, WWL, Q / WBLB, WWL, QB |
-| RA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RBL, RWL, RX |
-| RD | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RX, QB, VVSS |
+| device | model | W (um) | L (um) | drain, gate, source | what holds the size |
+|---|---|---|---|---|---|
+| PU1, PU2 | sky130_fd_pr__pfet_01v8 | 0.42 | 0.18 | Q, QB, VDD / QB, Q, VDD | W is the least of the menu. L trades against the PG width for the write margin at fs_cold (write_margin_mc), and 0.18 um with PG 0.75 um gives the least gate area that clears it |
+| PD1, PD2 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | Q, QB, VSS / QB, Q, VSS | the least W and L of the kit's bins. The hold SNM at sf keeps 225 mV over its bound at this size |
+| PG1, PG2 | sky130_fd_pr__nfet_01v8 | 0.75 | 0.15 | WBL, WWL, Q / WBLB, WWL, QB | W is set by write_margin_mc at fs_cold, the mean less three standard deviations of our samples. L is the least of the bins |
+| RA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RBL, RWL, RX | the least W and L. The stack gives 17.35 uA at ss against the 1.70 uA floor of spec/cell8t.toml |
+| RD | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RX, QB, VVSS | as RA, with which it shares its diffusion |
+
+Before sizing the cell had the plan's starting sizes: PU 0.42/0.25 um and PG 0.84/0.15 um, with the other devices as now. Sizing kept the drawn area at 13.167 um2 and lowered the total gate area from 0.714 to 0.628 um2.
 
 ## Layout
 
@@ -41,29 +43,38 @@ The p-tap runs along the bottom edge and the n-tap along the top edge, so that a
 
 The stretch row cell_area asks for at most 8 um2 and is missed. Placing the read stack beside the latch costs 1.35 um of width, and the taps, the poly contacts of the word line and the stacked cross-coupling contacts set the height. A compacted layout is left for later and is listed in signoff/pending.
 
+Each dimension of the boundary is held by a rule or a device, as the generator places them:
+
+| dimension | held by |
+|---|---|
+| width, latch part (2.85 um) | half of difftap.3 at each edge, the contacted diffusion ends (licon.5c, licon.1, licon.11), the PG and PD gate lengths, poly.4 and poly.7 between the PG gate and the PD gate, and the cross-coupling poly contacts between the PD gates (poly.2, licon.8a) |
+| width, read stack (1.35 um) | difftap.3 to the latch diffusion, the two contacted ends of the stack, RA and RD lengths and poly.2 between their gates |
+| height (3.135 um, the array pitch) | the p-tap and n-tap strips shared with the neighbours (0.26 um each, half inside), licon.9 and licon.14 around the WWL poly contact, the PD width, the two stacked cross-coupling contacts (licon.8, poly.2), licon.9 to the pull-up diffusion, the PU width, and difftap.3 from it to the n-tap |
+| PG width | up to 1.0 um inside the n-diffusion strip's room, so 0.75 um costs no height |
+| read stack width | from 0.75 um on there is no room for the RWL contact under the stack, so the spec's menu stops at 0.67 um |
+
 ## Figures
 
-All figures come from the run `.ci/run` on a clean clone of commit 9bdbac9 (`signoff run signoff/sram8t.toml`, two cores, 2026-12-25), on the extracted cell with resistance and capacitance. The corner figures are the same as in the run of commit 0221b40, before the SNM was confined to closed lobes. The hold SNM is the side of the largest square in the smaller closed lobe of the butterfly, with WWL and RWL low. Every butterfly of the run, at the six corners and in the 80 hold samples, crossed three times. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1). The retention column comes from a later run, `signoff run signoff/sram8t.toml` at commit ec7a3ae on eight cores, where the hold and write figures were the same. The retention voltage is described in its own section below.
+All figures come from `signoff run signoff/sram8t.toml` at commit 6d8035d on eight cores (2026-12-25), on the extracted cell with resistance and capacitance. The hold SNM is the side of the largest square in the smaller closed lobe of the butterfly, with WWL and RWL low. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1). The retention voltage is described in its own section below.
 
 | corner | process | VDD (V) | temperature (C) | hold SNM (mV) | write margin (mV) | retention (mV) |
 |---|---|---|---|---|---|---|
-| tt | tt | 1.20 | 27 | 522.2 | 451.3 | 110 |
-| ss | ss | 1.08 | 85 | 476.9 | 356.3 | 220 |
-| ff | ff | 1.32 | 85 | 552.3 | 557.3 | 140 |
-| sf | sf | 1.08 | -40 | 361.5 | 504.8 | 240 |
-| fs | fs | 1.08 | 85 | 425.3 | 290.8 | 350 |
-| fs_cold | fs | 1.08 | -40 | 459.4 | 278.3 | 250 |
+| tt | tt | 1.20 | 27 | 535.29 | 409.80 | 170 |
+| ss | ss | 1.08 | 85 | 465.64 | 322.79 | 260 |
+| ff | ff | 1.32 | 85 | 556.07 | 508.83 | 210 |
+| sf | sf | 1.08 | -40 | 378.33 | 471.79 | 200 |
+| fs | fs | 1.08 | 85 | 383.93 | 244.31 | 430 |
+| fs_cold | fs | 1.08 | -40 | 424.56 | 232.28 | 340 |
 
-| mismatch row | corner | samples | least (mV) | mean (mV) | greatest (mV) | bound (mV) |
-|---|---|---|---|---|---|---|
-| hold_snm_mc | tt | 40 | 460.5 | 503.6 | 536.4 | at least 150 |
-| hold_snm_mc | sf | 40 | 292.2 | 348.2 | 399.2 | at least 150 |
-| write_margin_mc | fs_cold | 40 | 226.3 | 271.5 | 301.3 | at least 150 |
-| retention, own samples | tt | 40 | 80 | 149.5 | 250 | at most 500, stretch |
-| retention, own samples | sf | 40 | 200 | 254.8 | 310 | at most 500, stretch |
-| retention, own samples | fs | 40 | 310 | 387.0 | 490 | at most 500, stretch |
+| mismatch row | corner | samples | least (mV) | mean (mV) | standard deviation (mV) | greatest (mV) | bound (mV) |
+|---|---|---|---|---|---|---|---|
+| hold_snm_mc | tt | 40 | 445.92 | 512.6 | 17.5 | 536.34 | at least 150 |
+| hold_snm_mc | sf | 40 | 297.53 | 367.4 | 29.3 | 417.85 | at least 150 |
+| write_margin_mc | fs_cold | 40 | 173.29 | 227.0 | 22.0 | 277.28 | at least 150 |
 
-The three retention rows are not signoff's. doc/cell8t_corners.py drew them at commit e0aaca4 with seeds of our own, as the retention section describes. Every row of the cell is met with at least 76 mV to spare. The stretch row retention (at most 500 mV) is met with 150 mV at the nominal fs corner, but only with 10 mV in the worst sample at fs. The same margin means that a fourfold pull-up (the planted fault pullup_4x) still leaves 222.3 mV at fs and 194.3 mV for the worst sample at fs_cold, so neither fault entry is caught at these sizes. Both stay in signoff/pending until sizing for least area narrows the margin.
+The sized cell keeps 23.3 mV over the bound in signoff's worst write sample at fs_cold, and its mean less three standard deviations there is 161.0 mV. Every other row of the cell keeps at least 82 mV. The equations and the schematic benches agree with these figures to within 3 mV at the nominal corners (doc/sizing.md). A fourfold pull-up, the planted fault pullup_4x (1.68/0.18 um), leaves 160.8 mV at fs and 151.3 mV in the worst sample at fs_cold, so neither fault entry is caught, by 10.8 and 1.3 mV. Both stay in signoff/pending with these figures. The cell is not weakened to catch them.
+
+Before sizing, at the starting sizes (the CI run of commit 9bdbac9), the least figures were 361.5 mV of hold SNM at sf, 278.3 mV of write margin at fs_cold and 226.3 mV in the worst write sample. Sizing gave up 46 mV of nominal write margin for 12 % less gate area, and raised the nominal retention voltage at fs from 350 to 430 mV, because the shorter pull-up leaks more.
 
 ## Retention and the crossings of the ranges
 
@@ -79,7 +90,7 @@ The 1 mV square is far above the numerical noise of the butterfly. On the schema
 
 The extracted figures at sf and fs_cold still stand 20 mV above the schematic's (240 against 220 mV, and 250 against 230 mV). In each, one step fails with five to eight crossings where its neighbours hold smooth lobes. At sf the extracted lobes are 12.6 mV at 0.24 V, then the step at 0.23 V fails, and 3.9 mV follow at 0.22 V. The schematic's lobes there are 12.58, 8.03 and 3.89 mV. We take the failed steps as numerical. They err towards a higher retention voltage, and the stretch row is set by fs at 350 mV, where the extracted and schematic figures agree and no operating point needs the fallback. The mismatch samples at sf and at -40 C below carry the same roughness.
 
-On the schematic at tt the lobes are 21.24 mV at 0.15 V, 7.24 mV at 0.12 V, 3.09 mV at 0.11 V and 0.09 mV at 0.10 V, and the curves cross once at 0.09 V, so drv_mv is 110 mV (`sevit bench retention` at commit ec7a3ae). tests/test_retention_bench.py holds this against a transient of two cells, one storing 0 and one storing 1 (tests/cases/retention_transient.sp, with the same gmin). VDD is lowered in 10 us, held for 60 ms and restored in 1 ms. The rows below were run at commit ec7a3ae. At 100 mV both cells kept their values as well, so the 1 mV square of the bench places drv_mv one step above the lowest supply that a slow transient survives.
+On the schematic of the starting cell at tt the lobes are 21.24 mV at 0.15 V, 7.24 mV at 0.12 V, 3.09 mV at 0.11 V and 0.09 mV at 0.10 V, and the curves cross once at 0.09 V, so drv_mv is 110 mV (`sevit bench retention` at commit ec7a3ae). tests/test_retention_bench.py holds this, on the starting sizes, against a transient of two cells, one storing 0 and one storing 1 (tests/cases/retention_transient.sp, with the same gmin). VDD is lowered in 10 us, held for 60 ms and restored in 1 ms. The rows below were run at commit ec7a3ae. At 100 mV both cells kept their values as well, so the 1 mV square of the bench places drv_mv one step above the lowest supply that a slow transient survives.
 
 | low supply (mV) | cell storing 0, Q and QB at the end of the hold (mV) | cell storing 1, Q and QB (mV) | after the restore |
 |---|---|---|---|
@@ -136,30 +147,30 @@ The N-curve is taken with WWL at VDD and both write bit lines at VDD, the state 
 | wti_ua | the least current into Q between B and C. A write of 0 must draw more than this out of Q | negative |
 | crossings | zero crossings of the current, currents under 10 pA counted as zero | |
 
-The read current is the current that RBL delivers with RWL at VDD, VVSS at 0 and Q at 0, so that QB holds RD on. RX is the node between RA and RD. The leakage is the current that one cell returns through VSS in standby, with WWL and RWL low and the bit lines, RBL and VVSS at VDD. It is all the cell draws from those lines and VDD together. The leakage deck lowers gmin to 1e-15 S, because ngspice's default of 1 pS puts 1.2 pA across every reverse-biased junction at 1.2 V. That would make the tt figure about 10 pA, against 0.24 pA of device leakage.
+The read current is the current that RBL delivers with RWL at VDD, VVSS at 0 and Q at 0, so that QB holds RD on. RX is the node between RA and RD. The leakage is the current that one cell returns through VSS in standby, with WWL and RWL low and the bit lines, RBL and VVSS at VDD. It is all the cell draws from those lines and VDD together. The leakage deck lowers gmin to 1e-15 S, because ngspice's default of 1 pS puts 1.2 pA across every reverse-biased junction at 1.2 V. That would make the tt figure about 10 pA, against 1.13 pA of device leakage in the sized cell.
 
-<!-- begin: written by doc/cell8t_figures.py at commit 84b2009; do not edit -->
+<!-- begin: written by doc/cell8t_figures.py at commit 6d8035d; do not edit -->
 Read and hold SNM, same netlist and corner:
 
 | corner | VDD (V) | temperature (C) | hold SNM (mV) | read SNM (mV) | read - hold (mV) | read crossings |
 |---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 514.44 | 514.44 | +0.00 | 3 |
-| ss | 1.08 | 85 | 474.48 | 474.48 | +0.00 | 3 |
-| ff | 1.32 | 85 | 538.50 | 538.50 | +0.00 | 3 |
-| sf | 1.08 | -40 | 358.90 | 358.90 | +0.00 | 3 |
-| fs | 1.08 | 85 | 423.25 | 423.25 | +0.00 | 3 |
-| fs_cold | 1.08 | -40 | 458.66 | 458.66 | +0.00 | 3 |
+| tt | 1.20 | 27 | 527.81 | 527.81 | +0.00 | 3 |
+| ss | 1.08 | 85 | 463.18 | 463.18 | +0.00 | 3 |
+| ff | 1.32 | 85 | 541.03 | 541.03 | +0.00 | 3 |
+| sf | 1.08 | -40 | 374.98 | 374.98 | +0.00 | 3 |
+| fs | 1.08 | 85 | 381.29 | 381.29 | +0.00 | 3 |
+| fs_cold | 1.08 | -40 | 423.55 | 423.55 | +0.00 | 3 |
 
 N-curve with the write port half-selected:
 
 | corner | VDD (V) | temperature (C) | crossings | A (mV) | B (mV) | C (mV) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 3 | 228.0 | 580.3 | 1200.0 | 352.3 | 45.53 | 619.7 | -0.815 |
-| ss | 1.08 | 85 | 3 | 190.4 | 558.0 | 1080.0 | 367.6 | 19.21 | 522.0 | -0.685 |
-| ff | 1.32 | 85 | 3 | 305.6 | 636.6 | 1319.8 | 331.0 | 66.81 | 683.2 | -3.074 |
-| sf | 1.08 | -40 | 5 | 174.2 | 364.9 | 1080.0 | 190.7 | 40.30 | 715.1 | -0.690 |
-| fs | 1.08 | 85 | 3 | 177.6 | 624.1 | 1080.0 | 446.5 | 17.99 | 455.9 | -1.791 |
-| fs_cold | 1.08 | -40 | 3 | 154.5 | 592.7 | 1080.0 | 438.2 | 13.31 | 487.3 | -0.277 |
+| tt | 1.20 | 27 | 3 | 216.6 | 588.9 | 1200.0 | 372.3 | 46.49 | 611.1 | -1.876 |
+| ss | 1.08 | 85 | 3 | 181.3 | 574.2 | 1080.0 | 392.9 | 19.41 | 505.8 | -1.220 |
+| ff | 1.32 | 85 | 3 | 292.3 | 653.5 | 1319.9 | 361.2 | 71.76 | 666.5 | -6.290 |
+| sf | 1.08 | -40 | 5 | 167.5 | 385.4 | 1080.0 | 218.0 | 41.76 | 694.6 | -0.333 |
+| fs | 1.08 | 85 | 3 | 167.1 | 666.5 | 1080.0 | 499.4 | 18.27 | 413.5 | -3.566 |
+| fs_cold | 1.08 | -40 | 3 | 144.2 | 629.0 | 1080.0 | 484.8 | 13.60 | 451.0 | -1.048 |
 
 Read current of the RA-RD stack (tests/cases/read_current.sp):
 
@@ -172,9 +183,9 @@ Standby leakage of one cell, VVSS at VDD (tests/cases/leakage.sp):
 
 | corner | VDD (V) | temperature (C) | Q = 0 (pA) | Q = 1 (pA) |
 |---|---|---|---|---|
-| tt | 1.20 | 27 | 0.239 | 0.237 |
-| ff | 1.32 | 85 | 60.3 | 60.3 |
-| fs | 1.08 | 85 | 88.7 | 88.5 |
+| tt | 1.20 | 27 | 1.13 | 1.13 |
+| ff | 1.32 | 85 | 376 | 376 |
+| fs | 1.08 | 85 | 736 | 736 |
 <!-- end: written by doc/cell8t_figures.py -->
 
 ![hold butterfly at tt](cell8t_hold.png) ![read butterfly at tt](cell8t_read.png)
@@ -195,7 +206,7 @@ Standby leakage of one cell, VVSS at VDD (tests/cases/leakage.sp):
 
 The hold SNM is measured only inside closed lobes. sevit.snm finds where the two halves of the butterfly cross, and each lobe runs from the middle crossing to the outer crossing that closes it. Beyond the outer crossings the curves part again, and a square placed there would stand for a state that the cell cannot hold. A cell whose curves cross fewer than three times is monostable, so its SNM is zero. Where they cross more than three times, the first and the last closed lobe are measured, because those hold the two stored states. Gaps under 10 uV count as zero. A touch of the two curves is then no crossing, and a lobe that reaches the rail at the edge of the sweep is closed there.
 
-At low supply the rule decides the figure. We ran benches/hold.sp on the schematic at tt and 27 C, as tests/test_snm_benches.py runs it, at commit 9bdbac9. The butterfly crosses three times at 0.15 V, with lobes of 6.43 mV, and once at 0.12 V, where the SNM is zero. On the same curves the code of commit 531c428, which took the widest gap anywhere along the axis, gave 8.84 mV at 0.15 V and 14.81 mV at 0.12 V. hold.sp keeps ngspice's default gmin of 1 pS and its 1 Tohm loop cut, which bend the curves at such supplies. The retention bench, with neither, gives lobes of 21.24 mV at 0.15 V, and its curves cross three times down to 0.10 V.
+At low supply the rule decides the figure. We ran benches/hold.sp on the schematic of the starting cell at tt and 27 C, as tests/test_snm_benches.py still runs it, at commit 9bdbac9. The butterfly crosses three times at 0.15 V, with lobes of 6.43 mV, and once at 0.12 V, where the SNM is zero. On the same curves the code of commit 531c428, which took the widest gap anywhere along the axis, gave 8.84 mV at 0.15 V and 14.81 mV at 0.12 V. hold.sp keeps ngspice's default gmin of 1 pS and its 1 Tohm loop cut, which bend the curves at such supplies. The retention bench, with neither, gives lobes of 21.24 mV at 0.15 V, and its curves cross three times down to 0.10 V.
 
 The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.
 

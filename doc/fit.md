@@ -59,7 +59,7 @@ These times come from `make fit` on 2026-12-25 on the 8-core machine of this ses
 
 ## Cell equations
 
-sevit/cell.py works out the figures of the cell benches from the tables, for cell8t at any corner of the limits file and any sizes on the menu. A size off the menu or a corner that the limits file does not name fails with the model's message. `sevit size cell --predict-only` prints every figure at every corner for the sizes of xschem/cell8t.sch (read from the netlist that xschem writes).
+sevit/cell.py works out the figures of the cell benches from the tables, for cell8t at any corner of the limits file and any sizes on the menu. A size off the menu or a corner that the limits file does not name fails with the model's message. `sevit size cell --predict-only` runs the sizing search on them (doc/sizing.md) and prints every figure at every corner for the sizes that it chooses, which are those of xschem/cell8t.sch once the call has written them.
 
 ```
 sevit size cell --predict-only
