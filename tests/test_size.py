@@ -104,17 +104,19 @@ def test_infeasible_and_unpredicted_trials_are_never_chosen():
 class Stub:
     """Cell functions that return fixed figures, so the feasibility rule is tested alone."""
 
-    def __init__(self, hold, margin, leakage_pa):
-        self.figures = {"hold": {"snm_mv": hold}, "write": {"margin_mv": margin},
-                        "leakage": {"leak_q0_pa": leakage_pa, "leak_q1_pa": 1.0},
-                        "read_current": {"iread_ua": 10.0}}
+    def __init__(self, hold, margin, leakage_pa, read_ua, swapped):
+        leakage = {"leak_q0_pa": leakage_pa, "leak_q1_pa": 1.0}
+        if swapped:
+            leakage = {"leak_q0_pa": 1.0, "leak_q1_pa": leakage_pa}
+        self.figures = {"hold": {"snm_mv": hold}, "write": {"margin_mv": margin}, "leakage": leakage,
+                        "read_current": {"iread_ua": read_ua}}
 
     def functions(self):
         return {name: (lambda where, name=name: self.figures[name]) for name in self.figures}
 
 
-def judged(monkeypatch, spec, hold=400.0, margin=300.0, leakage_pa=10.0):
-    monkeypatch.setattr(size.Equations, "FUNCTIONS", Stub(hold, margin, leakage_pa).functions())
+def judged(monkeypatch, spec, hold=400.0, margin=300.0, leakage_pa=10.0, read_ua=10.0, swapped=False):
+    monkeypatch.setattr(size.Equations, "FUNCTIONS", Stub(hold, margin, leakage_pa, read_ua, swapped).functions())
     return size.Equations(spec).evaluate(cell.schematic_sizes(), stop_early=False)
 
 
@@ -129,11 +131,19 @@ def test_a_figure_just_under_its_bound_and_guard_is_rejected(monkeypatch, spec):
     assert results[("write_margin_mc", "fs_cold")][1] == pytest.approx(0.1)
 
 
-def test_a_leakage_just_over_its_bound_less_guard_is_rejected(monkeypatch, spec):
+@pytest.mark.parametrize("swapped", [False, True])
+def test_a_leakage_just_over_its_bound_less_guard_is_rejected(monkeypatch, spec, swapped):
     leakage = {row.name: row for row in spec.rows}["leakage"]
     line = (leakage.bound - size.guard(leakage)) * 1000
-    assert not judged(monkeypatch, spec, leakage_pa=line + 0.1)[1]
-    assert judged(monkeypatch, spec, leakage_pa=line - 0.1)[1]
+    assert not judged(monkeypatch, spec, leakage_pa=line + 0.1, swapped=swapped)[1]
+    assert judged(monkeypatch, spec, leakage_pa=line - 0.1, swapped=swapped)[1]
+
+
+def test_a_read_current_just_under_its_floor_is_rejected(monkeypatch, spec):
+    floor = size.read_floor(spec.read)
+    results, feasible = judged(monkeypatch, spec, read_ua=floor - 0.01)
+    assert not feasible and results[("read_current", "ss")][1] == pytest.approx(-0.01)
+    assert judged(monkeypatch, spec, read_ua=floor + 0.01)[1]
 
 
 def test_a_nan_figure_is_never_feasible(monkeypatch, spec):
@@ -229,6 +239,15 @@ def test_the_least_sample_misses_in_either_order(spec, margins):
              size.judge(spec._replace(sigmas=0.0), confirmation(spec, margins))}
     assert found[("write_margin_mc", "fs_cold")].figure == 149.0
     assert found[("write_margin_mc", "fs_cold")].shortfall == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("worse", ["fs", "fs_cold"])
+def test_a_growth_takes_the_worst_corner_of_a_row(spec, worse):
+    results = confirmation(spec, (300.0,))
+    for corner, value in (("fs", 140.0), ("fs_cold", 145.0)):
+        results[size.Run("write", corner, None)] = {"margin_mv": 130.0 if corner == worse else value}
+    row = {row.name: row for row in size.grown(spec, size.judge(spec, results), 2).rows}["write_margin"]
+    assert row.grown == ({"round": 2, "shortfall": 20.0, "step": spec.step},)
 
 
 def test_a_missing_or_nan_bench_figure_fails(spec):
