@@ -22,7 +22,7 @@ cell8t is the read-decoupled 8T bitcell of the sevit tile. A 6T latch stores the
 | device | model | W (um) | L (um) | drain, gate, source | what holds the size |
 |---|---|---|---|---|---|
 | PU1, PU2 | sky130_fd_pr__pfet_01v8 | 0.42 | 0.18 | Q, QB, VDD / QB, Q, VDD | W is the least of the menu. L trades against the PG width for the write margin at fs_cold (write_margin_mc), and 0.18 um with PG 0.75 um gives the least gate area that clears it |
-| PD1, PD2 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | Q, QB, VSS / QB, Q, VSS | the least W and L of the kit's bins. The hold SNM at sf keeps 225 mV over its bound at this size |
+| PD1, PD2 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | Q, QB, VSS / QB, Q, VSS | the least W and L of the kit's bins. The hold SNM at sf keeps 228 mV over its bound on the extracted cell at this size |
 | PG1, PG2 | sky130_fd_pr__nfet_01v8 | 0.75 | 0.15 | WBL, WWL, Q / WBLB, WWL, QB | W is set by write_margin_mc at fs_cold, the mean less three standard deviations of our samples. L is the least of the bins |
 | RA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RBL, RWL, RX | the least W and L. The stack gives 17.35 uA at ss against the 1.70 uA floor of spec/cell8t.toml |
 | RD | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RX, QB, VVSS | as RA, with which it shares its diffusion |
@@ -88,7 +88,7 @@ Near the retention voltage the devices carry femtoamperes at -40 C, and three se
 
 The 1 mV square is far above the numerical noise of the butterfly. On the schematic at tt we ran the bench from 0.12 V down with reltol from 1e-3 to 1e-6 and with four times the sweep points, and the lobes at 0.12, 0.11 and 0.10 V moved by less than 1 uV. The square is not a noise margin, so drv_mv is a dc figure.
 
-The extracted figures at sf and fs_cold still stand 20 mV above the schematic's (240 against 220 mV, and 250 against 230 mV). In each, one step fails with five to eight crossings where its neighbours hold smooth lobes. At sf the extracted lobes are 12.6 mV at 0.24 V, then the step at 0.23 V fails, and 3.9 mV follow at 0.22 V. The schematic's lobes there are 12.58, 8.03 and 3.89 mV. We take the failed steps as numerical. They err towards a higher retention voltage, and the stretch row is set by fs at 350 mV, where the extracted and schematic figures agree and no operating point needs the fallback. The mismatch samples at sf and at -40 C below carry the same roughness.
+At the starting sizes the extracted figures at sf and fs_cold stood 20 mV above the schematic's (240 against 220 mV, and 250 against 230 mV). In each, one step fails with five to eight crossings where its neighbours hold smooth lobes. At sf the extracted lobes are 12.6 mV at 0.24 V, then the step at 0.23 V fails, and 3.9 mV follow at 0.22 V. The schematic's lobes there are 12.58, 8.03 and 3.89 mV. We take the failed steps as numerical. They err towards a higher retention voltage, and the stretch row was set by fs at 350 mV, where the extracted and schematic figures agreed and no operating point needed the fallback. The mismatch samples at sf and at -40 C below may carry the same roughness.
 
 On the schematic of the starting cell at tt the lobes are 21.24 mV at 0.15 V, 7.24 mV at 0.12 V, 3.09 mV at 0.11 V and 0.09 mV at 0.10 V, and the curves cross once at 0.09 V, so drv_mv is 110 mV (`sevit bench retention` at commit ec7a3ae). tests/test_retention_bench.py holds this, on the starting sizes, against a transient of two cells, one storing 0 and one storing 1 (tests/cases/retention_transient.sp, with the same gmin). VDD is lowered in 10 us, held for 60 ms and restored in 1 ms. The rows below were run at commit ec7a3ae. At 100 mV both cells kept their values as well, so the 1 mV square of the bench places drv_mv one step above the lowest supply that a slow transient survives.
 
@@ -101,35 +101,35 @@ On the schematic of the starting cell at tt the lobes are 21.24 mV at 0.15 V, 7.
 
 The restore matters as well. In a copy of the deck with the restore shortened to 10 us (commit 8d6ed40), both cells came back with the opposite value from 0.11 V, and the cell storing 0 came back as 1 from 0.10 V, while from 0.12 V both kept their values. A supply switch that restores a retained array must therefore ramp slowly, and 1 ms was enough at tt.
 
-<!-- begin: written by doc/cell8t_corners.py at commit e0aaca4; do not edit -->
+<!-- begin: written by doc/cell8t_corners.py at commit 6d8035d; do not edit -->
 Retention voltage over mismatch, 40 samples a corner:
 
 | process | VDD (V) | temperature (C) | samples | seeds | least (mV) | mean (mV) | standard deviation (mV) | greatest (mV) | seed of the greatest |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 40 | 20001 to 20040 | 80 | 149.5 | 34.2 | 250.0 | 20037 |
-| sf | 1.08 | -40 | 40 | 20001 to 20040 | 200 | 254.8 | 30.6 | 310.0 | 20001 |
-| fs | 1.08 | 85 | 40 | 20001 to 20040 | 310 | 387.0 | 37.1 | 490.0 | 20037 |
-| ss | 1.08 | -40 | 40 | 20001 to 20040 | 160 | 216.0 | 30.6 | 290.0 | 20018 |
+| tt | 1.20 | 27 | 40 | 20001 to 20040 | 130 | 202.8 | 48.6 | 340.0 | 20035 |
+| sf | 1.08 | -40 | 40 | 20001 to 20040 | 170 | 220.0 | 30.9 | 310.0 | 20006 |
+| fs | 1.08 | 85 | 40 | 20001 to 20040 | 390 | 461.2 | 49.6 | 600.0, over 500 | 20035 |
+| ss | 1.08 | -40 | 40 | 20001 to 20040 | 130 | 178.0 | 32.6 | 250.0 | 20013 |
 
 Hold, write and retention at the crossings of the supply and temperature ranges:
 
 | process | VDD (V) | temperature (C) | hold SNM (mV) | hold crossings | write margin (mV) | retention (mV) |
 |---|---|---|---|---|---|---|
-| ss | 1.08 | -40 | 493.4 | 3 | 355.8 | 230.0 |
-| ff | 1.08 | 85 | 457.7 | 3 | 389.3 | 140.0 |
-| ff | 1.32 | -40 | 530.0 | 3 | 560.8 | 90.0 |
-| sf | 1.08 | 85 | 392.5 | 3 | 467.8 | 110.0 |
-| sf | 1.32 | -40 | 447.3 | 3 | 625.3 | 240.0 |
-| fs | 1.32 | -40 | 606.0 | 3 | 438.8 | 250.0 |
+| ss | 1.08 | -40 | 492.6 | 3 | 322.3 | 170.0 |
+| ff | 1.08 | 85 | 458.1 | 3 | 343.3 | 210.0 |
+| ff | 1.32 | -40 | 569.0 | 3 | 512.3 | 100.0 |
+| sf | 1.08 | 85 | 411.5 | 3 | 435.8 | 90.0 |
+| sf | 1.32 | -40 | 465.5 | 3 | 594.8 | 200.0 |
+| fs | 1.32 | -40 | 572.7 | 3 | 391.3 | 340.0 |
 <!-- end: written by doc/cell8t_corners.py -->
 
 ![retention voltage over mismatch](cell8t_retention.png)
 
-The mismatch and crossing runs are outside CI. `python doc/cell8t_corners.py` ran them at commit e0aaca4 on eight cores, one ngspice process and run folder a job under build/corners/, on the cell that `signoff run signoff/sram8t.toml` extracted with resistance and capacitance at commit 8f28c53 (the layout is the same). The samples use the kit's mismatch sections with seeds 20001 to 20040, apart from the seeds 1 to 40 of signoff's samples. Every run uses the typical resistor and capacitor models, and every bench here is a dc sweep.
+The mismatch and crossing runs are outside CI. `python doc/cell8t_corners.py` ran them at commit 6d8035d on six of eight cores in 2589 s, one ngspice process and run folder a job under build/corners/, on the cell that `signoff run signoff/sram8t.toml` extracted with resistance and capacitance at the same commit. The samples use the kit's mismatch sections with seeds 20001 to 20040, apart from the seeds 1 to 40 of signoff's samples and the 30001 on of `sevit size`. Every run uses the typical resistor and capacitor models, and every bench here is a dc sweep.
 
-The retention voltage of an array is that of its worst cell. The worst of the 160 samples needs 490 mV, at fs and 85 C with seed 20037, 10 mV under the 500 mV of the stretch row. fs at 85 C is also the corner with the highest nominal figure, 350 mV, and its samples spread by 37 mV (one standard deviation) around a mean of 387 mV. A 16x16 tile holds 256 cells. If the spread were normal, the worst of 256 cells would lie on average 2.83 standard deviations above the mean, at 492 mV, and one tile in four would hold a cell over 500 mV (3.05 standard deviations). That estimate extrapolates from 40 samples and was not simulated. The cell as sized meets the stretch row in every sample drawn, but a tile of it is not shown to. The other corners stand well under the row: the worst samples need 310 mV at sf, 290 mV at ss at -40 C and 250 mV at tt, against nominal figures of 240, 230 and 110 mV. We sampled ss at -40 C as well, a crossing that the limits file does not run. It was sampled when ngspice's default gmin gave it the same nominal figure as sf, and stays for comparison. Until the retention bench left its free node free (commit 647870d), the 1 Tohm resistor on that node held the figures at sf and ss near 400 and 330 mV and their spread at 15 mV.
+The retention voltage of an array is that of its worst cell. Sizing did not bind it, and the shorter pull-up of the sized cell leaks more, so fs at 85 C moved from 350 to 430 mV nominal and its samples from a mean of 387 mV to 461 mV. 6 of the 40 samples at fs need more than the 500 mV of the stretch row, the worst 600 mV (seed 20035). signoff judges the stretch row at the nominal corners only, where it is met, and the samples are listed in signoff/pending as `sevit:stretch:retention-mc`. With a normal spread of 49.6 mV, a cell exceeds 500 mV with a chance of about 22 %, so almost every 16x16 tile would hold such a cell at fs. That estimate extrapolates from 40 samples and was not simulated. The other corners stand under the row: the worst samples need 340 mV at tt, 310 mV at sf and 250 mV at ss at -40 C, against nominal figures of 170, 200 and 170 mV. We sample ss at -40 C as well, a crossing that the limits file does not run, for comparison with the earlier runs.
 
-At the crossings every binding row holds. The least hold SNM is 392.5 mV (sf, 85 C, 1.08 V) and the least write margin 355.8 mV (ss, -40 C, 1.08 V), against 150 mV each. Cold raises the retention voltage at ss and sf (230 and 240 mV at -40 C against 220 and 110 mV at 85 C) and lowers it at ff and fs (90 and 250 mV against 140 and 350 mV). The supply that a run starts from does not change the figure. sf at -40 C gives 240 mV from 1.08 V (the corner sf) and from 1.32 V, fs at -40 C gives 250 mV from both, and ff at 85 C gives 140 mV from both.
+At the crossings every binding row holds. The least hold SNM is 411.5 mV (sf, 85 C, 1.08 V) and the least write margin 322.3 mV (ss, -40 C, 1.08 V), against 150 mV each. Cold raises the retention voltage at sf (200 mV at -40 C against 90 mV at 85 C) and lowers it at ss, ff and fs (170, 100 and 340 mV against 260, 210 and 430 mV). The supply that a run starts from does not change the figure. sf at -40 C gives 200 mV from 1.08 V (the corner sf) and from 1.32 V, fs at -40 C gives 340 mV from both, and ff at 85 C gives 210 mV from both.
 
 ## Read, N-curve, read current and leakage
 
