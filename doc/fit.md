@@ -87,83 +87,83 @@ The equations found a fault in the retention bench. Its free storage node was ti
 
 tests/test_predictions_bench.py holds every figure against its bench on the schematic netlist, for the sizes of xschem/cell8t.sch at the six corners and for a second set at tt and fs (PU 1.68/0.25, PD 0.84/0.15, PG 0.42/0.15, RA and RD 0.84/0.15 um), which moves every device. A prediction more than 20 % from its bench is a miss. A miss does not fail CI, but it must stand in signoff/pending as `sevit:predict:SIZES:FUNCTION:CORNER` with both numbers, and a listed row that no longer misses fails. The table below is written by doc/fit_predictions.py from one run of the same cases.
 
-<!-- begin: written by doc/fit_predictions.py at commit 8f28c53; do not edit -->
+<!-- begin: written by doc/fit_predictions.py at commit 78f28d8; do not edit -->
 Predictions against the benches on the schematic netlist, 96 cases:
 
 | sizes | function | corner | predicted | simulated | error | state |
 |---|---|---|---|---|---|---|
-| cell | hold_snm | tt | 512.9 mV | 514.4 mV | -0.30 % |  |
-| cell | hold_snm | ss | 474 mV | 474.5 mV | -0.11 % |  |
-| cell | hold_snm | ff | 538.3 mV | 538.5 mV | -0.04 % |  |
-| cell | hold_snm | sf | 359 mV | 358.9 mV | +0.02 % |  |
-| cell | hold_snm | fs | 422.5 mV | 423.2 mV | -0.17 % |  |
-| cell | hold_snm | fs_cold | 458.4 mV | 458.7 mV | -0.06 % |  |
-| cell | read_snm | tt | 512.9 mV | 514.4 mV | -0.30 % |  |
-| cell | read_snm | ss | 474 mV | 474.5 mV | -0.11 % |  |
-| cell | read_snm | ff | 538.3 mV | 538.5 mV | -0.04 % |  |
-| cell | read_snm | sf | 359 mV | 358.9 mV | +0.02 % |  |
-| cell | read_snm | fs | 422.5 mV | 423.2 mV | -0.17 % |  |
-| cell | read_snm | fs_cold | 458.4 mV | 458.7 mV | -0.06 % |  |
-| cell | write_margin_q1 | tt | 452.2 mV | 451.8 mV | +0.09 % |  |
-| cell | write_margin_q1 | ss | 356.9 mV | 356.3 mV | +0.16 % |  |
-| cell | write_margin_q1 | ff | 558.3 mV | 558.3 mV | +0.00 % |  |
-| cell | write_margin_q1 | sf | 504.5 mV | 504.8 mV | -0.05 % |  |
-| cell | write_margin_q1 | fs | 291.2 mV | 291.3 mV | -0.03 % |  |
-| cell | write_margin_q1 | fs_cold | 279.4 mV | 278.8 mV | +0.21 % |  |
-| cell | write_margin_q0 | tt | 452.2 mV | 451.8 mV | +0.09 % |  |
-| cell | write_margin_q0 | ss | 356.9 mV | 356.3 mV | +0.16 % |  |
-| cell | write_margin_q0 | ff | 558.3 mV | 558.3 mV | +0.00 % |  |
-| cell | write_margin_q0 | sf | 504.5 mV | 504.8 mV | -0.05 % |  |
-| cell | write_margin_q0 | fs | 291.2 mV | 291.3 mV | -0.03 % |  |
-| cell | write_margin_q0 | fs_cold | 279.4 mV | 278.8 mV | +0.21 % |  |
-| cell | svnm | tt | 352.5 mV | 352.3 mV | +0.03 % |  |
-| cell | svnm | ss | 367.6 mV | 367.6 mV | +0.00 % |  |
-| cell | svnm | ff | 331.1 mV | 331 mV | +0.01 % |  |
-| cell | svnm | sf | 191.5 mV | 190.7 mV | +0.40 % |  |
-| cell | svnm | fs | 447 mV | 446.5 mV | +0.11 % |  |
-| cell | svnm | fs_cold | 439.2 mV | 438.2 mV | +0.22 % |  |
-| cell | sinm | tt | 45.52 uA | 45.53 uA | -0.01 % |  |
-| cell | sinm | ss | 19.21 uA | 19.21 uA | +0.00 % |  |
-| cell | sinm | ff | 66.79 uA | 66.81 uA | -0.03 % |  |
-| cell | sinm | sf | 40.33 uA | 40.3 uA | +0.07 % |  |
-| cell | sinm | fs | 17.99 uA | 17.99 uA | +0.00 % |  |
-| cell | sinm | fs_cold | 13.32 uA | 13.31 uA | +0.05 % |  |
-| cell | wtv | tt | 619.5 mV | 619.7 mV | -0.02 % |  |
-| cell | wtv | ss | 522 mV | 522 mV | -0.00 % |  |
-| cell | wtv | ff | 683.1 mV | 683.2 mV | -0.01 % |  |
-| cell | wtv | sf | 714.3 mV | 715.1 mV | -0.11 % |  |
-| cell | wtv | fs | 455.3 mV | 455.9 mV | -0.12 % |  |
-| cell | wtv | fs_cold | 486.3 mV | 487.3 mV | -0.20 % |  |
-| cell | wti | tt | -0.8136 uA | -0.8154 uA | -0.22 % |  |
-| cell | wti | ss | -0.6834 uA | -0.6847 uA | -0.19 % |  |
-| cell | wti | ff | -3.073 uA | -3.074 uA | -0.02 % |  |
-| cell | wti | sf | -0.6886 uA | -0.6896 uA | -0.14 % |  |
-| cell | wti | fs | -1.79 uA | -1.791 uA | -0.06 % |  |
-| cell | wti | fs_cold | -0.2732 uA | -0.2772 uA | -1.42 % |  |
-| cell | retention | tt | 110 mV | 110 mV | +0.00 % |  |
-| cell | retention | ss | 210 mV | 210 mV | +0.00 % |  |
-| cell | retention | ff | 140 mV | 140 mV | +0.00 % |  |
-| cell | retention | sf | 220 mV | 220 mV | +0.00 % |  |
-| cell | retention | fs | 350 mV | 350 mV | +0.00 % |  |
-| cell | retention | fs_cold | 230 mV | 230 mV | +0.00 % |  |
+| cell | hold_snm | tt | 527.6 mV | 527.8 mV | -0.03 % |  |
+| cell | hold_snm | ss | 462.3 mV | 463.2 mV | -0.20 % |  |
+| cell | hold_snm | ff | 540.6 mV | 541 mV | -0.08 % |  |
+| cell | hold_snm | sf | 374.9 mV | 375 mV | -0.03 % |  |
+| cell | hold_snm | fs | 381 mV | 381.3 mV | -0.08 % |  |
+| cell | hold_snm | fs_cold | 423.4 mV | 423.5 mV | -0.04 % |  |
+| cell | read_snm | tt | 527.6 mV | 527.8 mV | -0.03 % |  |
+| cell | read_snm | ss | 462.3 mV | 463.2 mV | -0.20 % |  |
+| cell | read_snm | ff | 540.6 mV | 541 mV | -0.08 % |  |
+| cell | read_snm | sf | 374.9 mV | 375 mV | -0.03 % |  |
+| cell | read_snm | fs | 381 mV | 381.3 mV | -0.08 % |  |
+| cell | read_snm | fs_cold | 423.4 mV | 423.5 mV | -0.04 % |  |
+| cell | write_margin_q1 | tt | 410.6 mV | 409.8 mV | +0.19 % |  |
+| cell | write_margin_q1 | ss | 323.1 mV | 322.8 mV | +0.10 % |  |
+| cell | write_margin_q1 | ff | 510 mV | 509.8 mV | +0.03 % |  |
+| cell | write_margin_q1 | sf | 471.8 mV | 471.8 mV | +0.01 % |  |
+| cell | write_margin_q1 | fs | 245.1 mV | 244.8 mV | +0.11 % |  |
+| cell | write_margin_q1 | fs_cold | 232.4 mV | 232.3 mV | +0.06 % |  |
+| cell | write_margin_q0 | tt | 410.6 mV | 409.8 mV | +0.19 % |  |
+| cell | write_margin_q0 | ss | 323.1 mV | 322.8 mV | +0.10 % |  |
+| cell | write_margin_q0 | ff | 510 mV | 509.8 mV | +0.03 % |  |
+| cell | write_margin_q0 | sf | 471.8 mV | 471.8 mV | +0.01 % |  |
+| cell | write_margin_q0 | fs | 245.1 mV | 244.8 mV | +0.11 % |  |
+| cell | write_margin_q0 | fs_cold | 232.4 mV | 232.3 mV | +0.06 % |  |
+| cell | svnm | tt | 372.5 mV | 372.3 mV | +0.04 % |  |
+| cell | svnm | ss | 393.4 mV | 392.9 mV | +0.13 % |  |
+| cell | svnm | ff | 361.3 mV | 361.2 mV | +0.04 % |  |
+| cell | svnm | sf | 218.9 mV | 218 mV | +0.41 % |  |
+| cell | svnm | fs | 499.3 mV | 499.4 mV | -0.00 % |  |
+| cell | svnm | fs_cold | 485.5 mV | 484.8 mV | +0.15 % |  |
+| cell | sinm | tt | 46.49 uA | 46.49 uA | -0.00 % |  |
+| cell | sinm | ss | 19.41 uA | 19.41 uA | -0.00 % |  |
+| cell | sinm | ff | 71.76 uA | 71.76 uA | -0.00 % |  |
+| cell | sinm | sf | 41.77 uA | 41.76 uA | +0.04 % |  |
+| cell | sinm | fs | 18.27 uA | 18.27 uA | +0.00 % |  |
+| cell | sinm | fs_cold | 13.6 uA | 13.6 uA | +0.01 % |  |
+| cell | wtv | tt | 610.9 mV | 611.1 mV | -0.03 % |  |
+| cell | wtv | ss | 505.3 mV | 505.8 mV | -0.10 % |  |
+| cell | wtv | ff | 666.3 mV | 666.5 mV | -0.02 % |  |
+| cell | wtv | sf | 693.6 mV | 694.6 mV | -0.13 % |  |
+| cell | wtv | fs | 413.5 mV | 413.5 mV | -0.01 % |  |
+| cell | wtv | fs_cold | 450.3 mV | 451 mV | -0.16 % |  |
+| cell | wti | tt | -1.874 uA | -1.876 uA | -0.07 % |  |
+| cell | wti | ss | -1.221 uA | -1.22 uA | +0.08 % |  |
+| cell | wti | ff | -6.29 uA | -6.29 uA | -0.00 % |  |
+| cell | wti | sf | -0.3319 uA | -0.3327 uA | -0.21 % |  |
+| cell | wti | fs | -3.565 uA | -3.566 uA | -0.01 % |  |
+| cell | wti | fs_cold | -1.048 uA | -1.048 uA | +0.03 % |  |
+| cell | retention | tt | 170 mV | 170 mV | +0.00 % |  |
+| cell | retention | ss | 260 mV | 260 mV | +0.00 % |  |
+| cell | retention | ff | 210 mV | 210 mV | +0.00 % |  |
+| cell | retention | sf | 180 mV | 180 mV | +0.00 % |  |
+| cell | retention | fs | 420 mV | 430 mV | -2.33 % |  |
+| cell | retention | fs_cold | 330 mV | 340 mV | -2.94 % |  |
 | cell | read_current | tt | 41.47 uA | 41.47 uA | +0.00 % |  |
 | cell | read_current | ss | 17.35 uA | 17.35 uA | +0.00 % |  |
 | cell | read_current | ff | 67.47 uA | 67.47 uA | -0.00 % |  |
 | cell | read_current | sf | 43.06 uA | 43.06 uA | +0.01 % |  |
 | cell | read_current | fs | 17.23 uA | 17.23 uA | +0.01 % |  |
 | cell | read_current | fs_cold | 17.64 uA | 17.65 uA | -0.03 % |  |
-| cell | leakage_q0 | tt | 0.2392 pA | 0.2392 pA | +0.00 % |  |
-| cell | leakage_q0 | ss | 6.52 pA | 6.52 pA | -0.00 % |  |
-| cell | leakage_q0 | ff | 60.26 pA | 60.26 pA | -0.00 % |  |
-| cell | leakage_q0 | sf | 0.01429 pA | 0.01429 pA | +0.04 % |  |
-| cell | leakage_q0 | fs | 88.65 pA | 88.65 pA | -0.00 % |  |
-| cell | leakage_q0 | fs_cold | 0.01159 pA | 0.01158 pA | +0.07 % |  |
-| cell | leakage_q1 | tt | 0.2373 pA | 0.2373 pA | +0.00 % |  |
-| cell | leakage_q1 | ss | 6.413 pA | 6.413 pA | +0.00 % |  |
-| cell | leakage_q1 | ff | 60.26 pA | 60.26 pA | +0.00 % |  |
-| cell | leakage_q1 | sf | 0.01257 pA | 0.01257 pA | +0.04 % |  |
-| cell | leakage_q1 | fs | 88.53 pA | 88.53 pA | +0.00 % |  |
-| cell | leakage_q1 | fs_cold | 0.01 pA | 0.009995 pA | +0.07 % |  |
+| cell | leakage_q0 | tt | 1.128 pA | 1.128 pA | -0.00 % |  |
+| cell | leakage_q0 | ss | 15.52 pA | 15.52 pA | -0.00 % |  |
+| cell | leakage_q0 | ff | 375.8 pA | 375.8 pA | -0.00 % |  |
+| cell | leakage_q0 | sf | 0.01423 pA | 0.01422 pA | +0.05 % |  |
+| cell | leakage_q0 | fs | 736.3 pA | 736.3 pA | +0.00 % |  |
+| cell | leakage_q0 | fs_cold | 0.06092 pA | 0.06092 pA | -0.00 % |  |
+| cell | leakage_q1 | tt | 1.126 pA | 1.126 pA | +0.00 % |  |
+| cell | leakage_q1 | ss | 15.41 pA | 15.41 pA | +0.00 % |  |
+| cell | leakage_q1 | ff | 375.8 pA | 375.8 pA | -0.00 % |  |
+| cell | leakage_q1 | sf | 0.01251 pA | 0.0125 pA | +0.05 % |  |
+| cell | leakage_q1 | fs | 736.2 pA | 736.2 pA | +0.00 % |  |
+| cell | leakage_q1 | fs_cold | 0.05933 pA | 0.05933 pA | -0.00 % |  |
 | second | hold_snm | tt | 499.4 mV | 501 mV | -0.30 % |  |
 | second | hold_snm | fs | 462.2 mV | 463.1 mV | -0.20 % |  |
 | second | read_snm | tt | 499.4 mV | 501 mV | -0.30 % |  |
@@ -189,14 +189,14 @@ Predictions against the benches on the schematic netlist, 96 cases:
 | second | leakage_q1 | tt | 0.1478 pA | 0.1478 pA | -0.00 % |  |
 | second | leakage_q1 | fs | 7.315 pA | 7.315 pA | -0.00 % |  |
 
-The largest error is +1.47 % (sevit:predict:second:write_margin_q1:fs), and 0 cases miss by more than 20 %. The 56 bench runs took 54 s on 6 processes.
+The largest error is -2.94 % (sevit:predict:cell:retention:fs_cold), and 0 cases miss by more than 20 %. The 56 bench runs took 82 s on 6 processes.
 
 Time of one evaluation of every figure at the six corners:
 
 | item | seconds |
 |---|---|
-| cell equations, first evaluation after loading the tables | 1.28 |
-| cell equations, median of the next 5 | 1.33 |
-| the 42 ngspice runs that it stands for (7 benches at 6 corners), summed one process each | 188 |
-| ratio of the ngspice runs to one evaluation | 141 |
+| cell equations, first evaluation after loading the tables | 3.31 |
+| cell equations, median of the next 5 | 2.24 |
+| the 42 ngspice runs that it stands for (7 benches at 6 corners), summed one process each | 247 |
+| ratio of the ngspice runs to one evaluation | 110 |
 <!-- end: written by doc/fit_predictions.py -->

@@ -20,7 +20,7 @@ A row that misses grows its guard band by the shortfall plus 5 mV, and the searc
 | write_margin_mc | at least 150 mV | fs_cold, 40 samples | 10 | 61 | 0 |
 | leakage | at most 2 nA a cell | tt, ss, ff | 1 nA | 0 | 0 |
 
-The model guard covers the equations against the benches (within 1.5 % in doc/fit.md) and the schematic against the extracted cell. The mismatch guards come from a confirmation of the starting cell with our own samples (`python doc/sizing_confirm.py --PU 0.42/0.25 --PG 0.84/0.15` at commit 70cff00), where the mean less three standard deviations lay 122 mV under the nominal hold SNM at sf and 61 mV under the nominal write margin at fs_cold. The spread grows as the devices narrow, which the rounds are there to catch. The leakage row belongs to the tile, which adds its footers, precharge devices and amplifiers, so half of it is kept for them. The read floor is 1.70 uA at ss: 16 cells of 0.94 fF each on RBL (0.650 fF of wiring from the extracted cell and the RA drain) and 2 fF of periphery, discharged by 100 mV in 1 ns.
+The model guard covers the equations against the benches (within 1.5 % for hold, write and leakage in doc/fit.md) and the schematic against the extracted cell. The mismatch guards come from a confirmation of the starting cell with our own samples (`python doc/sizing_confirm.py --PU 0.42/0.25 --PG 0.84/0.15` at commit 70cff00), where the mean less three standard deviations lay 122 mV under the nominal hold SNM at sf and 61 mV under the nominal write margin at fs_cold. The spread grows as the devices narrow, which the rounds are there to catch. The leakage row belongs to the tile, which adds its footers, precharge devices and amplifiers, so half of it is kept for them. The read floor is 1.70 uA at ss: 16 cells of 0.94 fF each on RBL (0.650 fF of wiring from the extracted cell and the RA drain) and 2 fF of periphery, discharged by 100 mV in 1 ns.
 
 ## The run that chose today's sizes
 
