@@ -272,9 +272,10 @@ class Equations:
     def checks(self):
         """(row or None for the read floor, corner) in the order that they are tried.
 
-        The write rows come first, because they bind and each costs the most.
+        The write rows come first, because they bind and each costs the most, and a mismatch row
+        before a nominal one, because its guard band is the wider.
         """
-        order = sorted(self.spec.rows, key=lambda row: row.figure != "write.margin_mv")
+        order = sorted(self.spec.rows, key=lambda row: (row.figure != "write.margin_mv", not row.samples))
         found = [(row, corner) for row in order for corner in row.corners]
         return found + [(None, self.spec.read["corner"])]
 

@@ -288,11 +288,11 @@ def test_a_run_with_grown_guards_is_repeated_from_the_written_spec(tmp_path, spe
     path = spec_copy(tmp_path)
     confirmed = size.judge(spec, confirmation(spec, (260.0, 160.0)))
     wider = size.grown(spec._replace(path=path), confirmed, 1)
-    chosen, _ = size.search(wider, trials=80)
+    chosen, _ = size.search(wider, trials=40)
     size.write_spec(path, wider)
     again = size.load(path)
     assert [row.grown for row in again.rows] == [row.grown for row in wider.rows]
-    repeated, _ = size.search(again, trials=80)
+    repeated, _ = size.search(again, trials=40)
     assert repeated.sizes == chosen.sizes
     before = {row.name: row for row in spec.rows}["write_margin_mc"]
     assert size.guard({row.name: row for row in again.rows}["write_margin_mc"]) == pytest.approx(

@@ -4,7 +4,7 @@
 
 ## How a choice is made
 
-Optuna's TPE sampler, seeded, draws 600 candidates from the device menus of the spec. The latch halves move together, and RA and RD share one width because the generator draws them on one diffusion. The first candidate is the plan's starting cell, so the choice is never worse than it. Each candidate is drawn in memory by sevit/layout/cell8t.py first. A size that the generator refuses or would draw at another W or L is infeasible. A candidate whose drawn area and total gate area cannot beat the best feasible one so far is not predicted. The others are predicted by the cell equations on the fit tables (doc/fit.md) at every corner that a row names, the write rows first, and the first figure that misses its bound plus guard band rejects the candidate. The least drawn area at the array pitch wins, and among equal areas the least total gate area (the sum of W times L of the eight devices).
+Optuna's TPE sampler, seeded, draws 600 candidates from the device menus of the spec. The latch halves move together, and RA and RD share one width because the generator draws them on one diffusion. The first candidate is the plan's starting cell, so the choice is never worse than it. Each candidate is drawn in memory by sevit/layout/cell8t.py first. A size that the generator refuses or would draw at another W or L is infeasible. A candidate whose drawn area and total gate area cannot beat the best feasible one so far is not predicted. The others are predicted by the cell equations on the fit tables (doc/fit.md) at every corner that a row names, the write rows first and the mismatch row among them before the nominal one, and the first figure that misses its bound plus guard band rejects the candidate. The least drawn area at the array pitch wins, and among equal areas the least total gate area (the sum of W times L of the eight devices).
 
 The choice is then confirmed on the schematic netlist with the chosen sizes, one ngspice process and run folder a run under build/size/. The hold and write benches run at all six corners, tests/cases/leakage.sp at tt, ss and ff, tests/cases/read_current.sp at ss, and each mismatch row takes 40 samples with seeds 30001 to 30040 at its corners. signoff's samples use seeds 1 to 40. A nominal row must hold its bound on the bench. A mismatch row must hold it in its least sample and at its mean less three standard deviations. The second condition is there because signoff draws other samples than ours. With a normal spread, 40 samples of other seeds all lie above the mean less three standard deviations with a chance of about 95 %.
 
