@@ -3,6 +3,7 @@ import math
 import os
 import re
 import statistics
+import tempfile
 import time
 import tomllib
 from collections import namedtuple
@@ -451,12 +452,16 @@ def fault_patch(schematic, old_patch, relative="xschem/cell8t.sch"):
 Run = namedtuple("Run", "bench corner seed")
 
 
+def seeds(spec, row):
+    """Our own seeds of a mismatch row, or a single nominal run."""
+    return range(spec.first_seed, spec.first_seed + row.samples) if row.samples else (None,)
+
+
 def runs_for(spec):
     found = []
     for row in spec.rows:
         bench = FIGURES[row.figure].bench
-        seeds = range(spec.first_seed, spec.first_seed + row.samples) if row.samples else (None,)
-        found += [Run(bench, corner, seed) for corner in row.corners for seed in seeds]
+        found += [Run(bench, corner, seed) for corner in row.corners for seed in seeds(spec, row)]
     found.append(Run("read_current", spec.read["corner"], None))
     return list(dict.fromkeys(found))
 
@@ -489,9 +494,8 @@ def judge(spec, results):
     for row in spec.rows:
         figure = FIGURES[row.figure]
         for corner in row.corners:
-            seeds = range(spec.first_seed, spec.first_seed + row.samples) if row.samples else (None,)
             values = []
-            for seed in seeds:
+            for seed in seeds(spec, row):
                 run = Run(figure.bench, corner, seed)
                 if run not in results:
                     raise SizeError(f"no {figure.bench} run at {corner}{'' if seed is None else f' with seed {seed}'}")
@@ -530,8 +534,11 @@ def grown(spec, confirmed, number):
     return spec._replace(rows=rows)
 
 
-def write_spec(path, spec):
-    """The grown entries of every row written into the spec file, and nothing else."""
+def spec_text(path, spec):
+    """The spec file with the grown entries of every row written in, and nothing else changed.
+
+    The text is read back through load() from a scratch file beside the spec before it is returned.
+    """
     lines = Path(path).read_text().split("\n")
     current = None
     written = set()
@@ -551,10 +558,20 @@ def write_spec(path, spec):
     missing = sorted(set(by_name) - written)
     if missing:
         raise SizeError(f"{path}: no grown line for {', '.join(missing)}")
-    Path(path).write_text("\n".join(lines))
-    again = load(path)
+    text = "\n".join(lines)
+    with tempfile.NamedTemporaryFile("w", suffix=".toml", dir=Path(path).parent, delete=False) as scratch:
+        scratch.write(text)
+    try:
+        again = load(scratch.name)
+    finally:
+        os.unlink(scratch.name)
     if [row.grown for row in again.rows] != [row.grown for row in spec.rows]:
         raise SizeError(f"{path}: the grown entries did not read back as written")
+    return text
+
+
+def write_spec(path, spec):
+    Path(path).write_text(spec_text(path, spec))
 
 
 # REPORT
@@ -603,7 +620,6 @@ def size_cell(spec_path=SPEC, predict_only=False, jobs=None, out=RUNS, schematic
         echo(f"round {number}: {len(judged)} trials, {predicted_count} predicted, {seconds:.0f} s")
         if chosen is None:
             raise SizeError(f"round {number}: no trial meets every row with its guard band")
-        chosen = full(chosen, spec)
         echo(report(start, spec, "start"))
         echo(report(chosen, spec))
         if predict_only:
@@ -644,6 +660,7 @@ def write_back(chosen, spec, schematic=SCHEMATIC, fault=FAULT):
     relative = Path(schematic).resolve().relative_to(ROOT) if Path(schematic).resolve().is_relative_to(ROOT) \
         else Path("xschem") / Path(schematic).name
     patch = fault_patch(new, Path(fault).read_text(), str(relative))
+    written = spec_text(spec.path, spec)
     Path(schematic).write_text(new)
     Path(fault).write_text(patch)
-    write_spec(spec.path, spec)
+    Path(spec.path).write_text(written)
