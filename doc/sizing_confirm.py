@@ -1,4 +1,4 @@
-"""Run the confirmation of `sevit size cell` on sizes given by hand, and print its table.
+"""Run the confirmation of `sevit size cell` on sizes given on the command line, and print its table.
 
 Each group takes W/L in um, for example `python doc/sizing_confirm.py --PG 0.53/0.15`; a group that
 is not given keeps the size of xschem/cell8t.sch. Nothing is written outside build/size_confirm/.
