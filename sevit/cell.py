@@ -85,7 +85,7 @@ def falling_root(function, low, high, bisections=BISECTIONS, secants=SECANTS):
     for _ in range(secants):
         guess = _falsi(low, high, f_low, f_high)
         value = function(guess)
-        above = value > 0
+        above = np.asarray(value) > 0
         f_high = np.where(above & (kept > 0), f_high / 2, f_high)
         f_low = np.where(~above & (kept < 0), f_low / 2, f_low)
         low, f_low = np.where(above, guess, low), np.where(above, value, f_low)

@@ -1,14 +1,17 @@
 import math
+import warnings
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from sevit import cell, model, retention, snm
+from conftest import START
+from sevit import benches, cell, model, retention, snm
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/cell8t.spice"
+CASES = ROOT / "tests/cases"
 
 
 @pytest.fixture(scope="module")
@@ -39,6 +42,18 @@ def test_falling_root_against_brentq():
 def test_falling_root_with_a_root_on_the_bracket_end():
     assert cell.falling_root(lambda y: 1.2 - y, 0.0, 1.2) == pytest.approx(1.2, abs=1e-9)
     assert cell.falling_root(lambda y: -y, 0.0, 1.2) == pytest.approx(0.0, abs=1e-9)
+
+
+# A function that gives a Python float for a scalar makes its comparison a Python bool, which
+# Python 3.12 and later warn about when it is inverted with ~.
+def test_falling_root_of_a_function_that_returns_a_float():
+    def falling(y):
+        value = (0.35 - y) * (1 + y**2)
+        return value if np.ndim(y) else float(value)
+
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        assert cell.falling_root(falling, 0.0, 1.2) == pytest.approx(0.35, abs=1e-7)
 
 
 # REFUSALS
@@ -137,14 +152,35 @@ def test_mirrored_cells_swap_their_trips(sizes):
 
 # SEARCHES AGAINST SCANS
 
-def test_retention_search_matches_every_step(tt):
-    count = math.floor((tt.vdd - retention.FLOOR) / retention.STEP + 0.5)
-    levels = np.round(tt.vdd - retention.STEP * np.arange(count + 1), 9)
-    butterflies = tt.butterflies(levels, 0.0, levels, levels, cell.SEARCH_POINTS)
+def scanned_retention_mv(one):
+    """Lowest supply of the unbroken run of holding steps from the top, every step tried."""
+    count = math.floor((one.vdd - retention.FLOOR) / retention.STEP + 0.5)
+    levels = np.round(one.vdd - retention.STEP * np.arange(count + 1), 9)
+    butterflies = one.butterflies(levels, 0.0, levels, levels, cell.SEARCH_POINTS)
     held = [retention.holds(snm.measure(*halves)) for halves in butterflies]
-    run = held.index(False) - 1
-    assert all(held[:run + 1])
-    assert tt.retention()["drv_mv"] == pytest.approx(1000 * levels[run])
+    assert held[0] and not held[-1]
+    return 1000 * levels[held.index(False) - 1]
+
+
+def test_retention_search_matches_every_step(tt):
+    assert tt.retention()["drv_mv"] == pytest.approx(scanned_retention_mv(tt))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs", "fs_cold"])
+def test_retention_search_matches_every_step_at_the_starting_sizes(corner):
+    start = cell.Cell(corner, START)
+    assert start.retention()["drv_mv"] == pytest.approx(scanned_retention_mv(start))
+
+
+# The floor sits 10 mV under the retention voltage of the starting cell at tt, 110 mV, and
+# (1.15 - 0.10) / 0.01 is 104.99999999999999 in floating point, so a count of steps that is cut
+# rather than rounded stops one step short of the floor.
+def test_retention_reaches_a_floor_just_under_a_whole_step(monkeypatch):
+    start = cell.Cell("tt", START)
+    start.vdd = 1.15
+    monkeypatch.setattr(retention, "FLOOR", 0.10)
+    assert (start.vdd - retention.FLOOR) / retention.STEP < 105
+    assert start.retention()["drv_mv"] == pytest.approx(110)
 
 
 def test_write_trip_matches_a_scan(tt):
@@ -153,3 +189,36 @@ def test_write_trip_matches_a_scan(tt):
     halves = tt.butterflies(tt.vdd, scan, 0.0, tt.vdd, cell.SEARCH_POINTS)
     kept = np.array([snm.measure(*pair).crossings >= 3 for pair in halves])
     assert kept[:20].all() and not kept[21:].any()
+
+
+# Three search rounds leave the trip up to 1.2 mV from the edge, which the starting cell shows at
+# tt, sf and fs. At ff the coarser trip lands within 0.5 mV by chance.
+@pytest.mark.parametrize("corner", ["tt", "ff", "sf", "fs"])
+def test_write_trip_within_half_a_millivolt(corner):
+    start = cell.Cell(corner, START)
+    figures = start.write()
+    for trip, wbl, wblb in ((figures["trip_q1_mv"], 0.0, start.vdd), (figures["trip_q0_mv"], start.vdd, 0.0)):
+        wwl = trip / 1000 + np.array([-0.5e-3, 0.5e-3])
+        halves = start.butterflies(start.vdd, wwl, wbl, wblb, cell.SEARCH_POINTS)
+        assert [snm.measure(*pair).crossings >= 3 for pair in halves] == [True, False]
+
+
+# LEAKAGE
+# At the starting sizes the equations came within 0.08 % of this deck for both stored values at
+# all six corners.
+@pytest.mark.parametrize("corner", ["ss", "sf"])
+def test_leakage_against_the_bench(corner, start_netlist, tmp_path):
+    names = ("leak_q0_pa", "leak_q1_pa")
+    simulated = benches.run_deck(CASES / "leakage.sp", corner, start_netlist, tmp_path, names)
+    figures = cell.Cell(corner, START).leakage()
+    for name in names:
+        assert figures[name] == pytest.approx(simulated[name], rel=0.01), name
+
+
+# With QB high RD is on and RX sits at VVSS, which is parked at VDD, so both junctions of RX hold
+# the full supply. At the starting sizes the equations gave 0.01429 pA against 0.01257 pA at sf
+# and 0.01159 pA against 0.01000 pA at fs_cold.
+@pytest.mark.parametrize("corner", ["sf", "fs_cold"])
+def test_read_stack_leaks_more_with_qb_high(corner):
+    figures = cell.Cell(corner, START).leakage()
+    assert figures["leak_q0_pa"] > 1.1 * figures["leak_q1_pa"]
