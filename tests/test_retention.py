@@ -137,6 +137,17 @@ def rewrite(name, edit):
     return damage
 
 
+def resupply(volts, last_only=False):
+    """Edit that writes volts into the v(vdd) column of every row, or of the last row only."""
+    def edit(text):
+        rows = text.splitlines()
+        for index in range(len(rows) - 1 if last_only else 1, len(rows)):
+            fields = rows[index].split()
+            rows[index] = " " + " ".join(fields[:-1] + [f"{volts:.8e}"])
+        return "\n".join(rows) + "\n"
+    return edit
+
+
 @pytest.mark.parametrize("damage, message", [
     (remove("step7_q.txt", "step7_qb.txt"), "step 7 is missing"),
     (remove("step7_qb.txt"), "step 7 is missing or has only one half"),
@@ -146,7 +157,13 @@ def rewrite(name, edit):
     (rewrite("step3_qb.txt", lambda text: ""), "step3_qb.txt: empty"),
     (lambda folder: (folder / "step3_q.txt").write_text((folder / "step3_qb.txt").read_text()),
      r"step3_q.txt: v\(q\) is not swept upwards"),
-], ids=["missing_step", "one_half", "last_step_removed", "garbled", "empty_file", "other_half"])
+    (rewrite("step3_qb.txt", resupply(0.28)), "step 3: the two halves were swept at 0.27 V and 0.28 V"),
+    (rewrite("step3_q.txt", resupply(0.28)), "step 3: the two halves were swept at 0.28 V and 0.27 V"),
+    (rewrite("step3_qb.txt", resupply(0.2700015)), "step 3: the two halves were swept at 0.27 V and 0.2700015 V"),
+    (rewrite("step3_q.txt", resupply(0.271, last_only=True)), r"step3_q.txt: v\(vdd\) moves during the sweep"),
+    (rewrite("step3_q.txt", resupply(0.2700015, last_only=True)), r"step3_q.txt: v\(vdd\) moves during the sweep"),
+], ids=["missing_step", "one_half", "last_step_removed", "garbled", "empty_file", "other_half", "qb_half_higher",
+        "q_half_higher", "halves_just_apart", "supply_moves", "supply_moves_just_past"])
 def test_broken_series_fails(tmp_path, damage, message):
     write_series(tmp_path, narrowing(200, 150))
     damage(tmp_path)
@@ -163,6 +180,14 @@ def test_wrong_series_fails(tmp_path, lobes, step_mv, message):
     write_series(tmp_path, lobes, step_mv)
     with pytest.raises(CurveError, match=message):
         retention.figures(tmp_path)
+
+
+# 0.5 uV between the halves and along one half is inside SETTLED
+def test_supply_within_the_settling_limit_passes(tmp_path):
+    write_series(tmp_path, narrowing(200, 150))
+    rewrite("step3_qb.txt", resupply(0.2700005))(tmp_path)
+    rewrite("step3_q.txt", resupply(0.2700005, last_only=True))(tmp_path)
+    assert retention.figures(tmp_path)["drv_mv"] == 200
 
 
 def test_empty_folder_fails(tmp_path):
