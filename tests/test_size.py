@@ -204,6 +204,48 @@ def test_a_schematic_without_the_device_fails():
         size.resized_schematic(text, cell.schematic_sizes())
 
 
+@pytest.mark.parametrize("first, second", [(0.42, 0.84), (0.84, 0.42)])
+def test_pull_ups_of_two_widths_fail_the_patch(first, second):
+    drawn = cell.schematic_sizes()
+    text = size.resized_schematic(size.SCHEMATIC.read_text(), {"PU1": drawn["PU1"]._replace(w=first),
+                                                               "PU2": drawn["PU2"]._replace(w=second)})
+    with pytest.raises(size.SizeError, match="PU1 and PU2 differ"):
+        size.fault_patch(text, size.FAULT.read_text())
+
+
+def test_the_write_back_writes_the_schematic_the_patch_and_the_spec(tmp_path, spec):
+    assert shutil.which("patch"), "patch is not installed"
+    before = {path: path.read_text() for path in (size.SCHEMATIC, size.FAULT, size.SPEC)}
+    (tmp_path / "xschem").mkdir()
+    schematic = tmp_path / "xschem/cell8t.sch"
+    schematic.write_text(before[size.SCHEMATIC])
+    fault = tmp_path / "pullup_4x.patch"
+    fault.write_text(before[size.FAULT])
+    spec_path = spec_copy(tmp_path)
+    wider = size.grown(spec._replace(path=spec_path), size.judge(spec, confirmation(spec, (260.0, 160.0))), 1)
+    assert any(row.grown for row in wider.rows)
+    sizes = cell.sizes(pu=(0.59, 0.35), pd=(0.94, 0.18), pg=(1.06, 0.25), ra=(0.53, 0.18), rd=(0.53, 0.15))
+
+    size.write_back(size.Trial(sizes, 13.0, 0.7, {}, {}, True), wider, schematic, fault)
+
+    # schematic
+    new = schematic.read_text()
+    assert new == size.resized_schematic(before[size.SCHEMATIC], sizes)
+    assert size.schematic_width(new, "PU1") == size.schematic_width(new, "PU2") == 0.59
+
+    # fault patch
+    patch = fault.read_text()
+    assert patch.split("\n")[0] == before[size.FAULT].split("\n")[0]
+    assert "from W=0.59 to W=2.36" in patch
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-d", str(tmp_path), "-i", str(fault)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "fuzz" not in done.stdout, done.stdout + done.stderr
+
+    # spec copy
+    assert [row.grown for row in size.load(spec_path).rows] == [row.grown for row in wider.rows]
+    assert {path: path.read_text() for path in before} == before
+
+
 # CONFIRMATION
 
 def confirmation(spec, margins, holds=(400.0,)):
@@ -275,6 +317,44 @@ def test_a_growth_is_the_worst_shortfall_and_the_step(spec):
     assert [row.grown for row in wider.rows if row.name != "write_margin_mc"] == [()] * 4
 
 
+def test_a_growth_keeps_the_shortfall_to_a_tenth_of_a_millivolt(spec):
+    results = confirmation(spec, (300.0,))
+    results[size.Run("write", "fs", None)] = {"margin_mv": 129.7}
+    row = {row.name: row for row in size.grown(spec, size.judge(spec, results), 1).rows}["write_margin"]
+    assert row.grown == ({"round": 1, "shortfall": 20.3, "step": spec.step},)
+
+
+@pytest.mark.parametrize("key", ["leak_q0_pa", "leak_q1_pa"])
+@pytest.mark.parametrize("high_seed", ["first", "last"])
+def test_a_sampled_leakage_row_takes_its_mean_plus_sigmas(spec, key, high_seed):
+    # Samples of 1.0, 1.0, 1.0 and 1.8 nA have a mean of 1.2 nA and a sigma of 0.4 nA, so three sigmas
+    # put the figure at 2.4 nA against the bound of 2 nA.
+    row = {row.name: row for row in spec.rows}["leakage"]._replace(samples=4, corners=("ff",))
+    sampled = spec._replace(rows=(row,))
+    values = [1800.0, 1000.0, 1000.0, 1000.0] if high_seed == "first" else [1000.0, 1000.0, 1000.0, 1800.0]
+    other = "leak_q1_pa" if key == "leak_q0_pa" else "leak_q0_pa"
+    results = {size.Run("leakage", "ff", seed): {key: value, other: 500.0}
+               for seed, value in zip(size.seeds(sampled, row), values)}
+    [entry] = size.judge(sampled, results)
+    assert (entry.least, entry.mean, entry.sigma) == (pytest.approx(1.8), pytest.approx(1.2), pytest.approx(0.4))
+    assert entry.figure == pytest.approx(2.4)
+    assert entry.shortfall == pytest.approx(0.4)
+
+
+def test_our_mismatch_seeds_are_apart_from_those_of_signoff(spec):
+    runs = size.runs_for(spec)
+    for row in (row for row in spec.rows if row.samples):
+        for corner in row.corners:
+            found = [run.seed for run in runs if (run.bench, run.corner) == (size.FIGURES[row.figure].bench, corner)
+                     and run.seed is not None]
+            assert found == list(range(30001, 30041)), (row.name, corner)
+
+    # seeds of signoff's mismatch samples
+    signoff = set(range(1, 41))
+    ours = {run.seed for run in runs if run.seed is not None}
+    assert ours == set(range(30001, 30041)) and ours.isdisjoint(signoff)
+
+
 # SEARCH
 
 def test_the_same_seed_gives_the_same_sizes(spec):
@@ -322,3 +402,68 @@ def test_size_without_a_spec_fails_and_writes_nothing(tmp_path):
     assert done.returncode == 1
     assert "cannot be read" in done.stderr
     assert size.SCHEMATIC.read_text() == before
+
+
+# THE CALL
+
+def stubbed(monkeypatch, spec, margins=(300.0,), read_ua=17.0):
+    """size_cell with the equations, the search, the benches and the write-back stubbed.
+
+    Returns the trial that every round chooses and the specs searched and write-backs made.
+    """
+    keys = [(row.name, corner) for row in spec.rows for corner in row.corners] + [("read_current", spec.read["corner"])]
+    chosen = size.Trial(cell.schematic_sizes(), 13.0, 0.7, dict.fromkeys(keys, 1.0), dict.fromkeys(keys, 1.0), True)
+    results = confirmation(spec, margins)
+    results[size.Run("read_current", spec.read["corner"], None)] = {"iread_ua": read_ua}
+    calls = {"search": [], "write_back": []}
+    monkeypatch.setattr(size, "trial_of", lambda *args, **kwargs: chosen)
+    monkeypatch.setattr(size, "full", lambda *args, **kwargs: chosen)
+    monkeypatch.setattr(size, "search", lambda searched, *args, **kwargs:
+                        calls["search"].append(searched) or (chosen, [chosen]))
+    monkeypatch.setattr(size, "simulate", lambda *args, **kwargs: results)
+    monkeypatch.setattr(size, "write_back", lambda *args, **kwargs: calls["write_back"].append(args))
+    return chosen, calls
+
+
+def run_size_cell(tmp_path, lines):
+    return size.size_cell(out=tmp_path / "size", schematic=tmp_path / "cell8t.sch", fault=tmp_path / "pullup_4x.patch",
+                          echo=lines.append)
+
+
+@pytest.mark.parametrize("margins", [(300.0,), (150.0,)])
+def test_a_round_that_meets_every_row_writes_back_once(monkeypatch, tmp_path, spec, margins):
+    chosen, calls = stubbed(monkeypatch, spec, margins)
+    lines = []
+    assert run_size_cell(tmp_path, lines) is chosen
+    assert len(calls["search"]) == 1 and len(calls["write_back"]) == 1
+    assert calls["write_back"][0][0] is chosen
+    assert lines[-1].startswith("round 1: every row confirmed")
+
+
+@pytest.mark.parametrize("margins", [(140.0,), (149.9,)])
+def test_a_row_short_in_every_round_fails_after_the_third_and_writes_nothing(monkeypatch, tmp_path, spec, margins):
+    _, calls = stubbed(monkeypatch, spec, margins)
+    lines = []
+    with pytest.raises(size.SizeError, match="round 3: write_margin at tt by .* after the last round"):
+        run_size_cell(tmp_path, lines)
+    assert calls["write_back"] == []
+    assert len(calls["search"]) == 3
+    grown = {row.name: row for row in calls["search"][2].rows}["write_margin"].grown
+    assert [growth["round"] for growth in grown] == [1, 2]
+
+
+@pytest.mark.parametrize("read_ua", [17.0, 1.714])
+def test_a_read_current_over_the_floor_writes_back(monkeypatch, tmp_path, spec, read_ua):
+    assert size.read_floor(spec.read) == pytest.approx(1.704)
+    chosen, calls = stubbed(monkeypatch, spec, read_ua=read_ua)
+    assert run_size_cell(tmp_path, []) is chosen
+    assert len(calls["write_back"]) == 1
+
+
+@pytest.mark.parametrize("read_ua", [1.0, 1.694])
+def test_a_read_current_under_the_floor_fails_and_writes_nothing(monkeypatch, tmp_path, spec, read_ua):
+    assert size.read_floor(spec.read) == pytest.approx(1.704)
+    _, calls = stubbed(monkeypatch, spec, read_ua=read_ua)
+    with pytest.raises(size.SizeError, match="round 1: the read stack gives .* under the floor of 1.7 uA"):
+        run_size_cell(tmp_path, [])
+    assert calls["write_back"] == [] and len(calls["search"]) == 1
