@@ -105,3 +105,44 @@ def test_resizing_a_netlist_without_the_device_fails():
     text = "\n".join(line for line in NETLIST.read_text().splitlines() if not line.startswith("XRA "))
     with pytest.raises(predictions.PredictionError, match=r"0 lines for XRA"):
         predictions.resized(text, predictions.SECOND)
+
+
+# ERROR SENSE
+# The error is the equations' figure over the bench's, less one. Swapping the two gives -18 % for
+# +22 %, which is no miss.
+@pytest.mark.parametrize("bench_mv, equations_mv, error, misses", [(100.0, 122.0, 0.22, True),
+                                                                   (122.0, 100.0, 100 / 122 - 1, False)])
+def test_the_error_is_the_equations_against_the_bench(bench_mv, equations_mv, error, misses):
+    simulated = {("cell", "hold", "sf"): ({"snm_mv": bench_mv}, 0.0)}
+    predicted = {("cell", "sf"): {"hold": {"snm_mv": equations_mv}}}
+    (found,) = predictions.compare([CASE], simulated, predicted)
+    assert (found.predicted, found.simulated) == (equations_mv, bench_mv)
+    assert found.error == pytest.approx(error, abs=1e-9)
+    assert predictions.missed(found) is misses
+
+
+# WRITE MARGIN OF EACH DIRECTION
+# The bench prints the two trips, and each margin is the corner's supply less its own trip.
+def test_each_write_margin_takes_its_own_trip(monkeypatch, tmp_path):
+    def bench(name, corner, netlist, folder):
+        assert name == "write"
+        return {"trip_q1_mv": 700.0, "trip_q0_mv": 650.0, "trip_mv": 700.0, "margin_mv": 0.0}
+
+    monkeypatch.setattr(predictions.benches, "run", bench)
+    chosen = [predictions.Case("cell", function, corner) for function in ("write_margin_q1", "write_margin_q0")
+              for corner in ("tt", "ss")]
+    found = predictions.simulate(chosen, tmp_path, jobs=1, schematic=NETLIST)
+    assert set(found) == {("cell", "write", "tt"), ("cell", "write", "ss")}
+    tt, ss = found[("cell", "write", "tt")][0], found[("cell", "write", "ss")][0]
+    assert (tt["margin_q1_mv"], tt["margin_q0_mv"]) == pytest.approx((500.0, 550.0))
+    assert (ss["margin_q1_mv"], ss["margin_q0_mv"]) == pytest.approx((380.0, 430.0))
+
+
+# NEGATIVE FIGURES
+# A listed miss of a figure below zero agrees with its row by the size of the figure.
+def test_a_listed_miss_of_a_negative_figure_passes():
+    found = comparison(-130.0, -100.0)
+    assert predictions.missed(found)
+    assert predictions.audit([found], {KEY: "predicted -130 mV, simulated -100 mV (+30%): cause"}) == []
+    problems = predictions.audit([found], {KEY: "predicted -132 mV, simulated -100 mV (+32%): cause"})
+    assert len(problems) == 1 and "the row gives" in problems[0]
