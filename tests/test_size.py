@@ -168,6 +168,12 @@ def test_a_read_stack_without_room_is_infeasible(spec):
 
 # WRITE-BACK
 
+def assert_applies(folder, patch):
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-d", str(folder), "-i", "-"], input=patch,
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "fuzz" not in done.stdout, done.stdout + done.stderr
+
+
 def test_the_write_back_changes_only_w_and_l_lines_and_the_patch_applies(tmp_path):
     assert shutil.which("patch"), "patch is not installed"
     (tmp_path / "xschem").mkdir()
@@ -188,9 +194,7 @@ def test_the_write_back_changes_only_w_and_l_lines_and_the_patch_applies(tmp_pat
     assert patch.split("\n")[0] == size.FAULT.read_text().split("\n")[0]
     assert "from W=0.59 to W=2.36" in patch
     schematic.write_text(new)
-    done = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-d", str(tmp_path), "-i", "-"], input=patch,
-                          capture_output=True, text=True)
-    assert done.returncode == 0 and "fuzz" not in done.stdout, done.stdout + done.stderr
+    assert_applies(tmp_path, patch)
 
 
 def test_the_patch_keeps_a_first_line_that_says_it_is_a_test_bug():
@@ -237,9 +241,7 @@ def test_the_write_back_writes_the_schematic_the_patch_and_the_spec(tmp_path, sp
     patch = fault.read_text()
     assert patch.split("\n")[0] == before[size.FAULT].split("\n")[0]
     assert "from W=0.59 to W=2.36" in patch
-    done = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-d", str(tmp_path), "-i", str(fault)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0 and "fuzz" not in done.stdout, done.stdout + done.stderr
+    assert_applies(tmp_path, patch)
 
     # spec copy
     assert [row.grown for row in size.load(spec_path).rows] == [row.grown for row in wider.rows]
@@ -349,10 +351,8 @@ def test_our_mismatch_seeds_are_apart_from_those_of_signoff(spec):
                      and run.seed is not None]
             assert found == list(range(30001, 30041)), (row.name, corner)
 
-    # seeds of signoff's mismatch samples
-    signoff = set(range(1, 41))
-    ours = {run.seed for run in runs if run.seed is not None}
-    assert ours == set(range(30001, 30041)) and ours.isdisjoint(signoff)
+    # signoff draws its mismatch samples with seeds 1 to 40
+    assert {run.seed for run in runs}.isdisjoint(range(1, 41))
 
 
 # SEARCH
