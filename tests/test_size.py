@@ -174,29 +174,6 @@ def assert_applies(folder, patch):
     assert done.returncode == 0 and "fuzz" not in done.stdout, done.stdout + done.stderr
 
 
-def test_the_write_back_changes_only_w_and_l_lines_and_the_patch_applies(tmp_path):
-    assert shutil.which("patch"), "patch is not installed"
-    (tmp_path / "xschem").mkdir()
-    schematic = tmp_path / "xschem/cell8t.sch"
-    old = size.SCHEMATIC.read_text()
-    schematic.write_text(old)
-    fault = tmp_path / "pullup_4x.patch"
-    fault.write_text(size.FAULT.read_text())
-
-    sizes = cell.sizes(pu=(0.59, 0.35), pd=(0.94, 0.18), pg=(1.06, 0.25), ra=(0.53, 0.18), rd=(0.53, 0.15))
-    new = size.resized_schematic(old, sizes)
-    changed = [(before, after) for before, after in zip(old.split("\n"), new.split("\n")) if before != after]
-    assert len(old.split("\n")) == len(new.split("\n"))
-    assert changed and all(before[:2] == after[:2] and before[:2] in ("W=", "L=") for before, after in changed)
-    assert "W=0.59" in new and "L=0.35" in new and "W=1.06" in new
-
-    patch = size.fault_patch(new, fault.read_text())
-    assert patch.split("\n")[0] == size.FAULT.read_text().split("\n")[0]
-    assert "from W=0.59 to W=2.36" in patch
-    schematic.write_text(new)
-    assert_applies(tmp_path, patch)
-
-
 def test_the_patch_keeps_a_first_line_that_says_it_is_a_test_bug():
     with pytest.raises(size.SizeError, match="deliberate test bug"):
         size.fault_patch(size.SCHEMATIC.read_text(), "A patch\n--- a/x\n")
@@ -232,9 +209,13 @@ def test_the_write_back_writes_the_schematic_the_patch_and_the_spec(tmp_path, sp
 
     size.write_back(size.Trial(sizes, 13.0, 0.7, {}, {}, True), wider, schematic, fault)
 
-    # schematic
-    new = schematic.read_text()
-    assert new == size.resized_schematic(before[size.SCHEMATIC], sizes)
+    # schematic, only its W and L lines changed
+    old, new = before[size.SCHEMATIC], schematic.read_text()
+    assert new == size.resized_schematic(old, sizes)
+    changed = [(line, written) for line, written in zip(old.split("\n"), new.split("\n")) if line != written]
+    assert len(old.split("\n")) == len(new.split("\n"))
+    assert changed and all(line[:2] == written[:2] and line[:2] in ("W=", "L=") for line, written in changed)
+    assert "W=0.59" in new and "L=0.35" in new and "W=1.06" in new
     assert size.schematic_width(new, "PU1") == size.schematic_width(new, "PU2") == 0.59
 
     # fault patch
