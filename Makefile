@@ -5,8 +5,8 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 
-CELLS := cell8t
-ARRAYS := cell8t_2x2
+CELLS := cell8t footer
+ARRAYS := cell8t_2x2 cell8t_2x2_footer
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(ARRAYS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
 SEVIT := $(PYTHON) -m sevit
@@ -42,6 +42,15 @@ build/netlist/cell8t_2x2.spice: sevit/layout/cell8t_array.py
 
 build/gds/cell8t_2x2.gds: build/gds/cell8t.gds sevit/layout/cell8t_array.py
 	$(SEVIT) layout cell8t_2x2
+
+# the footer takes its height, tracks and implant bands from the drawn cell
+build/gds/footer.gds: build/netlist/cell8t.spice sevit/layout/cell8t.py
+
+build/netlist/cell8t_2x2_footer.spice: sevit/layout/cell8t_array.py
+	$(SEVIT) netlist cell8t_2x2_footer
+
+build/gds/cell8t_2x2_footer.gds: build/gds/cell8t.gds build/gds/footer.gds sevit/layout/cell8t_array.py
+	$(SEVIT) layout cell8t_2x2_footer
 
 # Not part of all, because signoff rebuilds every fault copy with make all
 fit: $(FITS)

@@ -9,9 +9,11 @@ from sevit.wrdata import CurveError
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/cell8t.spice"
+FOOTER = ROOT / "build/netlist/footer.spice"
 RUNS = ROOT / "build/bench"
 
-Bench = namedtuple("Bench", "deck post printed")  # deck under the root, post-processing, figures the deck prints
+# deck under the root, post-processing, figures the deck prints, netlists of other cells it holds
+Bench = namedtuple("Bench", "deck post printed others", defaults=((),))
 
 BENCHES = {
     "hold": Bench("benches/hold.sp", snm.figures, ()),
@@ -19,6 +21,8 @@ BENCHES = {
     "ncurve": Bench("benches/ncurve.sp", ncurve.figures, ()),
     "write": Bench("benches/write.sp", None, ("trip_q1_mv", "trip_q0_mv", "trip_mv", "margin_mv")),
     "retention": Bench("benches/retention.sp", retention.figures, ()),
+    "disturb": Bench("benches/disturb.sp", None, ("excursion_mv", "dip_mv", "lift_mv", "worst_word", "worst_cell",
+                                                  "worst_qb", "vvss_first_v", "vvss_last_v"), (FOOTER,)),
 }
 
 
@@ -35,17 +39,18 @@ def settings(corner, limits=model.LIMITS):
     return {"process": chosen["process"], "vdd": chosen["vdd"], "temp": chosen["temp"]}
 
 
-def run_deck(deck, corner, netlist=NETLIST, folder=None, expect=(), limits=model.LIMITS, seed=None):
-    """Run a deck on one cell netlist at a corner, and return its figures.
+def run_deck(deck, corner, netlist=NETLIST, folder=None, expect=(), limits=model.LIMITS, seed=None, others=()):
+    """Run a deck on one cell netlist, and the netlists of any other cells it holds, at a corner.
 
     corner is a name of the limits file or a dict of process, vdd and temp. With a seed the
-    process runs with the kit's mismatch.
+    process runs with the kit's mismatch. Returns the deck's figures.
     """
     chosen = corner if isinstance(corner, dict) else settings(corner, limits)
-    if not Path(netlist).exists():
-        raise BenchError(f"no netlist at {netlist}; run `make netlist` first")
+    for path in (netlist, *others):
+        if not Path(path).exists():
+            raise BenchError(f"no netlist at {path}; run `make netlist` first")
     section = chosen["process"] + ("_mm" if seed is not None else "")
-    return ngspice.bench(deck, folder=folder, netlists=[netlist], expect=expect, section=section,
+    return ngspice.bench(deck, folder=folder, netlists=[netlist, *others], expect=expect, section=section,
                          vdd=chosen["vdd"], temp=chosen["temp"], seed=seed)
 
 
@@ -58,7 +63,7 @@ def run(name, corner, netlist=NETLIST, folder=None, limits=model.LIMITS, seed=No
         with tempfile.TemporaryDirectory(prefix=f"sevit-{name}-") as scratch:
             return run(name, corner, netlist, scratch, limits, seed)
 
-    figures = run_deck(ROOT / bench.deck, corner, netlist, folder, bench.printed, limits, seed)
+    figures = run_deck(ROOT / bench.deck, corner, netlist, folder, bench.printed, limits, seed, bench.others)
     if bench.post:
         try:
             figures.update(bench.post(folder))

@@ -8,16 +8,22 @@ from sevit.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/sram8t.toml"
-LAYOUT_CELLS = {"cell": "cell8t", "cell8t": "cell8t", "array": "cell8t_2x2", "cell8t_2x2": "cell8t_2x2"}
-NETLIST_CELLS = {"cell8t_2x2": "cell8t_2x2"}
+LAYOUT_CELLS = {"cell": "cell8t", "cell8t": "cell8t", "array": "cell8t_2x2", "cell8t_2x2": "cell8t_2x2",
+                "footer": "footer", "cell8t_2x2_footer": "cell8t_2x2_footer"}
+NETLIST_CELLS = {"cell8t_2x2": "cell8t_2x2", "cell8t_2x2_footer": "cell8t_2x2_footer"}
 
 
 def layout(args):
-    from sevit.layout import cell8t, cell8t_array
+    from sevit.layout import cell8t, cell8t_array, footer
 
+    gds = ROOT / "build/gds"
     builders = {
-        "cell8t": lambda: cell8t.build(ROOT / "build/netlist/cell8t.spice", ROOT / "build/gds/cell8t.gds"),
-        "cell8t_2x2": lambda: cell8t_array.build(ROOT / "build/gds/cell8t.gds", ROOT / "build/gds/cell8t_2x2.gds"),
+        "cell8t": lambda: cell8t.build(ROOT / "build/netlist/cell8t.spice", gds / "cell8t.gds"),
+        "cell8t_2x2": lambda: cell8t_array.build(gds / "cell8t.gds", gds / "cell8t_2x2.gds"),
+        "footer": lambda: footer.build(ROOT / "build/netlist/footer.spice", gds / "footer.gds",
+                                       ROOT / "build/netlist/cell8t.spice"),
+        "cell8t_2x2_footer": lambda: cell8t_array.build(gds / "cell8t.gds", gds / "cell8t_2x2_footer.gds",
+                                                        footer_gds=gds / "footer.gds"),
     }
     for name in dict.fromkeys(LAYOUT_CELLS[cell] for cell in args.cells or ["cell"]):
         path = builders[name]()
@@ -28,8 +34,8 @@ def layout(args):
 def netlist(args):
     from sevit.layout import cell8t_array
 
-    for name in dict.fromkeys(args.cells):
-        path = cell8t_array.netlist(2, 2, ROOT / "build/netlist" / f"{name}.spice")
+    for name in dict.fromkeys(NETLIST_CELLS[cell] for cell in args.cells):
+        path = cell8t_array.netlist(2, 2, ROOT / "build/netlist" / f"{name}.spice", footer=name.endswith("_footer"))
         print(f"wrote {path.relative_to(ROOT)}")
     return 0
 
@@ -118,7 +124,7 @@ def main(argv=None):
     fitted.set_defaults(run=fit)
 
     benched = commands.add_parser("bench", help="run cell benches at corners of the limits file")
-    benched.add_argument("benches", nargs="+", choices=["hold", "read", "ncurve", "write", "retention"])
+    benched.add_argument("benches", nargs="+", choices=["hold", "read", "ncurve", "write", "retention", "disturb"])
     benched.add_argument("--corners", default="all", help="corner names, comma-separated, or all (the default)")
     benched.add_argument("--netlist", type=Path, help="cell8t netlist (default the schematic's)")
     benched.add_argument("--out", type=Path, help="folder for the run folders (default build/bench)")

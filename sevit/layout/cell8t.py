@@ -64,6 +64,15 @@ def footprint(size):
     return geometry["width"], geometry["height"]
 
 
+def row_geometry(size):
+    """Height, met2 track centres and implant bands of the cell, which a cell abutting a row must share."""
+    reason = mismatch(size)
+    if reason:
+        raise DrawError(reason)
+    geometry = draw_cell(draw.Canvas("cell8t"), size)
+    return {key: value for key, value in geometry.items() if key != "drawn"}
+
+
 def draw_cell(canvas, size):
     """Draw cell8t on the canvas, then measure every gate and hold it to the asked W and L."""
     try:
@@ -238,6 +247,7 @@ def draw_shapes(canvas, size):
         canvas.box("li", min(pad, drop) - stub, y_wwl - half, max(pad, drop) + half, y_wwl + half)
 
     # METAL STACKS
+    track = 0.13
     y_rwl = snap(y_ra + 0.165)
     y_vvss = snap((read_bottom + read_top) / 2)
     for x in (x_wwl, mirror(x_wwl)):
@@ -245,7 +255,18 @@ def draw_shapes(canvas, size):
     draw.mcon(canvas, rwl_pad, y_ra)
     draw.via(canvas, rwl_pad, y_rwl)
     canvas.box("met1", rwl_pad - 0.16, y_ra - 0.145, rwl_pad + 0.16, y_rwl + 0.145)
-    draw.li_to_met2(canvas, x_vvss, y_vvss)
+    # VVSS SHIELD
+    # A VSS track between RWL and VVSS takes the RWL edges off VVSS. It is tied to the VSS rail
+    # by a met1 strap in the middle column, and VVSS moves up above it.
+    y_diff_vvss = y_vvss
+    y_shield = snap(y_rwl + track + rule("m2.2") + track)
+    y_vvss = snap(y_shield + track + rule("m2.2") + track)
+    draw.mcon(canvas, x_vvss, y_diff_vvss)
+    draw.via(canvas, x_vvss, y_vvss)
+    canvas.box("met1", x_vvss - 0.16, y_diff_vvss - 0.145, x_vvss + 0.16, y_vvss + 0.145)
+    draw.via(canvas, middle, y_shield)
+    canvas.box("met1", middle - 0.16, 0, middle + 0.16, y_shield + 0.145)
+    canvas.box("met2", 0, y_shield - track, width, y_shield + track)
     draw.li_to_met2(canvas, middle, 0)
     draw.li_to_met2(canvas, middle, height)
     y_node = snap((y_q + y_qb) / 2)
@@ -264,7 +285,6 @@ def draw_shapes(canvas, size):
     for name, x in (("WBL", x_wbl), ("WBLB", mirror(x_wbl)), ("RBL", x_rbl)):
         canvas.box("met1", x - line, 0, x + line, height)
         draw.pin(canvas, "met1", name, x - line, 0, x + line, height)
-    track = 0.13
     for name, y in (("VSS", 0), ("WWL", y_wwl), ("RWL", y_rwl), ("VVSS", y_vvss), ("VDD", height)):
         canvas.box("met2", 0, y - track, width, y + track)
         draw.pin(canvas, "met2", name, 0, y - track, width, y + track)
@@ -282,4 +302,13 @@ def draw_shapes(canvas, size):
         "RA": (x_ra, (read_bottom + read_top) / 2),
         "RD": (x_rd, (read_bottom + read_top) / 2),
     }
-    return {"width": width, "height": height}, channels
+    geometry = {
+        "width": width,
+        "height": height,
+        "tracks": {"VSS": 0.0, "WWL": y_wwl, "RWL": y_rwl, "SHIELD": y_shield, "VVSS": y_vvss, "VDD": height},
+        "track_width": 2 * track,
+        "nsdm": (snap(min(n_bottom, read_bottom) - implant), snap(max(pg_top, read_top) + implant)),
+        "psdm": (snap(p_bottom - implant), snap(p_top + implant)),
+        "well_bottom": snap(well_bottom),
+    }
+    return geometry, channels

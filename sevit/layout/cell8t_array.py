@@ -9,8 +9,8 @@ COLUMN_PORTS = ("WBL", "WBLB", "RBL")
 SHARED_PORTS = ("VDD", "VSS")
 
 
-def name(rows, columns):
-    return f"cell8t_{rows}x{columns}"
+def name(rows, columns, footer=False):
+    return f"cell8t_{rows}x{columns}" + ("_footer" if footer else "")
 
 
 def ports(rows, columns):
@@ -19,14 +19,17 @@ def ports(rows, columns):
     return listed + list(SHARED_PORTS)
 
 
-def netlist(rows, columns, path):
-    """The array as a SPICE netlist of cell8t instances, written apart from its layout."""
-    lines = [f".subckt {name(rows, columns)} {' '.join(ports(rows, columns))}"]
+def netlist(rows, columns, path, footer=False):
+    """The array as a SPICE netlist of cell8t instances, and a footer for each row when asked."""
+    lines = [f".subckt {name(rows, columns, footer)} {' '.join(ports(rows, columns))}"]
     for row in range(rows):
         for column in range(columns):
             place = f"r{row}c{column}"
             lines.append(f"X{place} WWL{row} RWL{row} WBL{column} WBLB{column} RBL{column} VVSS{row} "
                          f"Q_{place} QB_{place} VDD VSS cell8t")
+    if footer:
+        for row in range(rows):
+            lines.append(f"Xr{row}footer RWL{row} VVSS{row} VDD VSS footer")
     lines.append(".ends")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -43,46 +46,77 @@ def placement(row, column, width, height):
     return db.Trans(rotation[flip_x, flip_y], x, y)
 
 
-def build(cell_gds, gds_path, rows=2, columns=2):
-    kit()
-    layout = db.Layout()
-    layout.read(str(cell_gds))
-    cell = layout.cell("cell8t")
+def footer_placement(row, columns, width, height):
+    """The footer of a row abuts the x = 0 side of the row's last cell, mirrored in y as the row is."""
+    if columns % 2:
+        raise ValueError("a footer abuts the x = 0 side of a mirrored cell, so its row needs an even number of cells")
+    return db.Trans(columns * width, 0) * placement(row, 0, width, height)
+
+
+def port_name(port, row, column):
+    if port in ROW_PORTS:
+        return f"{port}{row}"
+    if port in COLUMN_PORTS:
+        return f"{port}{column}"
+    if port in SHARED_PORTS:
+        return port
+    return None
+
+
+def read_cell(layout, gds, cell_name):
+    layout.read(str(gds))
+    cell = layout.cell(cell_name)
     if cell is None:
-        raise ValueError(f"{cell_gds} holds no cell8t")
+        raise ValueError(f"{gds} holds no {cell_name}")
     boundary = cell.bbox_per_layer(layout.layer(*LAYERS["boundary"]))
     if boundary.empty():
-        raise ValueError(f"{cell_gds}: cell8t has no boundary")
-    width, height = boundary.width(), boundary.height()
+        raise ValueError(f"{gds}: {cell_name} has no boundary")
+    return cell, boundary.width(), boundary.height()
 
-    top = layout.create_cell(name(rows, columns))
-    for row in range(rows):
-        for column in range(columns):
-            top.insert(db.CellInstArray(cell.cell_index(), placement(row, column, width, height)))
 
-    # PORTS
-    # Each port of the cells is labelled again in the array, named after its row or column.
-    labelled = set()
+def label_ports(layout, top, cell, places, labelled):
+    """Label each port of the cell again at every place, named after its row or column."""
     for metal in ("met1", "met2"):
         label_layer = layout.layer(*LAYERS[f"{metal}_label"])
         for text in cell.shapes(label_layer).each():
-            port = text.text_string
-            for row in range(rows):
-                for column in range(columns):
-                    if port in ROW_PORTS:
-                        new = f"{port}{row}"
-                    elif port in COLUMN_PORTS:
-                        new = f"{port}{column}"
-                    elif port in SHARED_PORTS:
-                        new = port
-                    else:
-                        continue
-                    spot = placement(row, column, width, height) * text.text.trans
-                    key = (new, spot.disp.x, spot.disp.y)
-                    if key not in labelled:
-                        labelled.add(key)
-                        top.shapes(label_layer).insert(db.Text(new, db.Trans(spot.disp)))
-    top.shapes(layout.layer(*LAYERS["boundary"])).insert(db.Box(0, 0, columns * width, rows * height))
+            for row, column, trans in places:
+                new = port_name(text.text_string, row, column)
+                if new is None:
+                    continue
+                spot = trans * text.text.trans
+                key = (new, spot.disp.x, spot.disp.y)
+                if key not in labelled:
+                    labelled.add(key)
+                    top.shapes(label_layer).insert(db.Text(new, db.Trans(spot.disp)))
+
+
+def build(cell_gds, gds_path, rows=2, columns=2, footer_gds=None):
+    kit()
+    layout = db.Layout()
+    cell, width, height = read_cell(layout, cell_gds, "cell8t")
+    footer = None
+    if footer_gds is not None:
+        footer, footer_width, footer_height = read_cell(layout, footer_gds, "footer")
+        if footer_height != height:
+            raise ValueError(f"{footer_gds}: the footer is {footer_height} dbu high, the cell {height}")
+
+    # CELLS
+    top = layout.create_cell(name(rows, columns, footer is not None))
+    places = [(row, column, placement(row, column, width, height)) for row in range(rows) for column in range(columns)]
+    for _, _, trans in places:
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+    labelled = set()
+    label_ports(layout, top, cell, places, labelled)
+    array_width = columns * width
+
+    # FOOTERS
+    if footer is not None:
+        ends = [(row, None, footer_placement(row, columns, width, height)) for row in range(rows)]
+        for _, _, trans in ends:
+            top.insert(db.CellInstArray(footer.cell_index(), trans))
+        label_ports(layout, top, footer, ends, labelled)
+        array_width += footer_width
+    top.shapes(layout.layer(*LAYERS["boundary"])).insert(db.Box(0, 0, array_width, rows * height))
 
     gds_path = Path(gds_path)
     gds_path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,112 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sevit import benches
+from sevit.ngspice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches/disturb.sp"
+CASES = Path(__file__).resolve().parent / "cases"
+NETLIST = ROOT / "build/netlist/cell8t.spice"
+FOOTER = ROOT / "build/netlist/footer.spice"
+ALL_ONES = " ".join(["1"] * 16)
+
+
+def extracted(cell):
+    """The cell as signoff extracts it, written afresh into build/extracted."""
+    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", cell], cwd=ROOT, capture_output=True, text=True)
+    path = ROOT / "build/extracted" / f"{cell}.spice"
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert path.is_file(), f"signoff extract wrote no {path}"
+    return path
+
+
+def deck(tmp_path, words, **replaced):
+    """A copy of the bench that reads only the given words, with any word's bits replaced."""
+    text = DECK.read_text()
+    text, count = re.subn(r"^set words = \(.*\)$", f"set words = ( {' '.join(map(str, words))} )", text, flags=re.M)
+    assert count == 1
+    for name, bits in replaced.items():
+        text, count = re.subn(rf"^set {name} = \(.*\)$", f"set {name} = ( {bits} )", text, flags=re.M)
+        assert count == 1, f"no {name} in {DECK}"
+    path = tmp_path / "disturb.sp"
+    path.write_text(text)
+    return path
+
+
+def run(path, corner, folder, netlist=NETLIST, footer=FOOTER):
+    return benches.run_deck(path, corner, netlist, folder, benches.BENCHES["disturb"].printed, others=(footer,))
+
+
+def load_ff():
+    match = re.search(r"^\.param cbl=([\d.]+)f\b", DECK.read_text(), re.M)
+    assert match, f"no cbl in {DECK}"
+    return float(match[1])
+
+
+# BIT-LINE LOAD
+def test_bit_line_load_is_fifteen_extracted_read_ports():
+    cell = extracted("cell8t")
+    port_ff = benches.run_deck(CASES / "rbl_capacitance.sp", "tt", cell, expect=["rbl_ff"])["rbl_ff"]
+    assert load_ff() == pytest.approx(15 * port_ff, rel=0.10)
+
+
+def test_read_port_is_its_wiring_and_its_device():
+    """The ac figure of the extracted port against the sum of its wiring capacitors and the device part."""
+    cell = extracted("cell8t")
+    wiring_ff = 0.0
+    for line in cell.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("C") and any(net.upper().startswith("RBL") for net in words[1:3]):
+            wiring_ff += float(words[3]) * 1e15
+    device_ff = benches.run_deck(CASES / "rbl_capacitance.sp", "tt", NETLIST, expect=["rbl_ff"])["rbl_ff"]
+    port_ff = benches.run_deck(CASES / "rbl_capacitance.sp", "tt", cell, expect=["rbl_ff"])["rbl_ff"]
+    assert 0.4 < wiring_ff < 1.5
+    assert port_ff == pytest.approx(wiring_ff + device_ff, rel=0.05)
+
+
+# WORDS
+def test_a_word_of_ones_disturbs_far_less_than_one_zero(tmp_path):
+    figures = run(deck(tmp_path, [1, 2], word2=ALL_ONES), "tt", tmp_path / "run")
+    assert figures["word1_mv"] > 20
+    assert figures["word2_mv"] < 0.25 * figures["word1_mv"]
+    assert figures["worst_word"] == 1 and figures["excursion_mv"] == figures["word1_mv"]
+
+
+@pytest.mark.parametrize("words, worst, cell", [([1, 3], 1, 15), ([3, 1], 1, 15), ([2, 3], 2, 0), ([3, 2], 2, 0)])
+def test_worst_word_and_cell_in_either_order(tmp_path, words, worst, cell):
+    figures = run(deck(tmp_path, words), "sf", tmp_path / "run")
+    assert figures["worst_word"] == worst
+    assert figures["worst_cell"] == cell
+    assert figures["worst_qb"] == 1
+    assert figures["excursion_mv"] == figures[f"word{worst}_mv"] > figures["word3_mv"]
+
+
+@pytest.mark.parametrize("corner, larger", [("sf", "dip_mv"), ("fs", "lift_mv")])
+def test_excursion_is_the_larger_direction(tmp_path, corner, larger):
+    """At sf the dip of QB is the worst, at fs its lift."""
+    figures = run(DECK, corner, tmp_path / "run")
+    smaller = "lift_mv" if larger == "dip_mv" else "dip_mv"
+    assert figures["excursion_mv"] == figures[larger] > figures[smaller]
+    assert figures["excursion_mv"] == max(figures[f"word{word}_mv"] for word in range(1, 5))
+
+
+def test_a_short_word_fails(tmp_path):
+    with pytest.raises(SimulationError, match="word 1 holds 15 bits, not 16"):
+        run(deck(tmp_path, [1], word1=" ".join(["1"] * 15)), "tt", tmp_path / "run")
+
+
+def test_a_missing_footer_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="no netlist"):
+        run(DECK, "tt", tmp_path / "run", footer=tmp_path / "footer.spice")
+
+
+# EXTRACTED ROW
+def test_extracted_row_prints_vvss_before_the_first_and_last_read(tmp_path):
+    figures = run(deck(tmp_path, [1]), "sf", tmp_path / "run", extracted("cell8t"), extracted("footer"))
+    assert figures["vvss_first_v"] == pytest.approx(1.08, abs=0.005)
+    assert 0 < figures["vvss_last_v"] < figures["vvss_first_v"]
+    assert figures["word1_vvss_last_v"] == figures["vvss_last_v"]
