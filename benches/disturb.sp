@@ -128,7 +128,10 @@ foreach word $words
     quit 1
   end
   reset
-  tran 1n $tstop
+
+  * A 100 ps step holds the worst dip at sf within 0.01 mV of a 10 ps step on the extracted
+  * row, where a 1 ns step read it 0.46 mV low.
+  tran 100p $tstop
 
   * EXCURSION OF EVERY STORAGE NODE
   * Each node is measured from its own level just before the first read, down and up.

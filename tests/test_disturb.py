@@ -68,6 +68,25 @@ def test_read_port_is_its_wiring_and_its_device():
     assert port_ff == pytest.approx(wiring_ff + device_ff, rel=0.05)
 
 
+def coupling_ff(path, first, second):
+    """Capacitance between the pieces of two nets of an extracted netlist."""
+    total = 0.0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("C"):
+            nets = {net.split("__")[0].upper() for net in words[1:3]}
+            if nets == {first, second}:
+                total += float(words[3]) * 1e15
+    return total
+
+
+def test_shield_keeps_rwl_off_vvss():
+    """Side by side on met2 the two held 0.389 fF a cell, and the shield track brings that to about 0.01 fF."""
+    cell = extracted("cell8t")
+    assert coupling_ff(cell, "RWL", "RBL") > 0.01
+    assert coupling_ff(cell, "RWL", "VVSS") < 0.05
+
+
 # WORDS
 def test_a_word_of_ones_disturbs_far_less_than_one_zero(tmp_path):
     figures = run(deck(tmp_path, [1, 2], word2=ALL_ONES), "tt", tmp_path / "run")

@@ -20,7 +20,7 @@ To type `sevit` as a command, put the tree's bin/ folder on PATH, for example wi
 | tool | used for |
 |---|---|
 | xschem | schematics and netlists (batch mode) |
-| KLayout and its Python module | layouts, the cell and a 2x2 mirrored array of it |
+| KLayout and its Python module | layouts of the cell, the row footer and two 2x2 mirrored arrays |
 | ngspice | benches, run in HSPICE compatibility mode as `signoff` runs them |
 | Magic, Netgen | DRC, extraction and LVS, run by `signoff` |
 | `signoff` | the project's sign-off |
@@ -29,21 +29,23 @@ The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Sign-off
 
-`signoff` is a tool this project needs and does not contain. `signoff run signoff/sram8t.toml` runs DRC, LVS, extraction, the benches of that file at every corner and mismatch sample, and the planted faults. The read and N-curve benches carry no row of the specification and are not in it. The 2x2 array is listed as a cell of its own, so that DRC and LVS see the junctions between mirrored cells. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
+`signoff` is a tool this project needs and does not contain. `signoff run signoff/sram8t.toml` runs DRC, LVS, extraction, the benches of that file at every corner and mismatch sample, and the planted faults. The read and N-curve benches carry no row of the specification and are not in it. The 2x2 arrays, one of them with a footer at the end of each row, are listed as cells of their own, so that DRC and LVS see the junctions between mirrored cells and between a cell and its footer. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
 | command | does |
 |---|---|
 | `sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2` | sweeps every size of spec/sizes.toml at each corner into build/fit/, one table per corner (`make fit`, which `make test` needs) |
-| `sevit bench read ncurve` | runs cell benches (hold, read, ncurve, write, retention) on the schematic netlist at every corner of the limits file (`--corners tt,sf` for some) and prints their figures; run folders under build/bench/ |
+| `sevit bench read ncurve` | runs cell benches (hold, read, ncurve, write, retention, disturb) on the schematic netlists at every corner of the limits file (`--corners tt,sf` for some) and prints their figures; run folders under build/bench/ |
 | `sevit size cell` | chooses the sizes of cell8t from the menu by the cell equations under the rows of spec/cell8t.toml, confirms them with the benches (run folders under build/size/), writes them into xschem/cell8t.sch and the pullup_4x fault patch, then runs `make all` |
 | `sevit size cell --predict-only` | prints the choice of the equations with every row's margin, and every figure of the equations at the chosen sizes, and writes nothing |
 | `sevit layout cell` | writes build/gds/cell8t.gds from build/netlist/cell8t.spice |
 | `sevit layout array` | writes build/gds/cell8t_2x2.gds, four cells mirrored about their shared edges |
 | `sevit netlist cell8t_2x2` | writes build/netlist/cell8t_2x2.spice, the schematic of that array |
+| `sevit layout footer` | writes build/gds/footer.gds from build/netlist/footer.spice, at the row height of the drawn cell |
+| `sevit layout cell8t_2x2_footer` | writes build/gds/cell8t_2x2_footer.gds, the 2x2 array with a footer at the end of each row; `sevit netlist cell8t_2x2_footer` writes its schematic |
 | `sevit signoff` | `signoff run signoff/sram8t.toml --only drc,lvs`, output and exit code passed through |
 | `sevit signoff --extracted` | the whole run |
 
-Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables and the cell equations on them, doc/sizing.md the sizing call and its last run, and doc/cell8t.md the cell and its bench figures.
+Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables and the cell equations on them, doc/sizing.md the sizing call and its last run, doc/cell8t.md the cell and its bench figures, and doc/footer.md the row footer and the read-disturb figures.
 
 ## Layout of the tree
 

@@ -33,6 +33,8 @@ Before sizing the cell had the plan's starting sizes: PU 0.42/0.25 um and PG 0.8
 
 The cell is drawn by sevit/layout/cell8t.py under the kit's ordinary logic rules. The latch occupies the left 2.85 um, with the n-diffusion of PG1, PD1, PD2 and PG2 in one strip and the two pull-ups in one strip above it. The cross-coupling is made in local interconnect through two poly contacts placed one above the other between the gates. The read stack is a separate low-threshold strip to the right of the latch, and RD takes QB through local interconnect.
 
+The horizontal lines are on met2. From the bottom edge up they are the VSS rail, WWL, RWL, a VSS shield track, VVSS and the VDD rail on the top edge. The shield is tied to the VSS rail by a met1 strap in the middle of the cell. It holds the coupling between RWL and VVSS to 0.011 fF a cell, against 0.389 fF when the two ran side by side, and doc/footer.md gives the read-disturb figures of both.
+
 The p-tap runs along the bottom edge and the n-tap along the top edge, so that a cell mirrored about either edge shares the tap, the supply rail and the well. The left and right edges carry no shared shapes, and every layer keeps half its spacing rule to them. build/gds/cell8t_2x2.gds repeats the cell in a 2x2 array mirrored about both edges, and signoff checks that array as a cell of its own.
 
 | figure | value |
