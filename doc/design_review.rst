@@ -105,3 +105,28 @@ Findings of the review of the sizing steps
    * - R-8
      - The largest-square code took the widest gap between the two halves of the butterfly anywhere along the turned axis, also beyond the outer crossings where the curves open again. A monostable cell then got a positive SNM, and the figure rose as the gain fell.
      - sevit/snm.py measures each lobe only between the middle crossing and the outer crossing that closes it, gives zero for fewer than three crossings, and prints the count as ``crossings``. tests/test_snm.py runs the synthetic butterflies of tests/cases/butterflies (gain 0.6, 1.02, 1.1 and 1.5, a skewed pair that crosses once, and a pair that touches once and crosses once) and gap series just inside and just past the 10 uV floor. tests/test_snm_benches.py runs the hold bench on the schematic at tt: at 0.15 V it crosses three times and the lobes agree with a square search in the Q, QB plane, and at 0.12 V it crosses once and gives zero. A whole ``signoff run`` gave the same hold figures as the code before the change, to the printed 0.01 mV, at all six corners and in all 80 mismatch samples.
+
+Findings of the review of the footer, disturb and sense amplifier
+-----------------------------------------------------------------
+
+R-13 to R-16 concern the sense amplifier and its offset bench, and they will be answered with those.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - id
+     - finding
+     - answered by
+   * - R-9
+     - A footer alone cannot meet read disturb at today's cell. On the schematic QB dips by 77.9 mV at sf with one footer finger of 0.42/0.5 um, and a pull-up of 1.26 um brings the dip to 41.3 mV.
+     - benches/disturb.sp holds read_disturb in signoff at all six corners on the extracted row of sixteen cells and one footer. On the schematic of the sized cell (PU 0.42/0.18 um) it gives 75.74 mV at sf, and on the extracted row with the VSS shield of R-12 it gives 47.95 mV there, which meets the row (``signoff run`` at 03f44ff, doc/footer.md). On copies with both pull-ups at 0.84 and 1.26 um the extracted row gives 31.14 and 23.38 mV at sf, and the schematic 49.83 and 37.61 mV. The sizing of the pull-up with FOOT and PARK stays open as ``sevit:size:disturb``.
+   * - R-10
+     - VVSS rising after the read lifts QB above VDD, by 54.4 mV at ff with a 0.42/0.15 um parking device.
+     - The bench measures every Q and QB down and up from its own level before the first read, and prints the larger as excursion_mv beside dip_mv and lift_mv. tests/test_disturb.py runs the schematic at sf, where the dip is the larger, and at fs, where the lift is, and checks that the excursion is the larger of the two and the largest of the four words. The largest lift on the extracted row is 29.94 mV, at sf.
+   * - R-11
+     - Runs without the kit's ngspice init give up to 35 % less current at ss and ff.
+     - Every deck that sevit runs, reference decks of the tests included, goes through sevit/ngspice.py, which writes ``set ngbehavior=hsa`` into the run folder's .spiceinit. The read-port capacitance of tests/cases/rbl_capacitance.sp and the disturb runs of tests/test_disturb.py use it.
+   * - R-12
+     - RWL and VVSS ran side by side on met2 in the drawn cell, with 0.389 fF between them. On 16 extracted cells at sf each RWL edge kicked VVSS, which came back only to 0.12 V before the next read, and QB was lifted by 71.3 mV.
+     - sevit/layout/cell8t.py puts a VSS track between RWL and VVSS in the same outline, which leaves 0.011 fF between them. On the extracted row at sf the excursion fell from 72.83 to 47.95 mV, and VVSS before the 32nd read rose from 0.077 to 0.284 V, against 1.08 V before the first (doc/footer.md). tests/test_disturb.py holds the extracted coupling under 0.05 fF and checks that the extracted row at sf prints VVSS before the first and the last read. The fault entry vvss_shield_missing takes the shield out, and read_disturb catches it at five corners. The parking device still does not return VVSS to VDD at sf, which stays open with the footer's sizing.

@@ -113,6 +113,20 @@ def test_excursion_is_the_larger_direction(tmp_path, corner, larger):
     assert figures["excursion_mv"] == max(figures[f"word{word}_mv"] for word in range(1, 5))
 
 
+def test_every_read_is_watched(tmp_path):
+    """At sf VVSS does not return to VDD, so the first read of the all-0 word dips QB the most."""
+    single = deck(tmp_path, [3]).read_text()
+    for old, new in (("let last = before + 31 * tcycle", "let last = before"),
+                     ("let tstop = tfirst + 32 * tcycle - 0.5e-9", "let tstop = tfirst + tcycle - 0.5e-9")):
+        assert old in single
+        single = single.replace(old, new)
+    (tmp_path / "single.sp").write_text(single)
+    first = run(tmp_path / "single.sp", "sf", tmp_path / "first")
+    every = run(deck(tmp_path, [3]), "sf", tmp_path / "every")
+    assert every["vvss_last_v"] < 0.8 * every["vvss_first_v"]
+    assert every["word3_mv"] >= first["word3_mv"] - 0.01
+
+
 def test_a_short_word_fails(tmp_path):
     with pytest.raises(SimulationError, match="word 1 holds 15 bits, not 16"):
         run(deck(tmp_path, [1], word1=" ".join(["1"] * 15)), "tt", tmp_path / "run")
