@@ -74,6 +74,8 @@ All figures come from `signoff run signoff/sram8t.toml` at commit 6d8035d on eig
 | hold_snm_mc | sf | 40 | 297.53 | 367.4 | 29.3 | 417.85 | at least 150 |
 | write_margin_mc | fs_cold | 40 | 173.29 | 227.0 | 22.0 | 277.28 | at least 150 |
 
+`signoff run signoff/sram8t.toml` at 03f44ff, after the VSS shield went in between RWL and VVSS, gave every figure of these two tables again to the printed digits. The read-disturb row is held on a row of sixteen cells with the footer, and doc/footer.md gives its figures.
+
 The sized cell keeps 23.3 mV over the bound in signoff's worst write sample at fs_cold, and its mean less three standard deviations there is 161.0 mV. Every other row of the cell keeps at least 82 mV. The equations and the schematic benches agree with these figures to within 3 mV at the nominal corners (doc/sizing.md). A fourfold pull-up, the planted fault pullup_4x (1.68/0.18 um), leaves 160.8 mV at fs and 151.3 mV in the worst sample at fs_cold, so neither fault entry is caught, by 10.8 and 1.3 mV. Both stay in signoff/pending with these figures. The cell is not weakened to catch them.
 
 Before sizing, at the starting sizes (the CI run of commit 9bdbac9), the least figures were 361.5 mV of hold SNM at sf, 278.3 mV of write margin at fs_cold and 226.3 mV in the worst write sample. Sizing gave up 46 mV of nominal write margin for 12 % less gate area, and raised the nominal retention voltage at fs from 350 to 430 mV, because the shorter pull-up leaks more.
@@ -203,6 +205,7 @@ Standby leakage of one cell, VVSS at VDD (tests/cases/leakage.sp):
 | benches/ncurve.sp | svnm_mv, sinm_ua, wtv_mv, wti_ua, crossings, and the crossings a_mv, b_mv, c_mv | dc sweep of a source on Q in 1 mV steps, `python3 -m sevit.ncurve` on the current into Q |
 | benches/write.sp | trip_q1_mv, trip_q0_mv, trip_mv, margin_mv | dc sweep of WWL for each write, the second after a reset that changes the stored state and bit lines, and a check that the resting supply current is unchanged across the resets |
 | benches/retention.sp | drv_mv, drv_snm_low_mv, drv_snm_high_mv, steps | the hold butterfly at every 10 mV step of VDD from the corner's supply down to 50 mV in one run, the lines at VDD following it, and `python3 -m sevit.retention` on the steps |
+| benches/disturb.sp | excursion_mv, dip_mv, lift_mv and where the worst was found | 32 reads of four words on a row of sixteen cells and one footer, described in doc/footer.md |
 | tests/cases/read_current.sp | iread_ua, rx_mv | operating point with Q = 0 |
 | tests/cases/leakage.sp | leak_q0_pa, leak_q1_pa | operating point of two cells, one for each stored value, each returning through its own VSS source |
 
