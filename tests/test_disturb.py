@@ -41,6 +41,14 @@ def run(path, corner, folder, netlist=NETLIST, footer=FOOTER):
     return benches.run_deck(path, corner, netlist, folder, benches.BENCHES["disturb"].printed, others=(footer,))
 
 
+def capacitors(path):
+    """The nets of each capacitor of an extracted netlist, pieces taken as their net, and its value in fF."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("C"):
+            yield {net.split("__")[0].upper() for net in words[1:3]}, float(words[3]) * 1e15
+
+
 def load_ff():
     match = re.search(r"^\.param cbl=([\d.]+)f\b", DECK.read_text(), re.M)
     assert match, f"no cbl in {DECK}"
@@ -57,11 +65,7 @@ def test_bit_line_load_is_fifteen_extracted_read_ports():
 def test_read_port_is_its_wiring_and_its_device():
     """The ac figure of the extracted port against the sum of its wiring capacitors and the device part."""
     cell = extracted("cell8t")
-    wiring_ff = 0.0
-    for line in cell.read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("C") and any(net.upper().startswith("RBL") for net in words[1:3]):
-            wiring_ff += float(words[3]) * 1e15
+    wiring_ff = sum(value for nets, value in capacitors(cell) if "RBL" in nets)
     device_ff = benches.run_deck(CASES / "rbl_capacitance.sp", "tt", NETLIST, expect=["rbl_ff"])["rbl_ff"]
     port_ff = benches.run_deck(CASES / "rbl_capacitance.sp", "tt", cell, expect=["rbl_ff"])["rbl_ff"]
     assert 0.4 < wiring_ff < 1.5
@@ -70,14 +74,7 @@ def test_read_port_is_its_wiring_and_its_device():
 
 def coupling_ff(path, first, second):
     """Capacitance between the pieces of two nets of an extracted netlist."""
-    total = 0.0
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("C"):
-            nets = {net.split("__")[0].upper() for net in words[1:3]}
-            if nets == {first, second}:
-                total += float(words[3]) * 1e15
-    return total
+    return sum(value for nets, value in capacitors(path) if nets == {first, second})
 
 
 def test_shield_keeps_rwl_off_vvss():
