@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -14,3 +15,14 @@ def start_netlist(tmp_path_factory):
     path = tmp_path_factory.mktemp("start") / "cell8t.spice"
     path.write_text(predictions.resized(Path(benches.NETLIST).read_text(), START))
     return path
+
+
+def replaced(text, prefixes, **values):
+    """A netlist's text with W, L or nf replaced on the device lines that start with the prefixes."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith(prefixes):
+            for key, value in values.items():
+                line = re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
+            lines[index] = line
+    return "\n".join(lines) + "\n"

@@ -1,9 +1,9 @@
-import re
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from conftest import replaced
 
 from sevit import netlist
 from sevit.layout import cell8t, cell8t_array
@@ -36,13 +36,7 @@ def pull_up_diffusion(gds):
 
 def resized(prefixes, **values):
     """The cell's netlist with W or L replaced on the device lines that start with the prefixes."""
-    lines = NETLIST.read_text().splitlines()
-    for index, line in enumerate(lines):
-        if line.startswith(prefixes):
-            for key, value in values.items():
-                line = re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
-            lines[index] = line
-    return "\n".join(lines) + "\n"
+    return replaced(NETLIST.read_text(), prefixes, **values)
 
 
 def test_pull_up_width_reaches_the_layout(tmp_path):

@@ -15,13 +15,17 @@ FOOTER = ROOT / "build/netlist/footer.spice"
 ALL_ONES = " ".join(["1"] * 16)
 
 
-def extracted(cell):
-    """The cell as signoff extracts it, written afresh into build/extracted."""
-    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", cell], cwd=ROOT, capture_output=True, text=True)
-    path = ROOT / "build/extracted" / f"{cell}.spice"
+@pytest.fixture(scope="module")
+def extracted():
+    """cell8t and the footer as signoff extracts them, written afresh into build/extracted once a run."""
+    cells = ("cell8t", "footer")
+    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", *cells], cwd=ROOT, capture_output=True,
+                          text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert path.is_file(), f"signoff extract wrote no {path}"
-    return path
+    paths = {cell: ROOT / "build/extracted" / f"{cell}.spice" for cell in cells}
+    for path in paths.values():
+        assert path.is_file(), f"signoff extract wrote no {path}"
+    return paths
 
 
 def deck(tmp_path, words, **replaced):
@@ -56,15 +60,15 @@ def load_ff():
 
 
 # BIT-LINE LOAD
-def test_bit_line_load_is_fifteen_extracted_read_ports():
-    cell = extracted("cell8t")
+def test_bit_line_load_is_fifteen_extracted_read_ports(extracted):
+    cell = extracted["cell8t"]
     port_ff = benches.run_deck(CASES / "rbl_capacitance.sp", "tt", cell, expect=["rbl_ff"])["rbl_ff"]
     assert load_ff() == pytest.approx(15 * port_ff, rel=0.10)
 
 
-def test_read_port_is_its_wiring_and_its_device():
+def test_read_port_is_its_wiring_and_its_device(extracted):
     """The ac figure of the extracted port against the sum of its wiring capacitors and the device part."""
-    cell = extracted("cell8t")
+    cell = extracted["cell8t"]
     wiring_ff = sum(value for nets, value in capacitors(cell) if "RBL" in nets)
     device_ff = benches.run_deck(CASES / "rbl_capacitance.sp", "tt", NETLIST, expect=["rbl_ff"])["rbl_ff"]
     port_ff = benches.run_deck(CASES / "rbl_capacitance.sp", "tt", cell, expect=["rbl_ff"])["rbl_ff"]
@@ -77,9 +81,9 @@ def coupling_ff(path, first, second):
     return sum(value for nets, value in capacitors(path) if nets == {first, second})
 
 
-def test_shield_keeps_rwl_off_vvss():
+def test_shield_keeps_rwl_off_vvss(extracted):
     """Side by side on met2 the two held 0.389 fF a cell, and the shield track brings that to about 0.01 fF."""
-    cell = extracted("cell8t")
+    cell = extracted["cell8t"]
     assert coupling_ff(cell, "RWL", "RBL") > 0.01
     assert coupling_ff(cell, "RWL", "VVSS") < 0.05
 
@@ -135,8 +139,8 @@ def test_a_missing_footer_fails(tmp_path):
 
 
 # EXTRACTED ROW
-def test_extracted_row_prints_vvss_before_the_first_and_last_read(tmp_path):
-    figures = run(deck(tmp_path, [1]), "sf", tmp_path / "run", extracted("cell8t"), extracted("footer"))
+def test_extracted_row_prints_vvss_before_the_first_and_last_read(tmp_path, extracted):
+    figures = run(deck(tmp_path, [1]), "sf", tmp_path / "run", extracted["cell8t"], extracted["footer"])
     assert figures["vvss_first_v"] == pytest.approx(1.08, abs=0.005)
     assert 0 < figures["vvss_last_v"] < figures["vvss_first_v"]
     assert figures["word1_vvss_last_v"] == figures["vvss_last_v"]

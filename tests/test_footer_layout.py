@@ -1,9 +1,9 @@
-import re
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from conftest import replaced
 
 from sevit import netlist
 from sevit.layout import cell8t, cell8t_array, footer
@@ -16,13 +16,7 @@ SPEC = ROOT / "spec/cell8t.toml"
 
 def resized(name, **values):
     """The footer's netlist with W, L or nf replaced on the line of one device."""
-    lines = NETLIST.read_text().splitlines()
-    for index, line in enumerate(lines):
-        if line.startswith(f"X{name} "):
-            for key, value in values.items():
-                line = re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
-            lines[index] = line
-    return "\n".join(lines) + "\n"
+    return replaced(NETLIST.read_text(), f"X{name} ", **values)
 
 
 def menu(name):

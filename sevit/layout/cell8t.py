@@ -54,18 +54,18 @@ def footprint(size):
     The cell is drawn in memory and checked as build() checks it, so a size that the layout cannot
     take, or would draw at another W or L, raises DrawError.
     """
-    missing = [name for name in DEVICES if name not in size]
-    if missing:
-        raise DrawError(f"no size for {', '.join(missing)}")
-    reason = mismatch(size)
-    if reason:
-        raise DrawError(reason)
-    geometry = draw_cell(draw.Canvas("cell8t"), size)
+    geometry = row_geometry(size)
     return geometry["width"], geometry["height"]
 
 
 def row_geometry(size):
-    """Height, met2 track centres and implant bands of the cell, which a cell abutting a row must share."""
+    """Size, met2 track centres and implant bands of the cell, which a cell abutting a row must share.
+
+    The cell is drawn in memory and checked, as for footprint().
+    """
+    missing = [name for name in DEVICES if name not in size]
+    if missing:
+        raise DrawError(f"no size for {', '.join(missing)}")
     reason = mismatch(size)
     if reason:
         raise DrawError(reason)
