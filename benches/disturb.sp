@@ -10,13 +10,27 @@ xfooter rwl vvss vdd 0 footer
 vrwl rwl 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {thigh} {tcycle})
 vpre pre_n 0 pulse(0 {vdd} {tfirst - tlead} {tedge} {tedge} {thigh + tlead + tlag + tedge} {tcycle})
 
+* STEP PACING
+* The dip of QB comes as RD's drain collapses, 0.1 to 2 ns after RWL rises, between the edges that
+* cut the time step. This unloaded source turns every 50 ps in that part of each cycle (it repeats
+* from its start every 10 ns, the cycle with tfirst at 1 ns), which holds the step short there.
+vpace pace 0 pwl(
++ 0 0 1.10n 0 1.15n 1 1.20n 0 1.25n 1 1.30n 0 1.35n 1 1.40n 0
++ 1.45n 1 1.50n 0 1.55n 1 1.60n 0 1.65n 1 1.70n 0 1.75n 1 1.80n 0
++ 1.85n 1 1.90n 0 1.95n 1 2.00n 0 2.05n 1 2.10n 0 2.15n 1 2.20n 0
++ 2.25n 1 2.30n 0 2.35n 1 2.40n 0 2.45n 1 2.50n 0 2.55n 1 2.60n 0
++ 2.65n 1 2.70n 0 2.75n 1 2.80n 0 2.85n 1 2.90n 0 2.95n 1 3.00n 0
++ 10n 0
++ ) r=0
+rpace pace 0 1k
+
 * BIT-LINE LOAD
 * cbl stands for the read ports of the other 15 rows of the column. RBL of one extracted cell8t
-* holds 0.93 fF at tt with RBL at VDD, RWL low and VVSS parked (ac run of
-* tests/cases/rbl_capacitance.sp), of which 0.68 fF is wiring and 0.25 fF the drain and overlap of
-* RA, and 15 times that is 13.9 fF. The precharge pfet is the 2 um device that restores a tile bit
+* holds 1.06 fF at tt with RBL at VDD, RWL low and VVSS parked (ac run of
+* tests/cases/rbl_capacitance.sp), of which 0.80 fF is wiring and 0.26 fF the drain and overlap of
+* RA, and 15 times that is 15.9 fF. The precharge pfet is the 2 um device that restores a tile bit
 * line at sf and -40 C.
-.param cbl=13.9f wpre=2 lpre=0.15
+.param cbl=15.9f wpre=2 lpre=0.15
 .subckt column rwl pre_n vvss q qb vdd vss
 xcell vss rwl vdd vdd rbl vvss q qb vdd vss cell8t
 xpre rbl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w={wpre} l={lpre} ad={wpre*0.29} as={wpre*0.29}
@@ -129,8 +143,8 @@ foreach word $words
   end
   reset
 
-  * A 100 ps step holds the worst dip at sf within 0.01 mV of a 10 ps step on the extracted
-  * row, where a 1 ns step read it 0.46 mV low.
+  * With the paced steps a 100 ps step reads the excursion within 0.5 mV of a 10 ps step on the
+  * extracted row at tt, sf and ff, where without them it read 2.7 mV low at tt.
   tran 100p $tstop
 
   * EXCURSION OF EVERY STORAGE NODE

@@ -10,15 +10,19 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sevit import benches, cell, fit, model, predictions
-from sevit.layout import cell8t
+from sevit import benches, cell, disturb, extraction, fit, model, netlist, predictions
+from sevit.layout import cell8t, footer
+from sevit.layout import primitives as draw
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec/cell8t.toml"
 SCHEMATIC = ROOT / "xschem/cell8t.sch"
+FOOTER_SCHEMATIC = ROOT / "xschem/footer.sch"
 FAULT = ROOT / "tests/faults/pullup_4x.patch"
 RUNS = ROOT / "build/size"
 GROUPS = ("PU", "PD", "PG", "RA", "RD")
+FOOTER_GROUPS = ("FOOT", "PARK")
+ROW_CELLS = 16  # cells that share one footer, whose area the objective spreads over them
 ROUNDS = 3
 OBJECTIVE = ("area_um2", "gate_area_um2")
 DIGITS = 6  # areas are compared after rounding to this many decimals of um2, below the drawing grid
@@ -30,12 +34,14 @@ FIGURES = {
     "hold.snm_mv": Figure("hold", ("snm_mv",), "hold", 1.0),
     "write.margin_mv": Figure("write", ("margin_mv",), "write", 1.0),
     "leakage.cell_na": Figure("leakage", ("leak_q0_pa", "leak_q1_pa"), "leakage", 1e-3),
+    "disturb.excursion_mv": Figure("disturb", ("excursion_mv",), "disturb", 1.0),
 }
 DECKS = {"leakage": ("leakage.sp", ("leak_q0_pa", "leak_q1_pa")), "read_current": ("read_current.sp", ("iread_ua",))}
 
 Row = namedtuple("Row", "name figure bound sense corners samples unit model mismatch grown")
-Spec = namedtuple("Spec", "path rows read menu trials seed start first_seed sigmas step corners")
-Trial = namedtuple("Trial", "sizes area gate_area figures margins feasible")
+Spec = namedtuple("Spec", "path rows read menu trials seed start first_seed sigmas step corners footer_menu"
+                          " disturb allzero park limits", defaults=({}, {}, {}, {}, model.LIMITS))
+Trial = namedtuple("Trial", "sizes area gate_area figures margins feasible footer", defaults=(None,))
 
 
 class SizeError(ValueError):
@@ -84,7 +90,7 @@ def load(path=SPEC, menu_path=fit.MENU):
     """The sizing spec, with each row's bound and corners taken from the limits file."""
     path = Path(path)
     table = _read_toml(path, "sizing spec")
-    _known(table, {"limits", "row", "read", "menu", "search", "confirm"}, path)
+    _known(table, {"limits", "row", "read", "menu", "search", "confirm", "disturb", "allzero", "park"}, path)
     limits_path = ROOT / str(table.get("limits", ""))
     if not table.get("limits") or not limits_path.is_file():
         raise SizeError(f"{path}: limits names no limits file ({table.get('limits')!r})")
@@ -167,6 +173,27 @@ def load(path=SPEC, menu_path=fit.MENU):
         menu[group] = (chosen["widths"], chosen["lengths"])
     if menu["RA"][0] != menu["RD"][0]:
         raise SizeError(f"{path}: RA and RD share one diffusion and must list the same widths")
+    footer_menu = {}
+    for group in FOOTER_GROUPS:
+        if group not in entries:
+            raise SizeError(f"{path}: no [menu.{group}]")
+        kind = disturb.FOOTER_KINDS[group]
+        fingers, lengths = kit_menu[kind]
+        chosen = {}
+        for key in ("widths", "lengths"):
+            values = entries[group].get(key)
+            if not isinstance(values, list) or not values:
+                raise SizeError(f"{path}: [menu.{group}] has no list of {key}")
+            chosen[key] = sorted(_number(value, f"{path}: [menu.{group}] {key}") for value in values)
+        for length in chosen["lengths"]:
+            if round(length, 6) not in [round(value, 6) for value in lengths]:
+                raise SizeError(f"{path}: [menu.{group}] length {length} um is not on the menu of {kind}"
+                                f" in {Path(menu_path).name}")
+        for width in chosen["widths"]:
+            if not finger_counts(width, fingers):
+                raise SizeError(f"{path}: [menu.{group}] width {width} um splits into no fingers of a width on"
+                                f" the menu of {kind} in {Path(menu_path).name}")
+        footer_menu[group] = (chosen["widths"], chosen["lengths"], fingers)
 
     search = _section(table, "search", path)
     _known(search, {"objective", "tie_break", "trials", "seed", "start"}, f"{path}: [search]")
@@ -180,16 +207,43 @@ def load(path=SPEC, menu_path=fit.MENU):
     if not isinstance(seed, int) or isinstance(seed, bool):
         raise SizeError(f"{path}: [search] seed must be an integer, not {seed!r}")
     start = search.get("start")
-    if not isinstance(start, dict) or set(start) != set(GROUPS):
-        raise SizeError(f"{path}: [search] start must give W and L of {', '.join(GROUPS)}")
-    for group in GROUPS:
+    if not isinstance(start, dict) or set(start) != set(GROUPS + FOOTER_GROUPS):
+        raise SizeError(f"{path}: [search] start must give W and L of {', '.join(GROUPS + FOOTER_GROUPS)}")
+    for group in GROUPS + FOOTER_GROUPS:
         if not isinstance(start[group], list) or len(start[group]) != 2:
             raise SizeError(f"{path}: the start size of {group} must be [W, L]")
         w, l = start[group]
-        if w not in menu[group][0] or l not in menu[group][1]:
+        allowed = (menu | footer_menu)[group]
+        if w not in allowed[0] or l not in allowed[1]:
             raise SizeError(f"{path}: the start size {w}/{l} of {group} is not on its menu")
     if start["RA"][0] != start["RD"][0]:
         raise SizeError(f"{path}: the start sizes of RA and RD must have the same width")
+
+    sections = {}
+    for name, keys in SECTIONS.items():
+        section = _section(table, name, path)
+        _known(section, set(keys), f"{path}: [{name}]")
+        for key in keys:
+            value = section.get(key)
+            if key == "corner":
+                if value not in corners:
+                    raise SizeError(f"{path}: [{name}] corner {value!r} is not in the limits file")
+            elif key == "precharge":
+                if not isinstance(value, list) or len(value) != 2:
+                    raise SizeError(f"{path}: [{name}] precharge must be [W, L]")
+                for number in value:
+                    _number(number, f"{path}: [{name}] precharge", 0.0)
+            else:
+                _number(value, f"{path}: [{name}] {key}", 0.0)
+        sections[name] = dict(section)
+    if sections["allzero"]["time_ns"] <= 0:
+        raise SizeError(f"{path}: [allzero] time_ns must be above 0")
+    if sections["park"]["within_mv"] <= sections["park"]["guard_mv"]:
+        raise SizeError(f"{path}: [park] within_mv must exceed its guard_mv")
+    disturbed = [row for row in rows if row.figure == "disturb.excursion_mv"]
+    if not disturbed or sections["park"]["corner"] not in disturbed[0].corners:
+        raise SizeError(f"{path}: [park] corner {sections['park']['corner']} must be a corner of the read_disturb"
+                        " row, whose run the parking is read from")
 
     confirm = _section(table, "confirm", path)
     _known(confirm, {"first_seed", "sigmas", "step"}, f"{path}: [confirm]")
@@ -197,9 +251,42 @@ def load(path=SPEC, menu_path=fit.MENU):
     if not isinstance(first_seed, int) or isinstance(first_seed, bool) or first_seed < 1:
         raise SizeError(f"{path}: [confirm] first_seed must be a positive integer, not {first_seed!r}")
     return Spec(path, tuple(rows), dict(read), menu, trials, seed,
-                {group: tuple(float(value) for value in start[group]) for group in GROUPS}, first_seed,
-                _number(confirm.get("sigmas"), f"{path}: [confirm] sigmas", 0.0),
-                _number(confirm.get("step"), f"{path}: [confirm] step", 0.0), tuple(corners))
+                {group: tuple(float(value) for value in start[group]) for group in GROUPS + FOOTER_GROUPS},
+                first_seed, _number(confirm.get("sigmas"), f"{path}: [confirm] sigmas", 0.0),
+                _number(confirm.get("step"), f"{path}: [confirm] step", 0.0), tuple(corners), footer_menu,
+                sections["disturb"], sections["allzero"], sections["park"], limits_path)
+
+
+SECTIONS = {
+    "disturb": ("qb_ff", "qb_vvss_ff", "qb_rwl_ff", "vvss_ff", "rwl_vvss_ff", "footer_vvss_ff", "footer_rwl_vvss_ff",
+                "bitline_ff", "precharge"),
+    "allzero": ("corner", "shift_mv", "swing_mv", "time_ns", "guard_mv"),
+    "park": ("corner", "within_mv", "guard_mv"),
+}
+
+
+def finger_counts(width, fingers):
+    """Finger counts that split a footer device's width into fingers of a menu width, fewest first."""
+    counts = []
+    for count in range(1, 13):
+        finger = round(width / count, 6)
+        if abs(finger * count - width) < 1e-6 and finger in [round(value, 6) for value in fingers]:
+            counts.append(count)
+    return counts
+
+
+def wiring(spec):
+    """The wiring of the disturb row from the spec, in F."""
+    found = spec.disturb
+    return disturb.Wiring(*(found[key] * 1e-15 for key in ("qb_ff", "qb_vvss_ff", "qb_rwl_ff", "vvss_ff",
+                                                         "rwl_vvss_ff", "footer_vvss_ff", "footer_rwl_vvss_ff")))
+
+
+def allzero_load(spec):
+    """Bit-line load of the all-0 read besides the read port and the precharge pfet, in F: the other
+    rows' read ports and the periphery of [read]."""
+    read = spec.read
+    return ((read["rows"] - 1) * read["cell_ff"] + read["periphery_ff"]) * 1e-15
 
 
 def read_floor(read):
@@ -226,6 +313,28 @@ def drawn_area(sizes):
     except cell8t.DrawError:
         return None
     return width * height
+
+
+def footer_sizes(choice, sizes, spec):
+    """The footer's devices for a choice of {FOOT: (W, L), PARK: (W, L)} beside a cell, with the
+    fewest fingers that its generator draws at the cell's row, and the footer's boundary area.
+
+    Returns (None, None) where no finger count of a device can be drawn.
+    """
+    try:
+        row = cell8t.row_geometry({name: (size.w, size.l) for name, size in sizes.items()})
+    except cell8t.DrawError:
+        return None, None
+    counts = {group: finger_counts(choice[group][0], spec.footer_menu[group][2]) for group in FOOTER_GROUPS}
+    for foot in counts["FOOT"]:
+        for park in counts["PARK"]:
+            drawn = {"FOOT": (*choice["FOOT"], foot), "PARK": (*choice["PARK"], park)}
+            try:
+                geometry = footer.draw_footer(draw.Canvas("footer"), drawn, row)
+            except cell8t.DrawError:
+                continue
+            return disturb.footer_sizes(drawn["FOOT"], drawn["PARK"]), geometry["width"] * geometry["height"]
+    return None, None
 
 
 def rank(trial):
@@ -271,30 +380,71 @@ class Equations:
         self.floor = read_floor(spec.read)
 
     def checks(self):
-        """(row or None for the read floor, corner) in the order that they are tried.
+        """(row or check name, corner) in the order that they are tried.
 
         The write rows come first, because they bind and each costs the most, and a mismatch row
-        before a nominal one, because its guard band is the wider.
+        before a nominal one, because its guard band is the wider. The read floor and the all-0
+        read follow, and the disturb row last, its parking corner first, because each of its
+        corners runs the row through 32 reads. The parking check reads that corner's run.
         """
-        order = sorted(self.spec.rows, key=lambda row: (row.figure != "write.margin_mv", not row.samples))
-        found = [(row, corner) for row in order for corner in row.corners]
-        return found + [(None, self.spec.read["corner"])]
+        order = sorted(self.spec.rows, key=lambda row: (row.figure == "disturb.excursion_mv",
+                                                        row.figure != "write.margin_mv", not row.samples))
+        found = []
+        for row in order:
+            if row.figure == "disturb.excursion_mv":
+                park = self.spec.park["corner"]
+                corners = sorted(row.corners, key=lambda corner: corner != park)
+                found.append(("read_current", self.spec.read["corner"]))
+                found.append(("allzero", self.spec.allzero["corner"]))
+                for corner in corners:
+                    found.append((row, corner))
+                    if corner == park:
+                        found.append(("park", park))
+            else:
+                found += [(row, corner) for corner in row.corners]
+        if ("read_current", self.spec.read["corner"]) not in found:
+            found.append(("read_current", self.spec.read["corner"]))
+        return found
 
-    def evaluate(self, sizes, stop_early=True):
+    def row(self, corner, sizes, footer, bitline=None):
+        spec = self.spec
+        bitline = spec.disturb["bitline_ff"] * 1e-15 if bitline is None else bitline
+        return disturb.Row(corner, sizes, footer, wiring(spec), bitline, tuple(spec.disturb["precharge"]),
+                           folder=self.folder)
+
+    def evaluate(self, sizes, stop_early=True, footer=None):
         """Figures and margins of every check, {(row name, corner): (value, margin)}, and whether all clear."""
+        spec = self.spec
+        if footer is None:
+            footer = footer_sizes({group: spec.start[group] for group in FOOTER_GROUPS}, sizes, spec)[0]
+            if footer is None:
+                raise SizeError("the start sizes of the footer cannot be drawn beside this cell")
         cells = {}
         results = {}
         for row, corner in self.checks():
             if corner not in cells:
                 cells[corner] = (cell.Cell(corner, sizes, self.folder), {})
             where, done = cells[corner]
-            function = "read_current" if row is None else FIGURES[row.figure].function
-            if function not in done:
-                done[function] = self.FUNCTIONS[function](where)
-            if row is None:
-                value = done[function]["iread_ua"]
+            if row == "read_current":
+                if "read_current" not in done:
+                    done["read_current"] = self.FUNCTIONS["read_current"](where)
+                value = done["read_current"]["iread_ua"]
                 results[("read_current", corner)] = (value, value - self.floor)
+            elif row == "allzero":
+                allzero = spec.allzero
+                value = self.row(corner, sizes, footer, allzero_load(spec)).all_zero(
+                    allzero["shift_mv"] / 1000, allzero["swing_mv"] / 1000, allzero["time_ns"] * 1e-9)["weak_mv"]
+                results[("allzero", corner)] = (value, value - (allzero["swing_mv"] + allzero["guard_mv"]))
+            elif row == "park":
+                value = 1000 * (where.vdd - done["disturb"]["vvss_last_v"])
+                results[("park", corner)] = (value, spec.park["within_mv"] - spec.park["guard_mv"] - value)
             else:
+                function = FIGURES[row.figure].function
+                if function not in done:
+                    if function == "disturb":
+                        done[function] = self.row(corner, sizes, footer).disturb()[0]
+                    else:
+                        done[function] = self.FUNCTIONS[function](where)
                 value = predicted(row, done)
                 results[(row.name, corner)] = (value, margin(row, value))
             if stop_early and not results[list(results)[-1]][1] >= 0:
@@ -314,28 +464,61 @@ def violation(trial, spec):
         return 1.0
     if trial.feasible is not False:
         return 0.0
-    bounds = {row.name: row.bound for row in spec.rows} | {"read_current": read_floor(spec.read)}
+    bounds = {row.name: row.bound for row in spec.rows} | {"read_current": read_floor(spec.read),
+                                                           "allzero": spec.allzero["swing_mv"],
+                                                           "park": spec.park["within_mv"]}
     return max(min(1.0, -found / bounds[name]) for (name, _), found in trial.margins.items() if not found >= 0)
 
 
-def trial_of(sizes, equations, best=None, stop_early=True):
-    """One candidate judged: drawn, ranked against the best so far, and predicted if it could win."""
+def trial_of(sizes, equations, best=None, stop_early=True, choice=None):
+    """One candidate judged: drawn, ranked against the best so far, and predicted if it could win.
+
+    The area and gate area are those of a cell with a sixteenth of its row's footer. choice gives
+    the footer's (W, L) of each device, the spec's start where it is None.
+    """
+    spec = equations.spec
+    choice = choice or {group: spec.start[group] for group in FOOTER_GROUPS}
     area = drawn_area(sizes)
+    devices, footer_area = footer_sizes(choice, sizes, spec)
     gates = gate_area(sizes)
-    if area is None:
-        return Trial(sizes, math.inf, gates, {}, {}, False)
+    if devices is not None:
+        gates += sum(device.w * device.l for device in devices.values()) / ROW_CELLS
+    if area is None or devices is None:
+        return Trial(sizes, math.inf, gates, {}, {}, False, devices)
+    area += footer_area / ROW_CELLS
     if best is not None and (round(area, DIGITS), round(gates, DIGITS)) >= rank(best):
-        return Trial(sizes, area, gates, {}, {}, None)
-    results, feasible = equations.evaluate(sizes, stop_early)
+        return Trial(sizes, area, gates, {}, {}, None, devices)
+    results, feasible = equations.evaluate(sizes, stop_early, devices)
     return Trial(sizes, area, gates, {key: value for key, (value, _) in results.items()},
-                 {key: found for key, (_, found) in results.items()}, feasible)
+                 {key: found for key, (_, found) in results.items()}, feasible, devices)
 
 
-def search(spec, folder=None, trials=None):
+def current_choice(spec, netlist=benches.NETLIST, footer_netlist=benches.FOOTER):
+    """The sizes of today's cell and footer netlists as a choice of the search, or None where they
+    are missing or any of them is off the spec's menus."""
+    try:
+        sizes = cell.schematic_sizes(netlist)
+        drawn = footer.sizes(footer_netlist)
+    except (cell.CellError, OSError, ValueError):
+        return None
+    choice = {"PU": sizes["PU1"][1:], "PD": sizes["PD1"][1:], "PG": sizes["PG1"][1:], "RA": sizes["RA"][1:],
+              "RD": sizes["RD"][1:], "FOOT": drawn["FOOT"][:2], "PARK": drawn["PARK"][:2]}
+    menus = spec.menu | {group: entry[:2] for group, entry in spec.footer_menu.items()}
+    for group, (w, l) in choice.items():
+        if w not in menus[group][0] or l not in menus[group][1]:
+            return None
+    if choice["RA"][0] != choice["RD"][0]:
+        return None
+    return choice
+
+
+def search(spec, folder=None, trials=None, current=None):
     """The chosen trial and every trial judged, by Optuna's seeded TPE over the spec's menu.
 
     A trial that cannot be drawn or misses a row is infeasible. A trial that cannot beat the best
-    feasible trial so far is not predicted and counts as pruned.
+    feasible trial so far is not predicted and counts as pruned. The first trial is the spec's
+    start and the second the current choice, where one is given, so that a call never does worse
+    than the cell that it would replace.
     """
     import optuna
 
@@ -355,9 +538,13 @@ def search(spec, folder=None, trials=None):
         read_w = trial.suggest_categorical("read_w", spec.menu["RA"][0])
         choice["RA"] = (read_w, trial.suggest_categorical("RA_l", spec.menu["RA"][1]))
         choice["RD"] = (read_w, trial.suggest_categorical("RD_l", spec.menu["RD"][1]))
-        key = tuple(choice[group] for group in GROUPS)
+        for group in FOOTER_GROUPS:
+            widths, lengths, _ = spec.footer_menu[group]
+            choice[group] = (trial.suggest_categorical(f"{group}_w", widths),
+                             trial.suggest_categorical(f"{group}_l", lengths))
+        key = tuple(choice[group] for group in GROUPS + FOOTER_GROUPS)
         if key not in cache:
-            cache[key] = trial_of(device_sizes(choice), equations, best)
+            cache[key] = trial_of(device_sizes(choice), equations, best, choice=choice)
         found = cache[key]
         judged.append(found)
         if found.feasible and (best is None or rank(found) < rank(best)):
@@ -372,39 +559,41 @@ def search(spec, folder=None, trials=None):
 
     sampler = optuna.samplers.TPESampler(seed=spec.seed, multivariate=True)
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    study.enqueue_trial({f"{group}_{axis}": spec.start[group][index] for group in ("PU", "PD", "PG")
-                         for index, axis in enumerate("wl")} | {"read_w": spec.start["RA"][0],
-                                                                 "RA_l": spec.start["RA"][1],
-                                                                 "RD_l": spec.start["RD"][1]})
+    for first in (spec.start, current):
+        if first is not None:
+            study.enqueue_trial({f"{group}_{axis}": first[group][index] for group in ("PU", "PD", "PG") + FOOTER_GROUPS
+                                 for index, axis in enumerate("wl")} | {"read_w": first["RA"][0],
+                                                                         "RA_l": first["RA"][1],
+                                                                         "RD_l": first["RD"][1]})
     study.optimize(objective, n_trials=trials or spec.trials)
     return choose(judged), judged
 
 
 def full(trial, spec, folder=None):
     """A trial with every check predicted, for the printed report."""
-    results, feasible = Equations(spec, folder).evaluate(trial.sizes, stop_early=False)
+    results, feasible = Equations(spec, folder).evaluate(trial.sizes, stop_early=False, footer=trial.footer)
     return trial._replace(figures={key: value for key, (value, _) in results.items()},
                           margins={key: found for key, (_, found) in results.items()}, feasible=feasible)
 
 
 # SCHEMATIC
 
-def _attribute_lines(lines, name):
-    """Indices of the W= and L= lines of one device's attribute block in an xschem schematic."""
+def _attribute_lines(lines, name, keys=("W", "L")):
+    """Indices of the W= and L= lines (or other keys) of one device's attribute block in an xschem schematic."""
     starts = [index for index, line in enumerate(lines) if re.search(rf"\{{name={re.escape(name)}$", line)]
     if len(starts) != 1:
         raise SizeError(f"the schematic has {len(starts)} attribute blocks named {name}")
     found = {}
     for index in range(starts[0] + 1, len(lines)):
         key = lines[index].split("=", 1)[0]
-        if key in ("W", "L"):
+        if key in keys:
             if key in found:
                 raise SizeError(f"{name} has two {key} attributes")
             found[key] = index
         if lines[index].rstrip().endswith("}"):
             break
-    if set(found) != {"W", "L"}:
-        raise SizeError(f"{name} has no {' and no '.join(sorted({'W', 'L'} - set(found)))} attribute")
+    if set(found) != set(keys):
+        raise SizeError(f"{name} has no {' and no '.join(sorted(set(keys) - set(found)))} attribute")
     return found
 
 
@@ -463,15 +652,30 @@ def runs_for(spec):
         bench = FIGURES[row.figure].bench
         found += [Run(bench, corner, seed) for corner in row.corners for seed in seeds(spec, row)]
     found.append(Run("read_current", spec.read["corner"], None))
+    if any(row.figure == "disturb.excursion_mv" for row in spec.rows):
+        found.append(Run("allzero", spec.allzero["corner"], None))
     return list(dict.fromkeys(found))
 
 
-def simulate(spec, netlist, folder, jobs=None):
-    """Bench figures of every confirmation run, {Run: figures}, one run folder a run."""
+def simulate(spec, netlist, folder, jobs=None, extracted=None):
+    """Bench figures of every confirmation run, {Run: figures}, one run folder a run.
+
+    The disturb and all-0 benches run on the extracted cell and footer, {"cell8t": path,
+    "footer": path}, because the row is judged there and its wiring moves the figures.
+    """
     runs = runs_for(spec)
 
     def one(run):
         where = Path(folder) / run.bench / (run.corner if run.seed is None else f"{run.corner}_seed{run.seed}")
+        if run.bench == "disturb":
+            bench = benches.BENCHES["disturb"]
+            return benches.run_deck(ROOT / bench.deck, run.corner, extracted["cell8t"], where, bench.printed,
+                                    others=(extracted["footer"],))
+        if run.bench == "allzero":
+            allzero = spec.allzero
+            return benches.run_allzero(run.corner, extracted["cell8t"], extracted["footer"], where,
+                                       allzero["shift_mv"] / 1000, cbl=allzero_load(spec),
+                                       swing=allzero["swing_mv"] / 1000, tsense=allzero["time_ns"] * 1e-9)
         if run.bench in DECKS:
             deck, printed = DECKS[run.bench]
             return benches.run_deck(predictions.DECKS / deck, run.corner, netlist, where, printed, seed=run.seed)
@@ -581,6 +785,8 @@ def report(trial, spec, title="chosen"):
     lines.append(f"{'device':<8}{'model':<16}{'W (um)':>8}{'L (um)':>8}")
     for name, size in trial.sizes.items():
         lines.append(f"{name:<8}{size.kind:<16}{size.w:>8.2f}{size.l:>8.2f}")
+    for name, device in (trial.footer or {}).items():
+        lines.append(f"{name:<8}{device.kind:<16}{device.w:>8.2f}{device.l:>8.2f} in {device.nf} fingers")
     lines.append(f"{'row':<18}{'corner':<9}{'predicted':>11}{'bound':>9}{'guard':>8}{'margin':>9}")
     for row in spec.rows:
         for corner in row.corners:
@@ -590,6 +796,12 @@ def report(trial, spec, title="chosen"):
     corner = spec.read["corner"]
     lines.append(f"{'read_current':<18}{corner:<9}{trial.figures[('read_current', corner)]:>11.4g}"
                  f"{'min':>5} {read_floor(spec.read):<3.3g}{0:>8}{trial.margins[('read_current', corner)]:>9.4g} uA")
+    for name, section, sense, bound, unit in (("allzero", spec.allzero, "min", "swing_mv", "mV"),
+                                              ("park", spec.park, "max", "within_mv", "mV below VDD")):
+        key = (name, section["corner"])
+        if key in trial.figures:
+            lines.append(f"{name:<18}{section['corner']:<9}{trial.figures[key]:>11.4g}{sense:>5} {section[bound]:<3g}"
+                         f"{section['guard_mv']:>8.4g}{trial.margins[key]:>9.4g} {unit}")
     return "\n".join(lines)
 
 
@@ -604,7 +816,7 @@ def confirmation_report(confirmed):
 # THE CALL
 
 def size_cell(spec_path=SPEC, predict_only=False, jobs=None, out=RUNS, schematic=SCHEMATIC, fault=FAULT,
-              netlist=benches.NETLIST, echo=print):
+              netlist=benches.NETLIST, echo=print, footer_schematic=FOOTER_SCHEMATIC, footer_netlist=benches.FOOTER):
     """Search, confirm on the benches and write back, in at most three rounds.
 
     Returns the chosen trial. Nothing is written unless a round confirms every row, and nothing
@@ -614,7 +826,7 @@ def size_cell(spec_path=SPEC, predict_only=False, jobs=None, out=RUNS, schematic
     start = full(trial_of(device_sizes(spec.start), Equations(spec)), spec)
     for number in range(1, ROUNDS + 1):
         started = time.perf_counter()
-        chosen, judged = search(spec)
+        chosen, judged = search(spec, current=current_choice(spec, netlist, footer_netlist))
         seconds = time.perf_counter() - started
         predicted_count = sum(1 for trial in judged if trial.figures)
         echo(f"round {number}: {len(judged)} trials, {predicted_count} predicted, {seconds:.0f} s")
@@ -631,8 +843,14 @@ def size_cell(spec_path=SPEC, predict_only=False, jobs=None, out=RUNS, schematic
         folder.mkdir(parents=True, exist_ok=True)
         sized = folder / "cell8t.spice"
         sized.write_text(predictions.resized(Path(netlist).read_text(), chosen.sizes))
+        sized_footer = folder / "footer.spice"
+        sized_footer.write_text(resized_footer(Path(footer_netlist).read_text(), chosen.footer))
         started = time.perf_counter()
-        results = simulate(spec, sized, folder, jobs)
+        try:
+            extracted = extraction.extract(folder / "extracted", sized, sized_footer)
+        except extraction.ExtractionError as error:
+            raise SizeError(f"round {number}: {error}") from None
+        results = simulate(spec, sized, folder, jobs, extracted)
         echo(f"round {number}: {len(results)} ngspice runs, {time.perf_counter() - started:.0f} s")
         confirmed = judge(spec, results)
         echo(confirmation_report(confirmed))
@@ -641,10 +859,14 @@ def size_cell(spec_path=SPEC, predict_only=False, jobs=None, out=RUNS, schematic
         if read < read_floor(spec.read):
             raise SizeError(f"round {number}: the read stack gives {read:.3g} uA at {spec.read['corner']},"
                             f" under the floor of {read_floor(spec.read):.3g} uA, which has no guard band to grow")
+        for problem in row_checks(spec, results):
+            echo(problem)
+            if problem.startswith("miss"):
+                raise SizeError(f"round {number}: {problem}, which has no guard band to grow")
         if not any(entry.shortfall > 0 for entry in confirmed):
-            write_back(chosen, spec, schematic, fault)
-            echo(f"round {number}: every row confirmed; wrote {Path(schematic).name}, {Path(fault).name}"
-                 f" and {Path(spec.path).name}")
+            write_back(chosen, spec, schematic, fault, footer_schematic)
+            echo(f"round {number}: every row confirmed; wrote {Path(schematic).name}, {Path(footer_schematic).name},"
+                 f" {Path(fault).name} and {Path(spec.path).name}")
             return chosen
         if number == ROUNDS:
             missed = ", ".join(f"{entry.row.name} at {entry.corner} by {entry.shortfall:.1f}"
@@ -654,13 +876,78 @@ def size_cell(spec_path=SPEC, predict_only=False, jobs=None, out=RUNS, schematic
         spec = grown(spec, confirmed, number)
 
 
-def write_back(chosen, spec, schematic=SCHEMATIC, fault=FAULT):
+def row_checks(spec, results):
+    """The all-0 read and the parking of VVSS on the extracted row, each a line that starts with
+    'met' or 'miss'. A missing run or figure fails."""
+    lines = []
+    allzero = spec.allzero
+    run = Run("allzero", allzero["corner"], None)
+    swing = _figure(results, run, "weak_mv")
+    verdict = "met" if swing >= allzero["swing_mv"] else "miss"
+    lines.append(f"{verdict}: all-0 read at {run.corner}, the weak column falls {swing:.1f} mV in"
+                 f" {allzero['time_ns']:g} ns against the floor of {allzero['swing_mv']:g} mV")
+    run = Run("disturb", spec.park["corner"], None)
+    vdd = float(model.corners(spec.limits)[run.corner]["vdd"])
+    short = 1000 * (vdd - _figure(results, run, "vvss_last_v"))
+    verdict = "met" if short <= spec.park["within_mv"] else "miss"
+    lines.append(f"{verdict}: VVSS before the 32nd read at {run.corner} is {short:.1f} mV under VDD,"
+                 f" against at most {spec.park['within_mv']:g} mV")
+    return lines
+
+
+def _figure(results, run, key):
+    if run not in results:
+        raise SizeError(f"no {run.bench} run at {run.corner}")
+    value = results[run].get(key)
+    if value is None or not math.isfinite(value):
+        raise SizeError(f"the {run.bench} bench at {run.corner} printed no {key}")
+    return value
+
+
+def resized_footer(text, devices):
+    """The footer's netlist as xschem wrote it, with W, L and nf of both devices replaced."""
+    lines = text.splitlines()
+    for name, device in devices.items():
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [f"X{name}"]]
+        if len(found) != 1:
+            raise SizeError(f"the footer netlist has {len(found)} lines for X{name}")
+        line = lines[found[0]]
+        for key, value in (("W", device.w), ("L", device.l), ("nf", device.nf)):
+            line, count = re.subn(rf"\b{key}=\S+", f"{key}={value:g}", line)
+            if count != 1:
+                raise SizeError(f"X{name} of the footer netlist has {count} {key}= values")
+        lines[found[0]] = line
+    written = "\n".join(lines) + "\n"
+    got = netlist.parse(written, "footer").devices
+    for name, device in devices.items():
+        if (got[name].w, got[name].l, got[name].nf) != (device.w, device.l, device.nf):
+            raise SizeError(f"X{name} was written as {got[name].w}/{got[name].l} nf {got[name].nf}")
+    return written
+
+
+def resized_footer_schematic(text, devices):
+    """The footer's schematic with the W, L and nf attribute lines of both devices replaced."""
+    lines = text.split("\n")
+    for name, device in devices.items():
+        found = _attribute_lines(lines, name, ("W", "L", "nf"))
+        lines[found["W"]] = f"W={device.w:g}"
+        lines[found["L"]] = f"L={device.l:g}"
+        lines[found["nf"]] = f"nf={device.nf}"
+    return "\n".join(lines)
+
+
+def write_back(chosen, spec, schematic=SCHEMATIC, fault=FAULT, footer_schematic=FOOTER_SCHEMATIC):
     text = Path(schematic).read_text()
     new = resized_schematic(text, chosen.sizes)
+    footer_new = None
+    if chosen.footer is not None:
+        footer_new = resized_footer_schematic(Path(footer_schematic).read_text(), chosen.footer)
     relative = Path(schematic).resolve().relative_to(ROOT) if Path(schematic).resolve().is_relative_to(ROOT) \
         else Path("xschem") / Path(schematic).name
     patch = fault_patch(new, Path(fault).read_text(), str(relative))
     written = spec_text(spec.path, spec)
     Path(schematic).write_text(new)
+    if footer_new is not None:
+        Path(footer_schematic).write_text(footer_new)
     Path(fault).write_text(patch)
     Path(spec.path).write_text(written)

@@ -19,7 +19,7 @@ GROUPS = {
     "pull-up": (("PU1", "PU2"), "pfet_01v8", 75),
     "pull-down": (("PD1", "PD2"), "nfet_01v8", 75),
     "pass gate": (("PG1", "PG2"), "nfet_01v8", 75),
-    "read stack": (("RA", "RD"), "nfet_01v8_lvt", 25),  # W of 0.75 um and over leaves no room for RWL
+    "read stack": (("RA", "RD"), "nfet_01v8_lvt", 40),  # W of 1.06 um and over leaves no room for RWL
 }
 
 
@@ -53,7 +53,8 @@ def test_unequal_latch_halves_fail(tmp_path):
     lopsided = tmp_path / "lopsided.spice"
     text = NETLIST.read_text()
     start = text.index("XPU2")
-    lopsided.write_text(text[:start] + text[start:].replace("W=0.42", "W=0.84", 1))
+    width = cell8t.sizes(NETLIST)["PU2"][0]
+    lopsided.write_text(text[:start] + text[start:].replace(f"W={width:g}", f"W={2 * width:g}", 1))
     with pytest.raises(netlist.NetlistError, match="PU1 and PU2 differ"):
         cell8t.build(lopsided, tmp_path / "cell8t.gds")
 
@@ -101,35 +102,35 @@ def test_every_menu_size_is_drawn_as_asked_or_refused(group):
     assert refused <= {NO_RWL_ROOM}
 
 
-# The pull-up gate is centred on the pull-down gate, so a length 5 nm off the 10 nm grid puts its
-# edges on half grid points. Which way each edge snaps is down to rounding, so either of the pair may
-# come out at another length.
+# The pull-up gate is centred on the pull-down gate, so a length whose difference from the pull-down's
+# is 5 nm off the 10 nm grid puts its edges on half grid points. Which way each edge snaps is down to
+# rounding, so either of the pair may come out at another length. The pull-down is 0.18 um long.
 def test_off_grid_length_is_refused(tmp_path):
     off_grid = tmp_path / "off_grid.spice"
-    off_grid.write_text(resized(("XPU1", "XPU2"), W=0.42, L=0.215))
-    assert cell8t.sizes(off_grid)["PU1"] == cell8t.sizes(off_grid)["PU2"] == (0.42, 0.215)
-    with pytest.raises(cell8t.DrawError, match=r"PU[12] is drawn at W 0\.42 L 0\.2[12] um, not at the asked W 0\.42 "
-                                               r"L 0\.215 um"):
+    off_grid.write_text(resized(("XPU1", "XPU2"), W=0.42, L=0.205))
+    assert cell8t.sizes(off_grid)["PU1"] == cell8t.sizes(off_grid)["PU2"] == (0.42, 0.205)
+    with pytest.raises(cell8t.DrawError, match=r"PU[12] is drawn at W 0\.42 L 0\.2[01]? um, not at the asked W 0\.42 "
+                                               r"L 0\.205 um"):
         cell8t.build(off_grid, tmp_path / "cell8t.gds")
 
 
 def test_wide_read_stack_has_no_room_for_rwl(tmp_path):
     wide = tmp_path / "wide_read.spice"
-    wide.write_text(resized(("XRA", "XRD"), W=0.84))
-    assert cell8t.sizes(wide)["RA"][0] == cell8t.sizes(wide)["RD"][0] == 0.84
+    wide.write_text(resized(("XRA", "XRD"), W=1.06))
+    assert cell8t.sizes(wide)["RA"][0] == cell8t.sizes(wide)["RD"][0] == 1.06
     with pytest.raises(cell8t.DrawError, match=NO_RWL_ROOM):
         cell8t.build(wide, tmp_path / "cell8t.gds")
 
 
 def test_footprint_is_the_built_boundary(tmp_path):
     start = cell8t.sizes(NETLIST)
-    assert cell8t.footprint(start) == boundary(cell8t.build(NETLIST, tmp_path / "cell8t.gds")) == (4.2, 3.135)
+    assert cell8t.footprint(start) == boundary(cell8t.build(NETLIST, tmp_path / "cell8t.gds")) == (4.29, 4.145)
 
 
 @pytest.mark.parametrize("change, reason", [
     ({"PU2": (0.47, 0.25)}, "PU1 and PU2 differ"),
     ({"RD": (0.47, 0.15)}, "RA and RD differ in W"),
-    ({"RA": (0.84, 0.15), "RD": (0.84, 0.15)}, NO_RWL_ROOM),
+    ({"RA": (1.06, 0.15), "RD": (1.06, 0.15)}, NO_RWL_ROOM),
     ({"PD1": (0.0, 0.15), "PD2": (0.0, 0.15)}, "cannot draw cell8t: empty diff box"),
 ])
 def test_footprint_refuses_what_the_layout_cannot_take(change, reason):

@@ -3,6 +3,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import replaced
 
 from sevit import benches
 from sevit.ngspice import SimulationError
@@ -115,15 +116,18 @@ def test_excursion_is_the_larger_direction(tmp_path, corner, larger):
 
 
 def test_every_read_is_watched(tmp_path):
-    """At sf VVSS does not return to VDD, so the first read of the all-0 word dips QB the most."""
+    """With the plan's 0.42/0.15 um parking device VVSS does not return to VDD at sf, so the first read
+    of the all-0 word dips QB the most, and a bench that skipped it would read less."""
+    weak = tmp_path / "footer.spice"
+    weak.write_text(replaced(FOOTER.read_text(), ("XPARK",), W=0.42, L=0.15, nf=1))
     single = deck(tmp_path, [3]).read_text()
     for old, new in (("let last = before + 31 * tcycle", "let last = before"),
                      ("let tstop = tfirst + 32 * tcycle - 0.5e-9", "let tstop = tfirst + tcycle - 0.5e-9")):
         assert old in single
         single = single.replace(old, new)
     (tmp_path / "single.sp").write_text(single)
-    first = run(tmp_path / "single.sp", "sf", tmp_path / "first")
-    every = run(deck(tmp_path, [3]), "sf", tmp_path / "every")
+    first = run(tmp_path / "single.sp", "sf", tmp_path / "first", footer=weak)
+    every = run(deck(tmp_path, [3]), "sf", tmp_path / "every", footer=weak)
     assert every["vvss_last_v"] < 0.8 * every["vvss_first_v"]
     assert every["word3_mv"] >= first["word3_mv"] - 0.01
 

@@ -78,7 +78,7 @@ def test_every_menu_size_is_drawn_as_asked(name, tmp_path):
 # out at 0.15 or 0.155 um.
 def test_length_off_the_grid_is_refused(tmp_path):
     off_grid = tmp_path / "off_grid.spice"
-    off_grid.write_text(resized("PARK", L=0.1525))
+    off_grid.write_text(resized("PARK", W=0.42, L=0.1525, nf=1))
     with pytest.raises(cell8t.DrawError, match=r"PARK is drawn at W 0\.42 L 0\.155? um, not at the asked W 0\.42 "
                                                r"L 0\.1525 um"):
         footer.build(off_grid, tmp_path / "footer.gds", CELL_NETLIST)

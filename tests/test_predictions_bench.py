@@ -26,6 +26,7 @@ def test_prediction_against_the_bench(compared, rows, case):
     assert problems == []
 
 
+# The rows of the disturb row model are held by test_disturb_predictions.py.
 def test_every_listed_prediction_is_tested(rows):
     tested = {predictions.key(case) for case in CASES}
-    assert sorted(set(rows) - tested) == []
+    assert sorted(name for name in set(rows) - tested if not name.startswith("sevit:predict:row:")) == []

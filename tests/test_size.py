@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from sevit import cell, size
+from sevit import cell, disturb, size
+from sevit.layout import footer
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_TEXT = size.SPEC.read_text()
@@ -31,7 +32,7 @@ def spec():
 
 def test_the_spec_reads_bounds_and_corners_from_the_limits_file(spec):
     rows = {row.name: row for row in spec.rows}
-    assert list(rows) == ["hold_snm", "hold_snm_mc", "write_margin", "write_margin_mc", "leakage"]
+    assert list(rows) == ["hold_snm", "hold_snm_mc", "write_margin", "write_margin_mc", "leakage", "read_disturb"]
     assert (rows["hold_snm"].bound, rows["hold_snm"].sense, len(rows["hold_snm"].corners)) == (150, "min", 6)
     assert (rows["hold_snm_mc"].corners, rows["hold_snm_mc"].samples) == (("tt", "sf"), 40)
     assert (rows["write_margin_mc"].corners, rows["write_margin_mc"].samples) == (("fs_cold",), 40)
@@ -43,7 +44,8 @@ def test_the_spec_reads_bounds_and_corners_from_the_limits_file(spec):
     ('name = "hold_snm"\n', 'name = "hold_snm\n', "not valid TOML"),
     ('name = "leakage"', 'name = "noise_margin"', "'noise_margin' is not a row of sram8t.limits.toml"),
     ('name = "leakage"', 'name = "cell_area"', "stretch row"),
-    ("widths = [0.42, 0.47, 0.53, 0.59, 0.67, 0.75, 0.84]\nlengths = [0.15, 0.18, 0.25, 0.35, 0.50]",
+    ("widths = [0.42, 0.47, 0.53, 0.59, 0.67, 0.75, 0.84, 0.94, 1.06, 1.18, 1.34, 1.50, 1.68, 1.88, 2.00]\n"
+     "lengths = [0.15, 0.18, 0.25, 0.35, 0.50]",
      "widths = [0.42, 0.45]\nlengths = [0.15, 0.18, 0.25, 0.35, 0.50]", "width 0.45 um is not on the menu of pfet_01v8"),
     ("model = 10.0", "model = -0.1", "the model guard is -0.1, below 0.0"),
     ("mismatch = 61.0", "mismatch = -5.0", "the mismatch guard is -5.0, below 0.0"),
@@ -115,8 +117,22 @@ class Stub:
         return {name: (lambda where, name=name: self.figures[name]) for name in self.figures}
 
 
+class StubRow:
+    """A disturb row that clears its rows, so that the cell's rows are judged alone."""
+
+    def __init__(self, corner):
+        self.vdd = float(size.model.corners()[corner]["vdd"])
+
+    def disturb(self):
+        return {"excursion_mv": 20.0, "vvss_last_v": self.vdd - 0.001}, {}
+
+    def all_zero(self, *args):
+        return {"weak_mv": 300.0}
+
+
 def judged(monkeypatch, spec, hold=400.0, margin=300.0, leakage_pa=10.0, read_ua=10.0, swapped=False):
     monkeypatch.setattr(size.Equations, "FUNCTIONS", Stub(hold, margin, leakage_pa, read_ua, swapped).functions())
+    monkeypatch.setattr(size.Equations, "row", lambda self, corner, *args: StubRow(corner))
     return size.Equations(spec).evaluate(cell.schematic_sizes(), stop_early=False)
 
 
@@ -241,6 +257,10 @@ def confirmation(spec, margins, holds=(400.0,)):
             results[run] = {"snm_mv": holds[(run.seed or 0) % len(holds)]}
         elif run.bench == "leakage":
             results[run] = {"leak_q0_pa": 10.0, "leak_q1_pa": 20.0}
+        elif run.bench == "disturb":
+            results[run] = {"excursion_mv": 30.0, "vvss_last_v": float(size.model.corners()[run.corner]["vdd"]) - 0.001}
+        elif run.bench == "allzero":
+            results[run] = {"weak_mv": 300.0}
         else:
             results[run] = {"iread_ua": 17.0}
     return results
@@ -297,7 +317,7 @@ def test_a_growth_is_the_worst_shortfall_and_the_step(spec):
     assert row.grown == ({"round": 1, "shortfall": pytest.approx(shortfall, abs=0.1), "step": spec.step},)
     before = {row.name: row for row in spec.rows}["write_margin_mc"]
     assert size.guard(row) == pytest.approx(size.guard(before) + row.grown[0]["shortfall"] + spec.step)
-    assert [row.grown for row in wider.rows if row.name != "write_margin_mc"] == [()] * 4
+    assert [row.grown for row in wider.rows if row.name != "write_margin_mc"] == [()] * 5
 
 
 def test_a_growth_keeps_the_shortfall_to_a_tenth_of_a_millivolt(spec):
@@ -338,39 +358,75 @@ def test_our_mismatch_seeds_are_apart_from_those_of_signoff(spec):
 
 # SEARCH
 
-def test_the_same_seed_gives_the_same_sizes(spec):
-    first, _ = size.search(spec, trials=80)
-    second, _ = size.search(spec, trials=80)
-    assert first.sizes == second.sizes and size.rank(first) == size.rank(second)
+def start_line():
+    """The spec's start line with the sizes of today's schematics, which clear every row."""
+    sizes = cell.schematic_sizes()
+    drawn = footer.sizes(ROOT / "build/netlist/footer.spice")
+    pairs = {"PU": sizes["PU1"], "PD": sizes["PD1"], "PG": sizes["PG1"], "RA": sizes["RA"], "RD": sizes["RD"]}
+    found = [f"{group} = [{size.w:g}, {size.l:g}]" for group, size in pairs.items()]
+    found += [f"{name} = [{drawn[name][0]:g}, {drawn[name][1]:g}]" for name in ("FOOT", "PARK")]
+    return "start = {" + ", ".join(found) + "}"
 
 
-def test_a_run_with_grown_guards_is_repeated_from_the_written_spec(tmp_path, spec):
+def spec_from_today(tmp_path, trials):
+    text = size.SPEC.read_text()
+    old = next(line for line in text.splitlines() if line.startswith("start = "))
+    path = spec_copy(tmp_path, old, start_line())
+    text = path.read_text().replace("trials = 600", f"trials = {trials}")
+    path.write_text(text)
+    return path
+
+
+def test_the_same_seed_gives_the_same_sizes(tmp_path):
+    spec = size.load(spec_from_today(tmp_path, 30))
+    first, _ = size.search(spec)
+    second, _ = size.search(spec)
+    assert first is not None
+    assert first.sizes == second.sizes and first.footer == second.footer and size.rank(first) == size.rank(second)
+
+
+def test_a_run_with_grown_guards_is_repeated_from_the_written_spec(tmp_path):
     """The guard bands that a round grew are written back, and a search on the file chooses the same."""
-    path = spec_copy(tmp_path)
-    confirmed = size.judge(spec, confirmation(spec, (260.0, 160.0)))
-    wider = size.grown(spec._replace(path=path), confirmed, 1)
-    chosen, _ = size.search(wider, trials=40)
+    path = spec_from_today(tmp_path, 20)
+    spec = size.load(path)
+    results = confirmation(spec, (300.0,))
+    results[size.Run("hold", "sf", None)] = {"snm_mv": 140.0}
+    wider = size.grown(spec, size.judge(spec, results), 1)
+    chosen, _ = size.search(wider)
     size.write_spec(path, wider)
     again = size.load(path)
     assert [row.grown for row in again.rows] == [row.grown for row in wider.rows]
-    repeated, _ = size.search(again, trials=40)
-    assert repeated.sizes == chosen.sizes
-    before = {row.name: row for row in spec.rows}["write_margin_mc"]
-    assert size.guard({row.name: row for row in again.rows}["write_margin_mc"]) == pytest.approx(
-        size.guard(before) + 91.9 + spec.step, abs=0.1)
+    repeated, _ = size.search(again)
+    assert chosen is not None and repeated.sizes == chosen.sizes and repeated.footer == chosen.footer
+    before = {row.name: row for row in spec.rows}["hold_snm"]
+    assert size.guard({row.name: row for row in again.rows}["hold_snm"]) == pytest.approx(
+        size.guard(before) + 10.0 + spec.step)
 
 
 def test_the_schematic_holds_the_sizes_that_the_spec_chooses(spec):
-    chosen, judged_trials = size.search(spec)
+    current = size.current_choice(spec)
+    assert current is not None, "today's cell or footer is off the spec's menus"
+    chosen, judged_trials = size.search(spec, current=current)
     assert len(judged_trials) == spec.trials
     assert {name: (found.w, found.l) for name, found in chosen.sizes.items()} == {
         name: (found.w, found.l) for name, found in cell.schematic_sizes().items()}
+    drawn = footer.sizes(ROOT / "build/netlist/footer.spice")
+    assert {name: (device.w, device.l, device.nf) for name, device in chosen.footer.items()} == drawn
 
 
-def test_predict_only_prints_the_choice_and_writes_nothing():
-    before = {path: path.read_text() for path in (size.SCHEMATIC, size.FAULT, size.SPEC)}
-    done = subprocess.run([sys.executable, "-W", "ignore", "-m", "sevit", "size", "cell", "--predict-only"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+def test_a_current_choice_off_the_menu_is_not_offered(tmp_path, spec):
+    assert size.current_choice(spec) is not None
+    narrow = spec._replace(menu=spec.menu | {"PU": ([0.42], spec.menu["PU"][1])})
+    assert size.current_choice(narrow) is None
+    assert size.current_choice(spec, tmp_path / "none.spice") is None
+
+
+def test_predict_only_prints_the_choice_and_writes_nothing(tmp_path):
+    # The whole search runs in the test above, so this one searches a copy with fewer trials.
+    before = {path: path.read_text() for path in (size.SCHEMATIC, size.FOOTER_SCHEMATIC, size.FAULT, size.SPEC)}
+    path = spec_from_today(tmp_path, 2)
+    done = subprocess.run([sys.executable, "-W", "ignore", "-m", "sevit", "size", "cell", "--predict-only",
+                           "--spec", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stderr
     assert "chosen: area" in done.stdout and "every figure of the equations" in done.stdout
     assert {path: path.read_text() for path in before} == before
@@ -393,7 +449,10 @@ def stubbed(monkeypatch, spec, margins=(300.0,), read_ua=17.0):
     Returns the trial that every round chooses and the specs searched and write-backs made.
     """
     keys = [(row.name, corner) for row in spec.rows for corner in row.corners] + [("read_current", spec.read["corner"])]
-    chosen = size.Trial(cell.schematic_sizes(), 13.0, 0.7, dict.fromkeys(keys, 1.0), dict.fromkeys(keys, 1.0), True)
+    drawn = footer.sizes(ROOT / "build/netlist/footer.spice")
+    devices = disturb.footer_sizes(drawn["FOOT"], drawn["PARK"])
+    chosen = size.Trial(cell.schematic_sizes(), 13.0, 0.7, dict.fromkeys(keys, 1.0), dict.fromkeys(keys, 1.0), True,
+                        devices)
     results = confirmation(spec, margins)
     results[size.Run("read_current", spec.read["corner"], None)] = {"iread_ua": read_ua}
     calls = {"search": [], "write_back": []}
@@ -402,6 +461,8 @@ def stubbed(monkeypatch, spec, margins=(300.0,), read_ua=17.0):
     monkeypatch.setattr(size, "search", lambda searched, *args, **kwargs:
                         calls["search"].append(searched) or (chosen, [chosen]))
     monkeypatch.setattr(size, "simulate", lambda *args, **kwargs: results)
+    monkeypatch.setattr(size.extraction, "extract", lambda folder, *args: {"cell8t": folder / "cell8t.spice",
+                                                                          "footer": folder / "footer.spice"})
     monkeypatch.setattr(size, "write_back", lambda *args, **kwargs: calls["write_back"].append(args))
     return chosen, calls
 
@@ -433,18 +494,18 @@ def test_a_row_short_in_every_round_fails_after_the_third_and_writes_nothing(mon
     assert [growth["round"] for growth in grown] == [1, 2]
 
 
-@pytest.mark.parametrize("read_ua", [17.0, 1.714])
+@pytest.mark.parametrize("read_ua", [17.0, 1.954])
 def test_a_read_current_over_the_floor_writes_back(monkeypatch, tmp_path, spec, read_ua):
-    assert size.read_floor(spec.read) == pytest.approx(1.704)
+    assert size.read_floor(spec.read) == pytest.approx(1.944)
     chosen, calls = stubbed(monkeypatch, spec, read_ua=read_ua)
     assert run_size_cell(tmp_path, []) is chosen
     assert len(calls["write_back"]) == 1
 
 
-@pytest.mark.parametrize("read_ua", [1.0, 1.694])
+@pytest.mark.parametrize("read_ua", [1.0, 1.934])
 def test_a_read_current_under_the_floor_fails_and_writes_nothing(monkeypatch, tmp_path, spec, read_ua):
-    assert size.read_floor(spec.read) == pytest.approx(1.704)
+    assert size.read_floor(spec.read) == pytest.approx(1.944)
     _, calls = stubbed(monkeypatch, spec, read_ua=read_ua)
-    with pytest.raises(size.SizeError, match="round 1: the read stack gives .* under the floor of 1.7 uA"):
+    with pytest.raises(size.SizeError, match="round 1: the read stack gives .* under the floor of 1.94 uA"):
         run_size_cell(tmp_path, [])
     assert calls["write_back"] == [] and len(calls["search"]) == 1

@@ -7,7 +7,7 @@ from sevit.layout.cell8t import EDGE, TAP, DrawError
 from sevit.layout.rules import rule, snap
 
 DEVICES = {"FOOT": "nfet_01v8_lvt", "PARK": "pfet_01v8"}
-CELL_NETLIST = Path("build/netlist/cell8t.spice")
+CELL_NETLIST = Path(__file__).resolve().parents[2] / "build/netlist/cell8t.spice"
 PORTS = ("VSS", "RWL", "VVSS", "VDD")  # the footer leaves out the cell's WWL track
 
 

@@ -1,0 +1,82 @@
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from sevit import cell, predictions
+from sevit.extraction import ExtractionError, extract
+from sevit.layout.footer import sizes as footer_sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build/netlist/cell8t.spice"
+FOOTER = ROOT / "build/netlist/footer.spice"
+
+
+def devices(path):
+    """Model, w and l of each device of an extracted netlist, sorted."""
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("X") and len(words) > 5:
+            named = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            found.append((words[5], float(named["w"]), float(named["l"])))
+    return sorted(found)
+
+
+def height(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout.top_cell().dbbox().height()
+
+
+@pytest.fixture(scope="module")
+def today(tmp_path_factory):
+    return extract(tmp_path_factory.mktemp("today"), NETLIST, FOOTER)
+
+
+def test_today_extracts_as_in_the_project(today):
+    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", "cell8t", "footer"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for name, path in today.items():
+        assert devices(path) == devices(ROOT / "build/extracted" / f"{name}.spice")
+    fingers = sum(nf for _, _, nf in footer_sizes(FOOTER).values())
+    assert (len(devices(today["cell8t"])), len(devices(today["footer"]))) == (8, fingers)
+
+
+def test_wider_pull_ups_extract_in_a_taller_cell(tmp_path, today):
+    pull_up = cell.Size("pfet_01v8", 1.68, 0.18)
+    sized = tmp_path / "cell8t.spice"
+    sized.write_text(predictions.resized(NETLIST.read_text(), {"PU1": pull_up, "PU2": pull_up}))
+
+    paths = extract(tmp_path / "sized", sized, FOOTER)
+
+    pull_ups = [device for device in devices(paths["cell8t"]) if device[0] == "sky130_fd_pr__pfet_01v8"]
+    assert pull_ups == [("sky130_fd_pr__pfet_01v8", 1.68, 0.18)] * 2
+    start = today["cell8t"].parents[2]
+    assert height(tmp_path / "sized/build/gds/cell8t.gds") > height(start / "build/gds/cell8t.gds")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="no cell8t netlist"):
+        extract(tmp_path, tmp_path / "none.spice", FOOTER)
+
+
+def test_undrawable_sizes_fail(tmp_path):
+    lopsided = tmp_path / "cell8t.spice"
+    lopsided.write_text(predictions.resized(NETLIST.read_text(), {"PU1": cell.Size("pfet_01v8", 0.84, 0.18)}))
+    with pytest.raises(ExtractionError, match="cannot draw"):
+        extract(tmp_path / "run", lopsided, FOOTER)
+
+
+def test_unmatched_netlist_fails_with_signoff_output(tmp_path):
+    text = NETLIST.read_text()
+    assert text.count("XPD1 Q QB ") == 1
+    garbled = tmp_path / "cell8t.spice"
+    garbled.write_text(text.replace("XPD1 Q QB ", "XPD1 QB Q "))
+
+    with pytest.raises(ExtractionError, match="signoff extract exited") as error:
+        extract(tmp_path / "run", garbled, FOOTER)
+    assert "cell8t" in str(error.value).split("\n", 1)[1]
+    assert not (tmp_path / "run/build/extracted/cell8t.spice").exists()

@@ -35,7 +35,7 @@ The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
 |---|---|
 | `sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2` | sweeps every size of spec/sizes.toml at each corner into build/fit/, one table per corner (`make fit`, which `make test` needs) |
 | `sevit bench read ncurve` | runs cell benches (hold, read, ncurve, write, retention, disturb) on the schematic netlists at every corner of the limits file (`--corners tt,sf` for some) and prints their figures; run folders under build/bench/ |
-| `sevit size cell` | chooses the sizes of cell8t from the menu by the cell equations under the rows of spec/cell8t.toml, confirms them with the benches (run folders under build/size/), writes them into xschem/cell8t.sch and the pullup_4x fault patch, then runs `make all` |
+| `sevit size cell` | chooses the sizes of cell8t and of the row footer from the menus by the cell and row equations under the rows of spec/cell8t.toml, confirms them with the benches, read disturb and the all-0 read on the extracted row of each round (run folders under build/size/), writes them into xschem/cell8t.sch, xschem/footer.sch and the pullup_4x fault patch, then runs `make all` |
 | `sevit size cell --predict-only` | prints the choice of the equations with every row's margin, and every figure of the equations at the chosen sizes, and writes nothing |
 | `sevit layout cell` | writes build/gds/cell8t.gds from build/netlist/cell8t.spice |
 | `sevit layout array` | writes build/gds/cell8t_2x2.gds, four cells mirrored about their shared edges |
@@ -45,7 +45,7 @@ The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
 | `sevit signoff` | `signoff run signoff/sram8t.toml --only drc,lvs`, output and exit code passed through |
 | `sevit signoff --extracted` | the whole run |
 
-Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables and the cell equations on them, doc/sizing.md the sizing call and its last run, doc/cell8t.md the cell and its bench figures, and doc/footer.md the row footer and the read-disturb figures.
+Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables and the cell and row equations on them, doc/sizing.md the sizing call and its last run, doc/cell8t.md the cell and its bench figures, and doc/footer.md the row footer and the read-disturb figures.
 
 ## Layout of the tree
 

@@ -200,3 +200,30 @@ Time of one evaluation of every figure at the six corners:
 | the 42 ngspice runs that it stands for (7 benches at 6 corners), summed one process each | 247 |
 | ratio of the ngspice runs to one evaluation | 110 |
 <!-- end: written by doc/fit_predictions.py -->
+
+## Row equations
+
+sevit/disturb.py works out the row of the disturb bench on the same tables: sixteen cells on one footer, read at the tile's 10 ns cycle, for the sizes of the cell and of the footer's two devices. It gives the figures that benches/disturb.sp prints (excursion, dip and lift of the storage nodes, VVSS before the first and the last read) and, for every one of the 32 reads of each word, VVSS before the read and the dip and lift of QB in it. It also gives the all-0 read of benches/allzero.sp, the time and the fall of a bit line when every cell of the row stores 0 and one column's read stack is weaker. `sevit size cell` judges read_disturb, the all-0 floor and the parking of VVSS with it (doc/sizing.md).
+
+The row is a small transient on four kinds of node.
+
+| node | what moves it |
+|---|---|
+| VVSS, one node for the row | FOOT and PARK over RWL and VVSS, the read current of every cell storing 0, the kick of RWL through the overlaps of FOOT and PARK and the wiring, and a capacitance of the diffusions, the RD gates and the wiring of every cell and of the footer |
+| RX of a cell storing 0 | RA from RBL and RD into VVSS, the junctions of RX, and the kick of RWL through the overlap of RA |
+| QB of a cell storing 0 | its pull-up and pull-down, the gate charge of RD, and its wiring to VVSS and RWL |
+| RBL of a column that reads 0 | RA, over the bit line, the read port and the precharge pfet |
+
+Q of such a cell, both nodes of a cell storing 1 and RX of a cell storing 1 are taken as held. The bench watches every node, and on every extracted run so far its worst node was the QB of a cell storing 0. Words 1 and 2 of the bench differ only in where their 0 sits, which one VVSS node cannot tell apart, so the equations run three words (one, eight and sixteen cells storing 0).
+
+The gate charge of RD is split between VVSS and RX. Below threshold the table's gate capacitance is a fixed part, a third of which is taken to each diffusion and the rest to the body. The channel above it follows the long-channel partition 2/3 (a² + ab + b²) / (a + b), where a and b are the charges a channel would hold at VDS = 0 with the gate at VGS and at VGD. Each end then holds half the channel at VDS = 0, and a pinched-off drain holds none, so RX falling from above QB couples little into QB until RD's drain end turns on.
+
+Every step is a linearised backward Euler step of VVSS and the RX nodes together, because RD ties them with a time constant of a few picoseconds while it conducts. QB and the bit lines follow the step. The step is 2.5 ps on the word-line edges and up to 50 ps elsewhere, and it is shortened so that no node moves more than 10 mV in one step. A first version stepped VVSS and RX apart with 50 ps steps and recovered VVSS at half the rate of a 5 ps run. Once a read starts within 10 uV of the read before it on every node, the later reads repeat it.
+
+Where a bias leaves the tables, the equations stay inside them. VVSS kicked below VSS, and QB lifted above VDD in the frame of the pull-up, move all three terminals of the device up by the depth below the rail, which leaves out a forward bias of the body by that depth (55 mV at most on the extracted row). RX kicked above the tables' reach (1.345 V at tt, 1.385 V at ff) is held there. That happens only while RD is off, and the extracted row lifts RX further, to 1.68 V at ff. The fit's range was not extended.
+
+The wiring comes from spec/cell8t.toml for sizing, and from the capacitors of an extracted netlist for the tests (`disturb.wiring`). A capacitor between two pieces of one net counts for neither.
+
+tests/test_disturb_predictions.py holds the equations against the bench on the extracted cell and footer at tt, ss, ff, sf and fs, every read of words 1, 3 and 4 included, under the 20 % rule of the cell equations, and the all-0 read at tt and ss. It lists its misses in signoff/pending as `sevit:predict:row:FUNCTION:CORNER`. The equations put QB's excursion 5 % under the bench at ff and up to 21 % over it elsewhere, and the lift of the later reads up to 38 % over it. The model kicks RX about twice as far as the bench when RWL rises (0.64 to 1.19 V against 0.64 to 0.93 V at sf), and RD's gate-drain charge carries that into QB. The over-prediction is on the safe side for sizing, and the confirmation on the extracted row judges the choice. VVSS before each read and the all-0 figures agree within 0.1 mV and 7 %.
+
+One evaluation of the six corners takes about 12 s of one core, against about 40 s a corner for the bench on the extracted row.
