@@ -493,32 +493,12 @@ def trial_of(sizes, equations, best=None, stop_early=True, choice=None):
                  {key: found for key, (_, found) in results.items()}, feasible, devices)
 
 
-def current_choice(spec, netlist=benches.NETLIST, footer_netlist=benches.FOOTER):
-    """The sizes of today's cell and footer netlists as a choice of the search, or None where they
-    are missing or any of them is off the spec's menus."""
-    try:
-        sizes = cell.schematic_sizes(netlist)
-        drawn = footer.sizes(footer_netlist)
-    except (cell.CellError, OSError, ValueError):
-        return None
-    choice = {"PU": sizes["PU1"][1:], "PD": sizes["PD1"][1:], "PG": sizes["PG1"][1:], "RA": sizes["RA"][1:],
-              "RD": sizes["RD"][1:], "FOOT": drawn["FOOT"][:2], "PARK": drawn["PARK"][:2]}
-    menus = spec.menu | {group: entry[:2] for group, entry in spec.footer_menu.items()}
-    for group, (w, l) in choice.items():
-        if w not in menus[group][0] or l not in menus[group][1]:
-            return None
-    if choice["RA"][0] != choice["RD"][0]:
-        return None
-    return choice
-
-
-def search(spec, folder=None, trials=None, current=None):
-    """The chosen trial and every trial judged, by Optuna's seeded TPE over the spec's menu.
+def search(spec, folder=None, trials=None):
+    """The chosen trial and every trial judged: Optuna's seeded TPE over the spec's menu, then a
+    local pass from its best.
 
     A trial that cannot be drawn or misses a row is infeasible. A trial that cannot beat the best
-    feasible trial so far is not predicted and counts as pruned. The first trial is the spec's
-    start and the second the current choice, where one is given, so that a call never does worse
-    than the cell that it would replace.
+    feasible trial so far is not predicted and counts as pruned. The first trial is the spec's start.
     """
     import optuna
 
@@ -528,8 +508,19 @@ def search(spec, folder=None, trials=None, current=None):
     cache = {}
     best = None
 
-    def objective(trial):
+    def judge_choice(choice):
         nonlocal best
+        key = tuple(choice[group] for group in GROUPS + FOOTER_GROUPS)
+        if key not in cache:
+            cache[key] = trial_of(device_sizes(choice), equations, best, choice=choice)
+        found = cache[key]
+        judged.append(found)
+        if found.feasible and (best is None or rank(found) < rank(best)):
+            best = found
+            return True
+        return False
+
+    def objective(trial):
         choice = {}
         for group in ("PU", "PD", "PG"):
             widths, lengths = spec.menu[group]
@@ -542,13 +533,8 @@ def search(spec, folder=None, trials=None, current=None):
             widths, lengths, _ = spec.footer_menu[group]
             choice[group] = (trial.suggest_categorical(f"{group}_w", widths),
                              trial.suggest_categorical(f"{group}_l", lengths))
-        key = tuple(choice[group] for group in GROUPS + FOOTER_GROUPS)
-        if key not in cache:
-            cache[key] = trial_of(device_sizes(choice), equations, best, choice=choice)
-        found = cache[key]
-        judged.append(found)
-        if found.feasible and (best is None or rank(found) < rank(best)):
-            best = found
+        judge_choice(choice)
+        found = judged[-1]
 
         # A trial that cannot beat the best is not predicted. The sampler sees it as feasible,
         # which costs nothing, because its objective already ranks it below the best.
@@ -559,14 +545,54 @@ def search(spec, folder=None, trials=None, current=None):
 
     sampler = optuna.samplers.TPESampler(seed=spec.seed, multivariate=True)
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    for first in (spec.start, current):
-        if first is not None:
-            study.enqueue_trial({f"{group}_{axis}": first[group][index] for group in ("PU", "PD", "PG") + FOOTER_GROUPS
-                                 for index, axis in enumerate("wl")} | {"read_w": first["RA"][0],
-                                                                         "RA_l": first["RA"][1],
-                                                                         "RD_l": first["RD"][1]})
+    start = spec.start
+    study.enqueue_trial({f"{group}_{axis}": start[group][index] for group in ("PU", "PD", "PG") + FOOTER_GROUPS
+                         for index, axis in enumerate("wl")} | {"read_w": start["RA"][0], "RA_l": start["RA"][1],
+                                                                 "RD_l": start["RD"][1]})
     study.optimize(objective, n_trials=trials or spec.trials)
+
+    # LOCAL PASS
+    # The sampler leaves cheaper neighbours of its best untried in a menu of this size, so every
+    # size of the best is moved one menu step each way, the first move that ranks better is taken,
+    # and the pass repeats until no move does, at most POLISH_PASSES times.
+    for _ in range(POLISH_PASSES):
+        if best is None or not any(judge_choice(choice) for choice in neighbours(spec, choice_of(best))):
+            break
     return choose(judged), judged
+
+
+POLISH_PASSES = 40
+
+
+def choice_of(trial):
+    """The search's choice of a trial, {group: (W, L)}."""
+    sizes = trial.sizes
+    choice = {group: (sizes[name].w, sizes[name].l) for group, name in
+              (("PU", "PU1"), ("PD", "PD1"), ("PG", "PG1"), ("RA", "RA"), ("RD", "RD"))}
+    return choice | {name: (device.w, device.l) for name, device in trial.footer.items()}
+
+
+def neighbours(spec, choice):
+    """Every choice one menu step away in one W or L, smaller sizes first. RA and RD move their
+    shared width together."""
+    menus = spec.menu | {group: entry[:2] for group, entry in spec.footer_menu.items()}
+    found = []
+    for step in (-1, 1):
+        for group in GROUPS + FOOTER_GROUPS:
+            for axis in (0, 1):
+                if group == "RD" and axis == 0:
+                    continue
+                values = menus[group][axis]
+                index = values.index(choice[group][axis]) + step
+                if not 0 <= index < len(values):
+                    continue
+                moved = dict(choice)
+                moved[group] = tuple(values[index] if position == axis else choice[group][position]
+                                     for position in (0, 1))
+                if group == "RA" and axis == 0:
+                    moved["RD"] = (values[index], choice["RD"][1])
+                found.append(moved)
+    return found
 
 
 def full(trial, spec, folder=None):
@@ -826,7 +852,7 @@ def size_cell(spec_path=SPEC, predict_only=False, jobs=None, out=RUNS, schematic
     start = full(trial_of(device_sizes(spec.start), Equations(spec)), spec)
     for number in range(1, ROUNDS + 1):
         started = time.perf_counter()
-        chosen, judged = search(spec, current=current_choice(spec, netlist, footer_netlist))
+        chosen, judged = search(spec)
         seconds = time.perf_counter() - started
         predicted_count = sum(1 for trial in judged if trial.figures)
         echo(f"round {number}: {len(judged)} trials, {predicted_count} predicted, {seconds:.0f} s")

@@ -170,7 +170,7 @@ def test_a_nan_figure_is_never_feasible(monkeypatch, spec):
 
 def test_a_size_that_the_generator_draws_otherwise_is_infeasible(spec):
     choice = dict(spec.start)
-    choice["PU"] = (0.42, 0.215)
+    choice["PU"] = (0.42, 0.205)
     found = size.trial_of(size.device_sizes(choice), size.Equations(spec))
     assert found.feasible is False and math.isinf(found.area) and found.figures == {}
     assert size.violation(found, spec) == 1.0
@@ -404,21 +404,12 @@ def test_a_run_with_grown_guards_is_repeated_from_the_written_spec(tmp_path):
 
 
 def test_the_schematic_holds_the_sizes_that_the_spec_chooses(spec):
-    current = size.current_choice(spec)
-    assert current is not None, "today's cell or footer is off the spec's menus"
-    chosen, judged_trials = size.search(spec, current=current)
-    assert len(judged_trials) == spec.trials
+    chosen, judged_trials = size.search(spec)
+    assert len(judged_trials) >= spec.trials
     assert {name: (found.w, found.l) for name, found in chosen.sizes.items()} == {
         name: (found.w, found.l) for name, found in cell.schematic_sizes().items()}
     drawn = footer.sizes(ROOT / "build/netlist/footer.spice")
     assert {name: (device.w, device.l, device.nf) for name, device in chosen.footer.items()} == drawn
-
-
-def test_a_current_choice_off_the_menu_is_not_offered(tmp_path, spec):
-    assert size.current_choice(spec) is not None
-    narrow = spec._replace(menu=spec.menu | {"PU": ([0.42], spec.menu["PU"][1])})
-    assert size.current_choice(narrow) is None
-    assert size.current_choice(spec, tmp_path / "none.spice") is None
 
 
 def test_predict_only_prints_the_choice_and_writes_nothing(tmp_path):

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=PU1
-W=1.18
+W=1.06
 L=0.18
 nf=1
 mult=1
@@ -17,7 +17,7 @@ C {lab_pin.sym} 220 -370 0 1 {name=l8 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 180 -400 0 0 {name=l9 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 220 -400 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=PU2
-W=1.18
+W=1.06
 L=0.18
 nf=1
 mult=1
