@@ -19,7 +19,7 @@ GROUPS = {
     "pull-up": (("PU1", "PU2"), "pfet_01v8", 75),
     "pull-down": (("PD1", "PD2"), "nfet_01v8", 75),
     "pass gate": (("PG1", "PG2"), "nfet_01v8", 75),
-    "read stack": (("RA", "RD"), "nfet_01v8_lvt", 30),  # W of 0.84 um and over leaves no room for RWL
+    "read stack": (("RA", "RD"), "nfet_01v8_lvt", 40),  # W of 1.06 um and over leaves no room for RWL
 }
 
 
@@ -124,7 +124,7 @@ def test_wide_read_stack_has_no_room_for_rwl(tmp_path):
 
 def test_footprint_is_the_built_boundary(tmp_path):
     start = cell8t.sizes(NETLIST)
-    assert cell8t.footprint(start) == boundary(cell8t.build(NETLIST, tmp_path / "cell8t.gds")) == (4.26, 3.885)
+    assert cell8t.footprint(start) == boundary(cell8t.build(NETLIST, tmp_path / "cell8t.gds")) == (4.2, 4.025)
 
 
 @pytest.mark.parametrize("change, reason", [

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=FOOT
-W=1.68
-L=0.5
-nf=2
+W=0.84
+L=0.15
+nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X

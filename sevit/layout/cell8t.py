@@ -147,7 +147,9 @@ def draw_shapes(canvas, size):
     n_top = n_bottom + w_pd
     pg_top = n_bottom + w_pg
     y_q = snap(n_top + clear)
-    y_qb = snap(y_q + pad_y + rule("poly.2"))
+    # The QB line runs over the WBLB contacts of PG2 to RD's gate, so it clears their li as well.
+    y_qb = snap(max(y_q + pad_y + rule("poly.2"),
+                    pg_top - rule("licon.5c") + rule("li.5") + rule("li.3") + half))
     corner_x = g2 - l_pu / 2 - (middle + pad_x / 2)
     corner_y = max(0.0, rule("poly.2") ** 2 - corner_x ** 2) ** 0.5 if corner_x < rule("poly.2") else 0.0
     p_bottom = snap(max(y_qb + clear_p, pg_top + rule("difftap.9") + rule("difftap.8"),

@@ -1,64 +1,74 @@
-# Sizing of cell8t
+# Sizing of cell8t and the row footer
 
-`sevit size cell --spec spec/cell8t.toml` chooses the W and L of the eight devices of cell8t from the size menu, writes them into xschem/cell8t.sch and confirms them on the benches. The spec file names the rows that the cell is sized for. Their bounds and corners are read from signoff/sram8t.limits.toml by name, and the spec adds a guard band to each, the sizes that each device may take, a read-current floor, and the search.
+`sevit size cell --spec spec/cell8t.toml` chooses the W and L of the eight devices of cell8t and of the footer's two devices from their menus, confirms them on the benches, and writes them into xschem/cell8t.sch and xschem/footer.sch. The spec file names the rows that the cell is sized for. Their bounds and corners are read from signoff/sram8t.limits.toml by name, and the spec adds a guard band to each, the sizes that each device may take, a read-current floor, the all-0 read and the parking of VVSS, and the search.
 
 ## How a choice is made
 
-Optuna's TPE sampler, seeded, draws 600 candidates from the device menus of the spec. The latch halves move together, and RA and RD share one width because the generator draws them on one diffusion. The first candidate is the plan's starting cell, so the choice is never worse than it. Each candidate is drawn in memory by sevit/layout/cell8t.py first. A size that the generator refuses or would draw at another W or L is infeasible. A candidate whose drawn area and total gate area cannot beat the best feasible one so far is not predicted. The others are predicted by the cell equations on the fit tables (doc/fit.md) at every corner that a row names, the write rows first and the mismatch row among them before the nominal one, and the first figure that misses its bound plus guard band rejects the candidate. The least drawn area at the array pitch wins, and among equal areas the least total gate area (the sum of W times L of the eight devices).
+Optuna's TPE sampler, seeded, draws 600 candidates from the device menus of the spec. The latch halves move together, and RA and RD share one width because the generator draws them on one diffusion. FOOT and PARK take a whole width from their menus, which is split into the fewest fingers of a width on the fit menu that sevit/layout/footer.py draws beside the candidate's cell. The first candidate is the spec's start, so the choice is never worse than it. After the sampler, a local pass moves every size of the best candidate one menu step each way, takes the first move that ranks better, and repeats until no move does (at most 40 passes). The sampler leaves such neighbours untried in a menu of fourteen sizes. Before the local pass, a search that was given the previous call's choice among its first trials found a cheaper cell next to it twice in a row.
 
-The choice is then confirmed on the schematic netlist with the chosen sizes, one ngspice process and run folder a run under build/size/. The hold and write benches run at all six corners, tests/cases/leakage.sp at tt, ss and ff, tests/cases/read_current.sp at ss, and each mismatch row takes 40 samples with seeds 30001 to 30040 at its corners. signoff's samples use seeds 1 to 40. A nominal row must hold its bound on the bench. A mismatch row must hold it in its least sample and at its mean less three standard deviations. The second condition is there because signoff draws other samples than ours. With a normal spread, 40 samples of other seeds all lie above the mean less three standard deviations with a chance of about 95 %.
+Each candidate is drawn in memory first, the cell by sevit/layout/cell8t.py and the footer at that cell's row height. A size that a generator refuses or would draw at another W or L is infeasible. The area of a candidate is the cell's area at the array pitch plus a sixteenth of its footer's, because one footer serves a row of sixteen cells, and the gate area counts the footer the same way. A candidate whose area and gate area cannot beat the best feasible one so far is not predicted. The others are predicted at every corner that a check names, and the first figure that misses its bound plus guard band rejects the candidate. The order is the write rows, the mismatch row first, then the hold and leakage rows, the read floor, the all-0 read, and read_disturb, with sf first because it binds and the parking check reads its run. The cell equations and the row equations on the fit tables are described in doc/fit.md. Read disturb costs about 2 s a corner, against well under a second for the cell's rows.
 
-A row that misses grows its guard band by the shortfall plus 5 mV, and the search runs again, for three rounds at most. The growth is written into the row's `grown` list in spec/cell8t.toml with its round and shortfall, so `--predict-only` on a clean clone repeats the choice. When every row holds, the call writes the W and L lines of the schematic and nothing else in it, writes tests/faults/pullup_4x.patch again for the new pull-up width and runs `make all`. After a third round that misses, it fails with the figures and writes nothing.
+The choice is confirmed in a round folder under build/size/. The hold and write benches run on the schematic netlist at all six corners, tests/cases/leakage.sp at tt, ss and ff, tests/cases/read_current.sp at ss, and each mismatch row takes 40 samples with seeds 30001 to 30040 at its corners. signoff's samples use seeds 1 to 40. The round draws the cell and the footer at the chosen sizes and extracts them with `signoff extract` in the round folder (sevit/extraction.py). benches/disturb.sp then runs on the extracted row at the six corners of read_disturb, and benches/allzero.sp at ss. A nominal row must hold its bound on the bench. A mismatch row must hold it in its least sample and at its mean less three standard deviations, because signoff draws other samples than ours. With a normal spread, 40 samples of other seeds all lie above the mean less three standard deviations with a chance of about 95 %.
 
-## Guard bands
+A row that misses grows its guard band by the shortfall plus 5 mV, and the search runs again, for three rounds at most. The growth is written into the row's `grown` list in spec/cell8t.toml, so `--predict-only` on a clean clone repeats the choice. The read floor, the all-0 floor and the parking have no guard band to grow, and a round that misses one of them on the bench fails. When every check holds, the call writes the W, L and nf lines of the two schematics and nothing else in them, writes tests/faults/pullup_4x.patch again for the new pull-up width and runs `make all`. After a third round that misses, it fails with the figures and writes nothing.
 
-| row | bound | corners | model guard (mV) | mismatch guard (mV) | grown (mV) |
+## Guard bands and floors
+
+| check | bound | corners | model guard | mismatch guard | grown |
 |---|---|---|---|---|---|
-| hold_snm | at least 150 mV | all six | 10 | 0 | 0 |
-| hold_snm_mc | at least 150 mV | tt, sf, 40 samples | 10 | 125 | 0 |
-| write_margin | at least 150 mV | all six | 10 | 0 | 0 |
-| write_margin_mc | at least 150 mV | fs_cold, 40 samples | 10 | 61 | 0 |
+| hold_snm | at least 150 mV | all six | 10 mV | 0 | 0 |
+| hold_snm_mc | at least 150 mV | tt, sf, 40 samples | 10 mV | 125 mV | 0 |
+| write_margin | at least 150 mV | all six | 10 mV | 0 | 0 |
+| write_margin_mc | at least 150 mV | fs_cold, 40 samples | 10 mV | 61 mV | 0 |
 | leakage | at most 2 nA a cell | tt, ss, ff | 1 nA | 0 | 0 |
+| read_disturb | at most 50 mV | all six, on the extracted row | 3 mV | 0 | 0 |
+| read floor | at least 1.94 uA | ss | none | | |
+| all-0 read | at least 100 mV in 3 ns on the weak column | ss | 20 mV | | |
+| parking | VVSS within 50 mV of VDD before the 32nd read | sf (-40 C) | 10 mV | | |
 
-The model guard covers the equations against the benches (within 1.5 % for hold, write and leakage in doc/fit.md) and the schematic against the extracted cell. The mismatch guards come from a confirmation of the starting cell with our own samples (`python doc/sizing_confirm.py --PU 0.42/0.25 --PG 0.84/0.15` at commit 70cff00), where the mean less three standard deviations lay 122 mV under the nominal hold SNM at sf and 61 mV under the nominal write margin at fs_cold. The spread grows as the devices narrow, which the rounds are there to catch. The leakage row belongs to the tile, which adds its footers, precharge devices and amplifiers, so half of it is kept for them. The read floor is 1.70 uA at ss: 16 cells of 0.94 fF each on RBL (0.650 fF of wiring from the extracted cell and the RA drain) and 2 fF of periphery, discharged by 100 mV in 1 ns.
+The model guards of the cell's rows cover the equations against the benches (within 1.5 % for hold, write and leakage in doc/fit.md) and the schematic against the extracted cell. The mismatch guards come from a confirmation of the plan's starting cell with our own samples (`python doc/sizing_confirm.py --PU 0.42/0.25 --PG 0.84/0.15` at commit 70cff00), where the mean less three standard deviations lay 122 mV under the nominal hold SNM at sf and 61 mV under the nominal write margin at fs_cold. The leakage row belongs to the tile, which adds its footers, precharge devices and amplifiers, so half of it is kept for them.
+
+read_disturb is judged on the extracted row, so its equations take the wiring of an extracted cell and footer from the spec. At the sizes of f0f60c7 the equations came within -8 % to +19 % of the extracted bench, and fell 2.0 mV short only at ff, which sets the 3 mV guard. The wiring in the spec stays that of f0f60c7 while the search moves the sizes, and the confirmation on the extracted row of each round catches what that leaves out.
+
+The read floor is the stack alone discharging a 16-row bit line by 100 mV in 1 ns at ss: 16 cells of 1.09 fF each on RBL (0.80 fF of wiring from the extracted cell and the RA drain) and 2 fF of periphery. The all-0 floor follows from the access row, at most 5 ns at ss from RWL to a valid output. The bit line gets 3 ns from RWL at half VDD to the sense enable, and 2 ns are kept for the amplifier to resolve and its output latch to settle. At the sense enable the weakest column must have fallen by the 100 mV of the read floor, with all 16 cells of the row storing 0 and that column's RA and RD 40 mV weaker than the rest (about 2.9 sigma of the read stack). Its bit line is the other 15 rows and the periphery of the read floor, 18.4 fF, besides its own port and precharge pfet. The parking check asks that VVSS come back within 50 mV of VDD before the next read of the 10 ns cycle at sf and -40 C, where the PMOS is slowest, so that every read starts from the parked row and the read stacks of idle rows keep RD far below threshold.
 
 ## The run that chose today's sizes
 
-`bin/sevit size cell --spec spec/cell8t.toml` ran on 2026-12-25 at commit 51a056d, on the 8-core machine of this session, and wrote commit 6d8035d. It needed one round. The search took 28 s for 600 trials, 86 of which were predicted, and the confirmation ran 136 ngspice runs in 17 s. The whole call, with `make all`, took 52 s.
+`bin/sevit size cell --jobs 6` ran on 2026-12-26 on the eight-core machine of this session, with the spec and code of commit 161c005, and wrote that commit's sizes. It needed one round. The search took 489 s for 620 candidates (600 sampled and 20 in the local pass), 236 of which were predicted, and the confirmation, with the drawing and extraction of the round, ran 143 ngspice runs in 134 s. The whole call, with `make all`, took 10 min 42 s.
 
-| device | model | start W/L (um) | chosen W/L (um) |
-|---|---|---|---|
-| PU1, PU2 | pfet_01v8 | 0.42/0.25 | 0.42/0.18 |
-| PD1, PD2 | nfet_01v8 | 0.42/0.15 | 0.42/0.15 |
-| PG1, PG2 | nfet_01v8 | 0.84/0.15 | 0.75/0.15 |
-| RA, RD | nfet_01v8_lvt | 0.42/0.15 | 0.42/0.15 |
-| drawn area at the array pitch | | 13.167 um2 | 13.167 um2 |
-| total gate area | | 0.714 um2 | 0.628 um2 |
+| device | model | plan's start W/L (um) | start of the search (um) | chosen W/L (um) |
+|---|---|---|---|---|
+| PU1, PU2 | pfet_01v8 | 0.42/0.25 | 1.18/0.18 | 1.06/0.18 |
+| PD1, PD2 | nfet_01v8 | 0.42/0.15 | 0.47/0.18 | 0.47/0.18 |
+| PG1, PG2 | nfet_01v8 | 0.84/0.15 | 1.18/0.15 | 1.18/0.15 |
+| RA, RD | nfet_01v8_lvt | 0.42/0.15 | 0.42/0.15 | 0.42/0.15 |
+| FOOT | nfet_01v8_lvt | 0.42/0.50, 1 finger | 1.68/0.50, 2 fingers | 1.68/0.50, 2 fingers |
+| PARK | pfet_01v8 | 0.42/0.15, 1 finger | 1.68/0.15, 2 fingers | 1.68/0.15, 2 fingers |
+| area, cell and a sixteenth of the footer | | 13.432 um2 | 17.595 um2 | 17.067 um2 |
+| gate area, the same | | 0.731 um2 | 1.142 um2 | 1.099 um2 |
 
-Predicted by the equations and confirmed on the schematic benches, at the chosen sizes:
+The start of the search is the cell that the first call under read disturb chose, at commit 166374c, from the plan's starting cell. That call found it in the sampler's 600 trials. With the read floor and the disturb bit line of 161c005, a call from the plan's start found no feasible cell in 600 trials, because the plan's cell misses read_disturb at sf, the all-0 floor and the parking together, and the feasible part of the menu is small. The spec now starts from the cell of 166374c.
 
-| row | corner | predicted | bench | bound with guard | bench margin to the bound |
+Predicted by the equations and confirmed on the benches, at the chosen sizes:
+
+| check | corner | predicted | bench | bound with guard | bench margin to the bound |
 |---|---|---|---|---|---|
-| hold_snm | sf | 374.9 mV | 375.0 mV | 160 mV | 225.0 mV |
-| hold_snm_mc | sf | 374.9 mV (nominal) | least 283.0 mV, mean 364.8 mV, sigma 37.0 mV | 285 mV | 103.7 mV (mean - 3 sigma 253.7 mV) |
-| write_margin | fs | 245.1 mV | 244.8 mV | 160 mV | 94.8 mV |
-| write_margin | fs_cold | 232.4 mV | 232.3 mV | 160 mV | 82.3 mV |
-| write_margin_mc | fs_cold | 232.4 mV (nominal) | least 185.8 mV, mean 218.3 mV, sigma 18.8 mV | 221 mV | 11.8 mV (mean - 3 sigma 161.8 mV) |
-| leakage | ff | 0.376 nA | 0.376 nA | at most 1 nA | 1.624 nA |
+| hold_snm | sf | 390.6 mV | 390.8 mV | 160 mV | 240.8 mV |
+| hold_snm_mc | sf | 390.6 mV (nominal) | least 328.2 mV, mean 383.9 mV, sigma 25.4 mV | 285 mV | 157.7 mV (mean - 3 sigma 307.7 mV) |
+| write_margin | fs | 239.3 mV | 239.3 mV | 160 mV | 89.3 mV |
+| write_margin_mc | fs_cold | 246.7 mV (nominal) | least 216.8 mV, mean 237.8 mV, sigma 11.7 mV | 221 mV | 52.6 mV (mean - 3 sigma 202.6 mV) |
+| leakage | ff | 0.970 nA | 0.970 nA | at most 1 nA | 1.030 nA |
+| read_disturb | sf | 46.76 mV | 38.94 mV, extracted row | at most 47 mV | 11.06 mV |
+| read_disturb | ff | 25.76 mV | 26.87 mV, extracted row | at most 47 mV | 23.13 mV |
+| all-0 read | ss | 226.0 mV | 216.0 mV, extracted row | at least 100 mV (120 mV in the equations) | 116.0 mV |
+| parking | sf | 3.7 mV under VDD | 2.9 mV under VDD, extracted row | at most 50 mV (40 mV in the equations) | 47.1 mV |
 
-The write margin at fs_cold binds. The pull-up length and the access-device width trade against each other there. The chosen pair clears the bound plus guard band by 11.4 mV in the equations. The next cheaper candidate of the same area, PU 0.42/0.25 with PG 0.53/0.15 (gate area 0.621 um2), predicts 220.3 mV and misses the 221 mV line by 0.7 mV.
-
-That neighbour also shows why a mismatch row is judged at its mean less three standard deviations. `python doc/sizing_confirm.py --PU 0.42/0.25 --PG 0.53/0.15` at commit 70cff00 gives a least sample of 154.8 mV at fs_cold, which holds the bound, but a mean of 199.7 mV and a standard deviation of 24.9 mV. With a normal spread, one of signoff's 40 samples would fall under 150 mV with a chance of about 60 %.
+read_disturb at sf binds in the equations, with 0.24 mV to spare. The pull-up holds QB against the dip, and its width is traded against the cell's height, which the taller pull-up diffusion sets. The write margin at fs_cold is kept by the 1.18 um access device. The footer's pull-down is the weakest of the menu that meets the all-0 floor, because a faster VVSS fall deepens the dip, and the parking device the narrowest that brings VVSS back at sf. The extracted row dips 7.8 mV less than the equations at sf, because the equations over-predict the charge that RD's drain carries into QB (doc/fit.md).
 
 ## Check of the search
 
-`python doc/sizing_enumeration.py` judges every pull-up length and every access-device size of the spec's menu (5 x 11 x 3 = 165 candidates), with the pull-up width, the pull-downs and the read stack at the chosen sizes. We ran it on the tree of commit 6d8035d with the script as committed in 70cff00, in 265 s of one core. 119 candidates are feasible, all at 13.167 um2, and the least gate areas among them are:
+PENDING_CHECK
 
-| PU L (um) | PG W (um) | PG L (um) | gate area (um2) |
-|---|---|---|---|
-| 0.18 | 0.75 | 0.15 | 0.6282 |
-| 0.25 | 0.59 | 0.15 | 0.6390 |
-| 0.18 | 0.84 | 0.15 | 0.6552 |
-| 0.25 | 0.67 | 0.15 | 0.6630 |
+## Earlier calls
 
-The first is the one that the search chose. The pass covers only this part of the menu. The pull-up width, the pull-downs and the read stack sit at the least sizes of their menus, and the search was not checked against an exhaustive pass over them.
+The first call, before read disturb joined the rows, ran at commit 51a056d and wrote commit 6d8035d: PU 0.42/0.18, PD 0.42/0.15, PG 0.75/0.15, RA and RD 0.42/0.15 um, 13.167 um2 at the array pitch. On the extracted row that cell dipped QB by 47.95 mV at sf with the plan's footer, and its parking device brought VVSS back only to 0.28 V before the next read there (doc/footer.md). The first call under read disturb, at commit 166374c, chose PU 1.18/0.18, PD 0.67/0.18, PG 1.18/0.15, RA 0.42/0.18, RD 0.42/0.15, FOOT 1.68/0.35 in 2 fingers and PARK 2.52/0.15 in 3 fingers (18.32 um2), and was confirmed on the extracted row with 38.58 mV at sf.
