@@ -120,13 +120,13 @@ R-13 to R-16 concern the sense amplifier and its offset bench, and they will be 
      - answered by
    * - R-9
      - A footer alone cannot meet read disturb at today's cell. On the schematic QB dips by 77.9 mV at sf with one footer finger of 0.42/0.5 um, and a pull-up of 1.26 um brings the dip to 41.3 mV.
-     - benches/disturb.sp holds read_disturb in signoff at all six corners on the extracted row of sixteen cells and one footer. On the schematic of the sized cell (PU 0.42/0.18 um) it gives 75.74 mV at sf, and on the extracted row with the VSS shield of R-12 it gives 47.95 mV there, which meets the row (``signoff run`` at 03f44ff, doc/footer.md). On copies with both pull-ups at 0.84 and 1.26 um the extracted row gives 31.14 and 23.38 mV at sf, and the schematic 49.83 and 37.61 mV. The sizing of the pull-up with FOOT and PARK stays open as ``sevit:size:disturb``.
+     - sevit/disturb.py gives the dip and lift of QB, VVSS before each read and the all-0 read from the fit tables (doc/fit.md), and tests/test_disturb_predictions.py holds them against the disturb bench on the extracted row at tt, ss, ff, sf and fs, every read of words 1, 3 and 4 included, with its misses listed in signoff/pending. ``sevit size cell`` sizes the pull-up with FOOT and PARK under read_disturb, the all-0 floor and the parking, and confirms each round on the extracted row (doc/sizing.md). At the sizes of 5ab2c04 (PU 1.06/0.18, FOOT 0.84/0.15, PARK 1.68/0.15 um) ``signoff run`` gives 39.04 mV at sf and at most 29.31 mV at the other corners (doc/footer.md). tests/test_size_footer.py checks that the equations and the extracted bench order the pull-up widths of the probe alike, and that the choice rejects an excursion 0.1 mV over the bound less its guard and keeps one 0.1 mV under it.
    * - R-10
      - VVSS rising after the read lifts QB above VDD, by 54.4 mV at ff with a 0.42/0.15 um parking device.
-     - The bench measures every Q and QB down and up from its own level before the first read, and prints the larger as excursion_mv beside dip_mv and lift_mv. tests/test_disturb.py runs the schematic at sf, where the dip is the larger, and at fs, where the lift is, and checks that the excursion is the larger of the two and the largest of the four words. The largest lift on the extracted row is 29.94 mV, at sf.
+     - The bench measures every Q and QB down and up from its own level before the first read, and prints the larger as excursion_mv beside dip_mv and lift_mv. tests/test_disturb.py runs the schematic at sf, where the dip is the larger, and at fs, where the lift is, and checks that the excursion is the larger of the two and the largest of the four words. At the sizes of 5ab2c04 the largest lift on the extracted row is 18.29 mV, at ff, with the 1.68/0.15 um parking device that the parking check at sf asks for (``signoff run`` at 5ab2c04). The row equations give the lift of every read, and tests/test_disturb_predictions.py holds them against the bench; they over-predict it by up to 39 %, which the pending rows list.
    * - R-11
      - Runs without the kit's ngspice init give up to 35 % less current at ss and ff.
      - Every deck that sevit runs, reference decks of the tests included, goes through sevit/ngspice.py, which writes ``set ngbehavior=hsa`` into the run folder's .spiceinit. The read-port capacitance of tests/cases/rbl_capacitance.sp and the disturb runs of tests/test_disturb.py use it.
    * - R-12
      - RWL and VVSS ran side by side on met2 in the drawn cell, with 0.389 fF between them. On 16 extracted cells at sf each RWL edge kicked VVSS, which came back only to 0.12 V before the next read, and QB was lifted by 71.3 mV.
-     - sevit/layout/cell8t.py puts a VSS track between RWL and VVSS in the same outline, which leaves 0.011 fF between them. On the extracted row at sf the excursion fell from 72.83 to 47.95 mV, and VVSS before the 32nd read rose from 0.077 to 0.284 V, against 1.08 V before the first (doc/footer.md). tests/test_disturb.py holds the extracted coupling under 0.05 fF and checks that the extracted row at sf prints VVSS before the first and the last read. The fault entry vvss_shield_missing takes the shield out, and read_disturb catches it at five corners. The parking device still does not return VVSS to VDD at sf, which stays open with the footer's sizing.
+     - sevit/layout/cell8t.py puts a VSS track between RWL and VVSS in the same outline, which leaves 0.011 fF between them. At the sizes of 6d8035d the excursion at sf fell from 72.83 to 47.95 mV on the extracted row (doc/footer.md). The parking device of the sized footer brings VVSS back within 2.2 mV of VDD before every read at sf (``signoff run`` at 5ab2c04), and the equations and the confirmation of ``sevit size cell`` hold the row on the extracted netlists. With those sizes the shield no longer decides the row: the fault entry vvss_shield_missing gave 40.48 mV against 39.04 mV with the shield (``signoff run`` at 5ab2c04), and it stays in signoff/pending as not caught. tests/test_disturb.py holds the extracted coupling under 0.05 fF.

@@ -14,7 +14,7 @@ Device = namedtuple("Device", "kind w l nf")
 Timing = namedtuple("Timing", "cycle first high edge reads before")
 CYCLE = Timing(cycle=10e-9, first=1e-9, high=4e-9, edge=50e-12, reads=32, before=0.3e-9)
 
-# Wiring of one cell and of the footer, and the bit line of one column besides the read port (F)
+# Wiring of one cell and of the footer (F)
 Wiring = namedtuple("Wiring", "qb qb_vvss qb_rwl vvss rwl_vvss footer_vvss footer_rwl_vvss")
 NO_WIRING = Wiring(0, 0, 0, 0, 0, 0, 0)
 
@@ -25,7 +25,7 @@ CELLS = 16
 
 # SOLVER
 GRID_STEP = 0.005  # VVSS and QB grid of the device currents, V
-STACK_STEP = 0.01  # VVSS and RBL grid of the read stack, V
+STACK_STEP = 0.01  # grid of RBL, RX and VVSS in the read stack tables, V
 RWL_POINTS = 25
 EDGE_STEPS = 20  # time steps a word-line edge
 MOST_CHANGE = 0.01  # largest node change a time step, V

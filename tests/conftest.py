@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,20 @@ from sevit import benches, cell, predictions
 # The plan's starting sizes. Tests that pin figures of the bench code, rather than of the sized
 # cell, run on them so that a new sizing does not move their numbers.
 START = cell.sizes(pu=(0.42, 0.25), pd=(0.42, 0.15), pg=(0.84, 0.15), ra=(0.42, 0.15), rd=(0.42, 0.15))
+
+
+@pytest.fixture(scope="session")
+def extracted():
+    """cell8t and the footer as signoff extracts them, written afresh into build/extracted once a session."""
+    root = Path(__file__).resolve().parent.parent
+    cells = ("cell8t", "footer")
+    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", *cells], cwd=root, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    paths = {name: root / "build/extracted" / f"{name}.spice" for name in cells}
+    for path in paths.values():
+        assert path.is_file(), f"signoff extract wrote no {path}"
+    return paths
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,19 +11,6 @@ DECK = ROOT / benches.ALLZERO.deck
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = ROOT / "build/netlist/cell8t.spice"
 FOOTER = ROOT / "build/netlist/footer.spice"
-
-
-@pytest.fixture(scope="module")
-def extracted():
-    """cell8t and the footer as signoff extracts them, written afresh into build/extracted once a run."""
-    cells = ("cell8t", "footer")
-    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", *cells], cwd=ROOT, capture_output=True,
-                          text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    paths = {cell: ROOT / "build/extracted" / f"{cell}.spice" for cell in cells}
-    for path in paths.values():
-        assert path.is_file(), f"signoff extract wrote no {path}"
-    return paths
 
 
 def deck_parameter(name):

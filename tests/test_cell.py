@@ -133,9 +133,12 @@ def test_symmetric_shortcuts_agree_with_the_full_solve(sizes):
 # HARDER WRITE
 # A wider pull-up on one side holds its node high harder, so the write that pulls that node down
 # trips later. The margin follows the harder write, whichever side it is on.
+WIDE_PULL_UP = 2.0  # the widest of the menu, about twice the sized cell's
+
+
 @pytest.mark.parametrize("wide", ["PU1", "PU2"])
 def test_margin_follows_the_harder_write(sizes, wide):
-    wider = dict(sizes, **{wide: cell.Size("pfet_01v8", 0.84, sizes[wide].l)})
+    wider = dict(sizes, **{wide: cell.Size("pfet_01v8", WIDE_PULL_UP, sizes[wide].l)})
     figures = cell.Cell("fs", wider).write()
     harder, easier = ("trip_q1_mv", "trip_q0_mv") if wide == "PU1" else ("trip_q0_mv", "trip_q1_mv")
     assert figures[harder] > figures[easier] + 10
@@ -144,8 +147,8 @@ def test_margin_follows_the_harder_write(sizes, wide):
 
 
 def test_mirrored_cells_swap_their_trips(sizes):
-    left = cell.Cell("fs", dict(sizes, PU1=cell.Size("pfet_01v8", 0.84, sizes["PU1"].l))).write()
-    right = cell.Cell("fs", dict(sizes, PU2=cell.Size("pfet_01v8", 0.84, sizes["PU2"].l))).write()
+    left = cell.Cell("fs", dict(sizes, PU1=cell.Size("pfet_01v8", WIDE_PULL_UP, sizes["PU1"].l))).write()
+    right = cell.Cell("fs", dict(sizes, PU2=cell.Size("pfet_01v8", WIDE_PULL_UP, sizes["PU2"].l))).write()
     assert left["trip_q1_mv"] == pytest.approx(right["trip_q0_mv"], abs=0.5)
     assert left["trip_q0_mv"] == pytest.approx(right["trip_q1_mv"], abs=0.5)
 

@@ -1,6 +1,5 @@
 import math
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -138,18 +137,6 @@ def per_word(figures):
 
 
 # RUNS
-
-@pytest.fixture(scope="module")
-def extracted():
-    cells = ("cell8t", "footer")
-    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", *cells], cwd=ROOT, capture_output=True,
-                          text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    paths = {name: ROOT / "build/extracted" / f"{name}.spice" for name in cells}
-    for path in paths.values():
-        assert path.is_file(), f"signoff extract wrote no {path}"
-    return paths
-
 
 def bench_load(path):
     """The bit-line load and the precharge pfet of a bench, as Row takes them."""

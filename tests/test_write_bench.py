@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -41,7 +42,8 @@ def widened(netlist, device, path):
     lines = []
     for line in netlist.read_text().splitlines():
         if line.split()[:1] == [device]:
-            line = line.replace(" W=0.42 ", " W=0.84 ")
+            width = re.search(r" W=(\S+) ", line)[1]
+            line = line.replace(f" W={width} ", f" W={2 * float(width):g} ")
         lines.append(line)
     path.write_text("\n".join(lines) + "\n")
     return path

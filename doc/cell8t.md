@@ -17,17 +17,17 @@ cell8t is the read-decoupled 8T bitcell of the sevit tile. A 6T latch stores the
 
 ## Devices
 
-`sevit size cell --spec spec/cell8t.toml` chose the sizes at commit 51a056d and wrote them into xschem/cell8t.sch (commit 6d8035d). doc/sizing.md gives the run. The layout reads the sizes from the netlist that xschem writes.
+`sevit size cell --spec spec/cell8t.toml` chose the sizes together with the row footer's and wrote them into xschem/cell8t.sch at commit 5ab2c04. doc/sizing.md gives the run. The layout reads the sizes from the netlist that xschem writes.
 
 | device | model | W (um) | L (um) | drain, gate, source | what holds the size |
 |---|---|---|---|---|---|
-| PU1, PU2 | sky130_fd_pr__pfet_01v8 | 0.42 | 0.18 | Q, QB, VDD / QB, Q, VDD | W is the least of the menu. L trades against the PG width for the write margin at fs_cold (write_margin_mc), and 0.18 um with PG 0.75 um gives the least gate area that clears it |
-| PD1, PD2 | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | Q, QB, VSS / QB, Q, VSS | the least W and L of the kit's bins. The hold SNM at sf keeps 228 mV over its bound on the extracted cell at this size |
-| PG1, PG2 | sky130_fd_pr__nfet_01v8 | 0.75 | 0.15 | WBL, WWL, Q / WBLB, WWL, QB | W is set by write_margin_mc at fs_cold, the mean less three standard deviations of our samples. L is the least of the bins |
-| RA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RBL, RWL, RX | the least W and L. The stack gives 17.35 uA at ss against the 1.70 uA floor of spec/cell8t.toml |
-| RD | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RX, QB, VVSS | as RA, with which it shares its diffusion |
+| PU1, PU2 | sky130_fd_pr__pfet_01v8 | 1.06 | 0.18 | Q, QB, VDD / QB, Q, VDD | read_disturb at sf: the pull-up restores QB while RD draws its channel charge from it. The width costs write margin and cell height |
+| PD1, PD2 | sky130_fd_pr__nfet_01v8 | 0.67 | 0.15 | Q, QB, VSS / QB, Q, VSS | a wider pull-down raises the cell's height less than its gate area, and holds the write margin with PG |
+| PG1, PG2 | sky130_fd_pr__nfet_01v8 | 1.06 | 0.15 | WBL, WWL, Q / WBLB, WWL, QB | write_margin_mc at fs_cold against the wide pull-up, the mean less three standard deviations of our samples |
+| RA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RBL, RWL, RX | the least W and L. The stack gives 17.35 uA at ss against the 1.94 uA floor of spec/cell8t.toml |
+| RD | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RX, QB, VVSS | as RA, with which it shares its diffusion. A wider RD would draw more charge from QB |
 
-Before sizing the cell had the plan's starting sizes: PU 0.42/0.25 um and PG 0.84/0.15 um, with the other devices as now. Sizing kept the drawn area at 13.167 um2 and lowered the total gate area from 0.714 to 0.628 um2.
+Before read disturb joined the sizing, the cell had PU 0.42/0.18, PD 0.42/0.15 and PG 0.75/0.15 um (commit 6d8035d), 13.167 um2 at the array pitch. It dipped QB by 47.95 mV at sf on the extracted row with the plan's footer, 2 mV inside the bound, and the plan's footer could not serve the all-0 read or park VVSS at sf (doc/footer.md).
 
 ## Layout
 
@@ -39,11 +39,10 @@ The p-tap runs along the bottom edge and the n-tap along the top edge, so that a
 
 | figure | value |
 |---|---|
-| boundary, the array pitch | 4.20 x 3.135 um, 13.17 um2 |
-| bounding box, with the shared tap implant and well | 4.20 x 3.70 um, 15.54 um2 |
-| wiring capacitance extracted by signoff | 6.50 fF |
+| boundary, the array pitch | 4.20 x 4.025 um, 16.91 um2 |
+| bounding box, with the shared tap implant and well | 19.28 um2 (signoff's cell8t.area_um2) |
 
-The stretch row cell_area asks for at most 8 um2 and is missed. Placing the read stack beside the latch costs 1.35 um of width, and the taps, the poly contacts of the word line and the stacked cross-coupling contacts set the height. A compacted layout is left for later and is listed in signoff/pending.
+The stretch row cell_area asks for at most 8 um2 and is missed. Placing the read stack beside the latch costs 1.35 um of width, and the taps, the poly contacts of the word line, the stacked cross-coupling contacts and the 1.06 um pull-up set the height. The QB line runs over the WBLB contacts of PG2 to the gate of RD, and the generator keeps it 0.17 um of li clear of them, which sets the height of a cell with a wide PG and a narrow PD. A compacted layout is left for later and is listed in signoff/pending.
 
 Each dimension of the boundary is held by a rule or a device, as the generator places them:
 
@@ -51,34 +50,34 @@ Each dimension of the boundary is held by a rule or a device, as the generator p
 |---|---|
 | width, latch part (2.85 um) | half of difftap.3 at each edge, the contacted diffusion ends (licon.5c, licon.1, licon.11), the PG and PD gate lengths, poly.4 and poly.7 between the PG gate and the PD gate, and the cross-coupling poly contacts between the PD gates (poly.2, licon.8a) |
 | width, read stack (1.35 um) | difftap.3 to the latch diffusion, the two contacted ends of the stack, RA and RD lengths and poly.2 between their gates |
-| height (3.135 um, the array pitch) | the p-tap and n-tap strips shared with the neighbours (0.26 um each, half inside), licon.9 and licon.14 around the WWL poly contact, the PD width, the two stacked cross-coupling contacts (licon.8, poly.2), licon.9 to the pull-up diffusion, the PU width, and difftap.3 from it to the n-tap |
+| height (4.025 um, the array pitch) | the p-tap and n-tap strips shared with the neighbours (0.26 um each, half inside), licon.9 and licon.14 around the WWL poly contact, the PD width, the two stacked cross-coupling contacts (licon.8, poly.2), licon.9 to the pull-up diffusion, the PU width, and difftap.3 from it to the n-tap |
 | PG width | up to 1.0 um inside the n-diffusion strip's room, so 0.75 um costs no height |
-| read stack width | from 0.75 um on there is no room for the RWL contact under the stack, so the spec's menu stops at 0.67 um |
+| read stack width | the spec's menu stops at 0.67 um, because the cell of the plan's sizes has no room for the RWL contact under the stack from 0.75 um on. Today's taller cell has room up to 0.94 um |
 
 ## Figures
 
-All figures come from `signoff run signoff/sram8t.toml` at commit 6d8035d on eight cores (2026-12-25), on the extracted cell with resistance and capacitance. The hold SNM is the side of the largest square in the smaller closed lobe of the butterfly, with WWL and RWL low. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1). The retention voltage is described in its own section below.
+All figures come from `signoff run signoff/sram8t.toml` at commit 5ab2c04 on eight cores (2026-12-26), on the extracted cell with resistance and capacitance. The hold SNM is the side of the largest square in the smaller closed lobe of the butterfly, with WWL and RWL low. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1). The retention voltage is described in its own section below.
 
 | corner | process | VDD (V) | temperature (C) | hold SNM (mV) | write margin (mV) | retention (mV) |
 |---|---|---|---|---|---|---|
-| tt | tt | 1.20 | 27 | 535.29 | 409.80 | 170 |
-| ss | ss | 1.08 | 85 | 465.64 | 322.79 | 260 |
-| ff | ff | 1.32 | 85 | 556.07 | 508.83 | 210 |
-| sf | sf | 1.08 | -40 | 378.33 | 471.79 | 200 |
-| fs | fs | 1.08 | 85 | 383.93 | 244.31 | 430 |
-| fs_cold | fs | 1.08 | -40 | 424.56 | 232.28 | 340 |
+| tt | tt | 1.20 | 27 | 530.17 | 376.80 | 120 |
+| ss | ss | 1.08 | 85 | 470.75 | 281.29 | 160 |
+| ff | ff | 1.32 | 85 | 551.66 | 457.82 | 200 |
+| sf | sf | 1.08 | -40 | 397.89 | 429.79 | 150 |
+| fs | fs | 1.08 | 85 | 412.36 | 221.30 | 330 |
+| fs_cold | fs | 1.08 | -40 | 463.66 | 231.28 | 200 |
 
 | mismatch row | corner | samples | least (mV) | mean (mV) | standard deviation (mV) | greatest (mV) | bound (mV) |
 |---|---|---|---|---|---|---|---|
-| hold_snm_mc | tt | 40 | 445.92 | 512.6 | 17.5 | 536.34 | at least 150 |
-| hold_snm_mc | sf | 40 | 297.53 | 367.4 | 29.3 | 417.85 | at least 150 |
-| write_margin_mc | fs_cold | 40 | 173.29 | 227.0 | 22.0 | 277.28 | at least 150 |
+| hold_snm_mc | tt | 40 | 492.88 | 518.3 | 10.3 | 534.05 | at least 150 |
+| hold_snm_mc | sf | 40 | 346.96 | 383.6 | 15.7 | 418.07 | at least 150 |
+| write_margin_mc | fs_cold | 40 | 188.28 | 222.8 | 12.9 | 252.28 | at least 150 |
 
-`signoff run signoff/sram8t.toml` at 03f44ff, after the VSS shield went in between RWL and VVSS, gave every figure of these two tables again to the printed digits. The read-disturb row is held on a row of sixteen cells with the footer, and doc/footer.md gives its figures.
+The read-disturb row is held on a row of sixteen cells with the footer, and doc/footer.md gives its figures (39.04 mV at sf against 50 mV in the same run).
 
-The sized cell keeps 23.3 mV over the bound in signoff's worst write sample at fs_cold, and its mean less three standard deviations there is 161.0 mV. Every other row of the cell keeps at least 82 mV. The equations and the schematic benches agree with these figures to within 3 mV at the nominal corners (doc/sizing.md). A fourfold pull-up, the planted fault pullup_4x (1.68/0.18 um), leaves 160.8 mV at fs and 151.3 mV in the worst sample at fs_cold, so neither fault entry is caught, by 10.8 and 1.3 mV. Both stay in signoff/pending with these figures. The cell is not weakened to catch them.
+The cell keeps 38.3 mV over the bound in signoff's worst write sample at fs_cold, and its mean less three standard deviations there is 184.1 mV. Every other row of the cell keeps at least 71 mV. The equations and the schematic benches agree with these figures to within 3 mV at the nominal corners (doc/sizing.md). A fourfold pull-up, the planted fault pullup_4x (4.24/0.18 um), leaves 127.3 mV at fs and 142.8 mV in the worst sample at fs_cold, so both of its fault entries are caught. With the pull-up of 6d8035d neither was.
 
-Before sizing, at the starting sizes (the CI run of commit 9bdbac9), the least figures were 361.5 mV of hold SNM at sf, 278.3 mV of write margin at fs_cold and 226.3 mV in the worst write sample. Sizing gave up 46 mV of nominal write margin for 12 % less gate area, and raised the nominal retention voltage at fs from 350 to 430 mV, because the shorter pull-up leaks more.
+The wider devices leak less than those of 6d8035d, so the nominal retention voltage at fs fell from 430 to 330 mV. The first sized cell had given up 46 mV of nominal write margin for 12 % less gate area against the plan's starting cell, and the pull-up of today's cell costs about as much again at fs (221.3 mV against 244.3 mV at 6d8035d).
 
 ## Retention and the crossings of the ranges
 
@@ -153,28 +152,28 @@ The N-curve is taken with WWL at VDD and both write bit lines at VDD, the state 
 
 The read current is the current that RBL delivers with RWL at VDD, VVSS at 0 and Q at 0, so that QB holds RD on. RX is the node between RA and RD. The leakage is the current that one cell returns through VSS in standby, with WWL and RWL low and the bit lines, RBL and VVSS at VDD. It is all the cell draws from those lines and VDD together. The leakage deck lowers gmin to 1e-15 S, because ngspice's default of 1 pS puts 1.2 pA across every reverse-biased junction at 1.2 V. That would make the tt figure about 10 pA, against 1.13 pA of device leakage in the sized cell.
 
-<!-- begin: written by doc/cell8t_figures.py at commit 6d8035d; do not edit -->
+<!-- begin: written by doc/cell8t_figures.py at commit 5ab2c04 with local changes; do not edit -->
 Read and hold SNM, same netlist and corner:
 
 | corner | VDD (V) | temperature (C) | hold SNM (mV) | read SNM (mV) | read - hold (mV) | read crossings |
 |---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 527.81 | 527.81 | +0.00 | 3 |
-| ss | 1.08 | 85 | 463.18 | 463.18 | +0.00 | 3 |
-| ff | 1.32 | 85 | 541.03 | 541.03 | +0.00 | 3 |
-| sf | 1.08 | -40 | 374.98 | 374.98 | +0.00 | 3 |
-| fs | 1.08 | 85 | 381.29 | 381.29 | +0.00 | 3 |
-| fs_cold | 1.08 | -40 | 423.55 | 423.55 | +0.00 | 3 |
+| tt | 1.20 | 27 | 522.23 | 522.23 | +0.00 | 3 |
+| ss | 1.08 | 85 | 467.32 | 467.32 | +0.00 | 3 |
+| ff | 1.32 | 85 | 537.79 | 537.79 | +0.00 | 3 |
+| sf | 1.08 | -40 | 393.92 | 393.92 | +0.00 | 3 |
+| fs | 1.08 | 85 | 409.31 | 409.31 | +0.00 | 3 |
+| fs_cold | 1.08 | -40 | 462.12 | 462.12 | +0.00 | 3 |
 
 N-curve with the write port half-selected:
 
 | corner | VDD (V) | temperature (C) | crossings | A (mV) | B (mV) | C (mV) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 3 | 216.6 | 588.9 | 1200.0 | 372.3 | 46.49 | 611.1 | -1.876 |
-| ss | 1.08 | 85 | 3 | 181.3 | 574.2 | 1080.0 | 392.9 | 19.41 | 505.8 | -1.220 |
-| ff | 1.32 | 85 | 3 | 292.3 | 653.5 | 1319.9 | 361.2 | 71.76 | 666.5 | -6.290 |
-| sf | 1.08 | -40 | 5 | 167.5 | 385.4 | 1080.0 | 218.0 | 41.76 | 694.6 | -0.333 |
-| fs | 1.08 | 85 | 3 | 167.1 | 666.5 | 1080.0 | 499.4 | 18.27 | 413.5 | -3.566 |
-| fs_cold | 1.08 | -40 | 3 | 144.2 | 629.0 | 1080.0 | 484.8 | 13.60 | 451.0 | -1.048 |
+| tt | 1.20 | 27 | 3 | 205.4 | 583.8 | 1200.0 | 378.4 | 76.48 | 616.2 | -4.223 |
+| ss | 1.08 | 85 | 3 | 159.8 | 554.5 | 1080.0 | 394.7 | 38.93 | 525.5 | -3.556 |
+| ff | 1.32 | 85 | 3 | 280.9 | 667.0 | 1320.0 | 386.1 | 114.22 | 653.0 | -13.649 |
+| sf | 1.08 | -40 | 5 | 159.0 | 410.5 | 1080.0 | 251.5 | 63.90 | 669.5 | -0.150 |
+| fs | 1.08 | 85 | 3 | 155.6 | 630.6 | 1080.0 | 474.9 | 35.33 | 449.4 | -7.569 |
+| fs_cold | 1.08 | -40 | 3 | 129.4 | 579.9 | 1080.0 | 450.5 | 30.63 | 500.1 | -1.594 |
 
 Read current of the RA-RD stack (tests/cases/read_current.sp):
 
@@ -187,9 +186,9 @@ Standby leakage of one cell, VVSS at VDD (tests/cases/leakage.sp):
 
 | corner | VDD (V) | temperature (C) | Q = 0 (pA) | Q = 1 (pA) |
 |---|---|---|---|---|
-| tt | 1.20 | 27 | 1.13 | 1.13 |
-| ff | 1.32 | 85 | 376 | 376 |
-| fs | 1.08 | 85 | 736 | 736 |
+| tt | 1.20 | 27 | 1.51 | 1.5 |
+| ff | 1.32 | 85 | 973 | 973 |
+| fs | 1.08 | 85 | 602 | 602 |
 <!-- end: written by doc/cell8t_figures.py -->
 
 ![hold butterfly at tt](cell8t_hold.png) ![read butterfly at tt](cell8t_read.png)

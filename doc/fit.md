@@ -87,83 +87,83 @@ The equations found a fault in the retention bench. Its free storage node was ti
 
 tests/test_predictions_bench.py holds every figure against its bench on the schematic netlist, for the sizes of xschem/cell8t.sch at the six corners and for a second set at tt and fs (PU 1.68/0.25, PD 0.84/0.15, PG 0.42/0.15, RA and RD 0.84/0.15 um), which moves every device. A prediction more than 20 % from its bench is a miss. A miss does not fail CI, but it must stand in signoff/pending as `sevit:predict:SIZES:FUNCTION:CORNER` with both numbers, and a listed row that no longer misses fails. The table below is written by doc/fit_predictions.py from one run of the same cases.
 
-<!-- begin: written by doc/fit_predictions.py at commit 78f28d8; do not edit -->
+<!-- begin: written by doc/fit_predictions.py at commit 5ab2c04 with local changes; do not edit -->
 Predictions against the benches on the schematic netlist, 96 cases:
 
 | sizes | function | corner | predicted | simulated | error | state |
 |---|---|---|---|---|---|---|
-| cell | hold_snm | tt | 527.6 mV | 527.8 mV | -0.03 % |  |
-| cell | hold_snm | ss | 462.3 mV | 463.2 mV | -0.20 % |  |
-| cell | hold_snm | ff | 540.6 mV | 541 mV | -0.08 % |  |
-| cell | hold_snm | sf | 374.9 mV | 375 mV | -0.03 % |  |
-| cell | hold_snm | fs | 381 mV | 381.3 mV | -0.08 % |  |
-| cell | hold_snm | fs_cold | 423.4 mV | 423.5 mV | -0.04 % |  |
-| cell | read_snm | tt | 527.6 mV | 527.8 mV | -0.03 % |  |
-| cell | read_snm | ss | 462.3 mV | 463.2 mV | -0.20 % |  |
-| cell | read_snm | ff | 540.6 mV | 541 mV | -0.08 % |  |
-| cell | read_snm | sf | 374.9 mV | 375 mV | -0.03 % |  |
-| cell | read_snm | fs | 381 mV | 381.3 mV | -0.08 % |  |
-| cell | read_snm | fs_cold | 423.4 mV | 423.5 mV | -0.04 % |  |
-| cell | write_margin_q1 | tt | 410.6 mV | 409.8 mV | +0.19 % |  |
-| cell | write_margin_q1 | ss | 323.1 mV | 322.8 mV | +0.10 % |  |
-| cell | write_margin_q1 | ff | 510 mV | 509.8 mV | +0.03 % |  |
-| cell | write_margin_q1 | sf | 471.8 mV | 471.8 mV | +0.01 % |  |
-| cell | write_margin_q1 | fs | 245.1 mV | 244.8 mV | +0.11 % |  |
-| cell | write_margin_q1 | fs_cold | 232.4 mV | 232.3 mV | +0.06 % |  |
-| cell | write_margin_q0 | tt | 410.6 mV | 409.8 mV | +0.19 % |  |
-| cell | write_margin_q0 | ss | 323.1 mV | 322.8 mV | +0.10 % |  |
-| cell | write_margin_q0 | ff | 510 mV | 509.8 mV | +0.03 % |  |
-| cell | write_margin_q0 | sf | 471.8 mV | 471.8 mV | +0.01 % |  |
-| cell | write_margin_q0 | fs | 245.1 mV | 244.8 mV | +0.11 % |  |
-| cell | write_margin_q0 | fs_cold | 232.4 mV | 232.3 mV | +0.06 % |  |
-| cell | svnm | tt | 372.5 mV | 372.3 mV | +0.04 % |  |
-| cell | svnm | ss | 393.4 mV | 392.9 mV | +0.13 % |  |
-| cell | svnm | ff | 361.3 mV | 361.2 mV | +0.04 % |  |
-| cell | svnm | sf | 218.9 mV | 218 mV | +0.41 % |  |
-| cell | svnm | fs | 499.3 mV | 499.4 mV | -0.00 % |  |
-| cell | svnm | fs_cold | 485.5 mV | 484.8 mV | +0.15 % |  |
-| cell | sinm | tt | 46.49 uA | 46.49 uA | -0.00 % |  |
-| cell | sinm | ss | 19.41 uA | 19.41 uA | -0.00 % |  |
-| cell | sinm | ff | 71.76 uA | 71.76 uA | -0.00 % |  |
-| cell | sinm | sf | 41.77 uA | 41.76 uA | +0.04 % |  |
-| cell | sinm | fs | 18.27 uA | 18.27 uA | +0.00 % |  |
-| cell | sinm | fs_cold | 13.6 uA | 13.6 uA | +0.01 % |  |
-| cell | wtv | tt | 610.9 mV | 611.1 mV | -0.03 % |  |
-| cell | wtv | ss | 505.3 mV | 505.8 mV | -0.10 % |  |
-| cell | wtv | ff | 666.3 mV | 666.5 mV | -0.02 % |  |
-| cell | wtv | sf | 693.6 mV | 694.6 mV | -0.13 % |  |
-| cell | wtv | fs | 413.5 mV | 413.5 mV | -0.01 % |  |
-| cell | wtv | fs_cold | 450.3 mV | 451 mV | -0.16 % |  |
-| cell | wti | tt | -1.874 uA | -1.876 uA | -0.07 % |  |
-| cell | wti | ss | -1.221 uA | -1.22 uA | +0.08 % |  |
-| cell | wti | ff | -6.29 uA | -6.29 uA | -0.00 % |  |
-| cell | wti | sf | -0.3319 uA | -0.3327 uA | -0.21 % |  |
-| cell | wti | fs | -3.565 uA | -3.566 uA | -0.01 % |  |
-| cell | wti | fs_cold | -1.048 uA | -1.048 uA | +0.03 % |  |
-| cell | retention | tt | 170 mV | 170 mV | +0.00 % |  |
-| cell | retention | ss | 260 mV | 260 mV | +0.00 % |  |
-| cell | retention | ff | 210 mV | 210 mV | +0.00 % |  |
-| cell | retention | sf | 180 mV | 180 mV | +0.00 % |  |
-| cell | retention | fs | 420 mV | 430 mV | -2.33 % |  |
-| cell | retention | fs_cold | 330 mV | 340 mV | -2.94 % |  |
+| cell | hold_snm | tt | 521.6 mV | 522.2 mV | -0.12 % |  |
+| cell | hold_snm | ss | 467.1 mV | 467.3 mV | -0.05 % |  |
+| cell | hold_snm | ff | 537.5 mV | 537.8 mV | -0.06 % |  |
+| cell | hold_snm | sf | 393.7 mV | 393.9 mV | -0.05 % |  |
+| cell | hold_snm | fs | 409.1 mV | 409.3 mV | -0.05 % |  |
+| cell | hold_snm | fs_cold | 461 mV | 462.1 mV | -0.25 % |  |
+| cell | read_snm | tt | 521.6 mV | 522.2 mV | -0.12 % |  |
+| cell | read_snm | ss | 467.1 mV | 467.3 mV | -0.05 % |  |
+| cell | read_snm | ff | 537.5 mV | 537.8 mV | -0.06 % |  |
+| cell | read_snm | sf | 393.7 mV | 393.9 mV | -0.05 % |  |
+| cell | read_snm | fs | 409.1 mV | 409.3 mV | -0.05 % |  |
+| cell | read_snm | fs_cold | 461 mV | 462.1 mV | -0.25 % |  |
+| cell | write_margin_q1 | tt | 376.9 mV | 376.3 mV | +0.16 % |  |
+| cell | write_margin_q1 | ss | 281.2 mV | 280.8 mV | +0.15 % |  |
+| cell | write_margin_q1 | ff | 456.8 mV | 456.8 mV | -0.00 % |  |
+| cell | write_margin_q1 | sf | 429.7 mV | 429.3 mV | +0.08 % |  |
+| cell | write_margin_q1 | fs | 220.8 mV | 220.8 mV | +0.01 % |  |
+| cell | write_margin_q1 | fs_cold | 231.4 mV | 231.3 mV | +0.04 % |  |
+| cell | write_margin_q0 | tt | 376.9 mV | 376.3 mV | +0.16 % |  |
+| cell | write_margin_q0 | ss | 281.2 mV | 280.8 mV | +0.15 % |  |
+| cell | write_margin_q0 | ff | 456.8 mV | 456.8 mV | -0.00 % |  |
+| cell | write_margin_q0 | sf | 429.7 mV | 429.3 mV | +0.08 % |  |
+| cell | write_margin_q0 | fs | 220.8 mV | 220.8 mV | +0.01 % |  |
+| cell | write_margin_q0 | fs_cold | 231.4 mV | 231.3 mV | +0.04 % |  |
+| cell | svnm | tt | 378.6 mV | 378.4 mV | +0.04 % |  |
+| cell | svnm | ss | 394.9 mV | 394.7 mV | +0.06 % |  |
+| cell | svnm | ff | 386.3 mV | 386.1 mV | +0.05 % |  |
+| cell | svnm | sf | 252.2 mV | 251.5 mV | +0.26 % |  |
+| cell | svnm | fs | 475 mV | 474.9 mV | +0.00 % |  |
+| cell | svnm | fs_cold | 450.8 mV | 450.5 mV | +0.08 % |  |
+| cell | sinm | tt | 76.48 uA | 76.48 uA | -0.00 % |  |
+| cell | sinm | ss | 38.93 uA | 38.93 uA | +0.00 % |  |
+| cell | sinm | ff | 114.2 uA | 114.2 uA | +0.00 % |  |
+| cell | sinm | sf | 63.92 uA | 63.9 uA | +0.02 % |  |
+| cell | sinm | fs | 35.33 uA | 35.33 uA | -0.00 % |  |
+| cell | sinm | fs_cold | 30.63 uA | 30.63 uA | +0.00 % |  |
+| cell | wtv | tt | 616 mV | 616.2 mV | -0.03 % |  |
+| cell | wtv | ss | 525.3 mV | 525.5 mV | -0.05 % |  |
+| cell | wtv | ff | 652.8 mV | 653 mV | -0.03 % |  |
+| cell | wtv | sf | 668.8 mV | 669.5 mV | -0.11 % |  |
+| cell | wtv | fs | 449.4 mV | 449.4 mV | -0.01 % |  |
+| cell | wtv | fs_cold | 499.7 mV | 500.1 mV | -0.08 % |  |
+| cell | wti | tt | -4.225 uA | -4.223 uA | +0.04 % |  |
+| cell | wti | ss | -3.559 uA | -3.556 uA | +0.06 % |  |
+| cell | wti | ff | -13.65 uA | -13.65 uA | -0.02 % |  |
+| cell | wti | sf | -0.1479 uA | -0.1501 uA | -1.49 % |  |
+| cell | wti | fs | -7.572 uA | -7.569 uA | +0.03 % |  |
+| cell | wti | fs_cold | -1.588 uA | -1.594 uA | -0.37 % |  |
+| cell | retention | tt | 120 mV | 120 mV | +0.00 % |  |
+| cell | retention | ss | 160 mV | 160 mV | +0.00 % |  |
+| cell | retention | ff | 200 mV | 200 mV | +0.00 % |  |
+| cell | retention | sf | 170 mV | 170 mV | +0.00 % |  |
+| cell | retention | fs | 330 mV | 330 mV | +0.00 % |  |
+| cell | retention | fs_cold | 190 mV | 190 mV | +0.00 % |  |
 | cell | read_current | tt | 41.47 uA | 41.47 uA | +0.00 % |  |
 | cell | read_current | ss | 17.35 uA | 17.35 uA | +0.00 % |  |
 | cell | read_current | ff | 67.47 uA | 67.47 uA | -0.00 % |  |
 | cell | read_current | sf | 43.06 uA | 43.06 uA | +0.01 % |  |
 | cell | read_current | fs | 17.23 uA | 17.23 uA | +0.01 % |  |
 | cell | read_current | fs_cold | 17.64 uA | 17.65 uA | -0.03 % |  |
-| cell | leakage_q0 | tt | 1.128 pA | 1.128 pA | -0.00 % |  |
-| cell | leakage_q0 | ss | 15.52 pA | 15.52 pA | -0.00 % |  |
-| cell | leakage_q0 | ff | 375.8 pA | 375.8 pA | -0.00 % |  |
-| cell | leakage_q0 | sf | 0.01423 pA | 0.01422 pA | +0.05 % |  |
-| cell | leakage_q0 | fs | 736.3 pA | 736.3 pA | +0.00 % |  |
-| cell | leakage_q0 | fs_cold | 0.06092 pA | 0.06092 pA | -0.00 % |  |
-| cell | leakage_q1 | tt | 1.126 pA | 1.126 pA | +0.00 % |  |
-| cell | leakage_q1 | ss | 15.41 pA | 15.41 pA | +0.00 % |  |
-| cell | leakage_q1 | ff | 375.8 pA | 375.8 pA | -0.00 % |  |
-| cell | leakage_q1 | sf | 0.01251 pA | 0.0125 pA | +0.05 % |  |
-| cell | leakage_q1 | fs | 736.2 pA | 736.2 pA | +0.00 % |  |
-| cell | leakage_q1 | fs_cold | 0.05933 pA | 0.05933 pA | -0.00 % |  |
+| cell | leakage_q0 | tt | 1.506 pA | 1.506 pA | -0.00 % |  |
+| cell | leakage_q0 | ss | 21.32 pA | 21.32 pA | +0.00 % |  |
+| cell | leakage_q0 | ff | 973 pA | 973 pA | +0.00 % |  |
+| cell | leakage_q0 | sf | 0.01402 pA | 0.01402 pA | +0.00 % |  |
+| cell | leakage_q0 | fs | 602.4 pA | 602.4 pA | +0.00 % |  |
+| cell | leakage_q0 | fs_cold | 0.01829 pA | 0.01829 pA | +0.00 % |  |
+| cell | leakage_q1 | tt | 1.504 pA | 1.504 pA | +0.00 % |  |
+| cell | leakage_q1 | ss | 21.22 pA | 21.22 pA | +0.00 % |  |
+| cell | leakage_q1 | ff | 973 pA | 973 pA | +0.00 % |  |
+| cell | leakage_q1 | sf | 0.0123 pA | 0.0123 pA | -0.01 % |  |
+| cell | leakage_q1 | fs | 602.2 pA | 602.2 pA | +0.00 % |  |
+| cell | leakage_q1 | fs_cold | 0.01671 pA | 0.01671 pA | +0.00 % |  |
 | second | hold_snm | tt | 499.4 mV | 501 mV | -0.30 % |  |
 | second | hold_snm | fs | 462.2 mV | 463.1 mV | -0.20 % |  |
 | second | read_snm | tt | 499.4 mV | 501 mV | -0.30 % |  |
@@ -189,16 +189,16 @@ Predictions against the benches on the schematic netlist, 96 cases:
 | second | leakage_q1 | tt | 0.1478 pA | 0.1478 pA | -0.00 % |  |
 | second | leakage_q1 | fs | 7.315 pA | 7.315 pA | -0.00 % |  |
 
-The largest error is -2.94 % (sevit:predict:cell:retention:fs_cold), and 0 cases miss by more than 20 %. The 56 bench runs took 82 s on 6 processes.
+The largest error is -1.49 % (sevit:predict:cell:wti:sf), and 0 cases miss by more than 20 %. The 56 bench runs took 50 s on 8 processes.
 
 Time of one evaluation of every figure at the six corners:
 
 | item | seconds |
 |---|---|
-| cell equations, first evaluation after loading the tables | 3.31 |
-| cell equations, median of the next 5 | 2.24 |
-| the 42 ngspice runs that it stands for (7 benches at 6 corners), summed one process each | 247 |
-| ratio of the ngspice runs to one evaluation | 110 |
+| cell equations, first evaluation after loading the tables | 2.21 |
+| cell equations, median of the next 5 | 2.19 |
+| the 42 ngspice runs that it stands for (7 benches at 6 corners), summed one process each | 242 |
+| ratio of the ngspice runs to one evaluation | 111 |
 <!-- end: written by doc/fit_predictions.py -->
 
 ## Row equations
@@ -224,6 +224,6 @@ Where a bias leaves the tables, the equations stay inside them. VVSS kicked belo
 
 The wiring comes from spec/cell8t.toml for sizing, and from the capacitors of an extracted netlist for the tests (`disturb.wiring`). A capacitor between two pieces of one net counts for neither.
 
-tests/test_disturb_predictions.py holds the equations against the bench on the extracted cell and footer at tt, ss, ff, sf and fs, every read of words 1, 3 and 4 included, under the 20 % rule of the cell equations, and the all-0 read at tt and ss. It lists its misses in signoff/pending as `sevit:predict:row:FUNCTION:CORNER`. The equations put QB's excursion 5 % under the bench at ff and up to 21 % over it elsewhere, and the lift of the later reads up to 38 % over it. The model kicks RX about twice as far as the bench when RWL rises (0.64 to 1.19 V against 0.64 to 0.93 V at sf), and RD's gate-drain charge carries that into QB. The over-prediction is on the safe side for sizing, and the confirmation on the extracted row judges the choice. VVSS before each read and the all-0 figures agree within 0.1 mV and 7 %.
+tests/test_disturb_predictions.py holds the equations against the bench on the extracted cell and footer at tt, ss, ff, sf and fs, every read of words 1, 3 and 4 included, under the 20 % rule of the cell equations, and the all-0 read at tt and ss. It lists its misses in signoff/pending as `sevit:predict:row:FUNCTION:CORNER`. At the sizes of 5ab2c04 the equations put QB's excursion 2 % under the bench at ff and 14 to 22 % over it elsewhere, the dip of single reads up to 34 % over and their lift up to 39 % over, so 14 cases miss. The model kicks RX about twice as far as the bench when RWL rises (0.64 to 1.19 V against 0.64 to 0.93 V at sf at the sizes of 166374c), and RD's gate-drain charge carries that into QB. The over-prediction is on the safe side for sizing, and the confirmation on the extracted row judges the choice. VVSS before each read agrees within 1 mV, and the all-0 figures within 7 %. tests/test_disturb_predictions.py also holds the rate at which PARK alone recharges VVSS after RWL falls at sf against the table current of PARK over the row's VVSS capacitance, within 10 %. At the sizes of 166374c the two agreed within 2 %, and thirteen bugs planted in a copy of sevit/disturb.py (signs of the kicks, the coupling shares, the PARK current, the bit line's start, the capacitances of VVSS and QB) were each caught by at least one case. Two of them were caught by a single case each: VVSS sampled at the read instead of 0.3 ns before it, by the PARK rate, and every column on the weak stack, by the VVSS of the all-0 read at tt.
 
 One evaluation of the six corners takes about 12 s of one core, against about 40 s a corner for the bench on the extracted row.

@@ -13,30 +13,30 @@ Every row of the tile has one footer, an inverter from RWL to the row's virtual 
 
 ## Devices
 
-The sizes are the plan's starting sizes, in the attributes of xschem/footer.sch. They are not sized under disturb yet (signoff/pending, sevit:size:disturb).
+`sevit size cell` chose the sizes together with those of the cell (doc/sizing.md) and wrote them into the attributes of xschem/footer.sch at commit 5ab2c04. W is the whole width, drawn in nf fingers of W/nf.
 
 | device | model | W (um) | L (um) | nf | drain, gate, source |
 |---|---|---|---|---|---|
-| FOOT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.50 | 1 | VVSS, RWL, VSS |
-| PARK | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 | 1 | VVSS, RWL, VDD |
+| FOOT | sky130_fd_pr__nfet_01v8_lvt | 0.84 | 0.15 | 1 | VVSS, RWL, VSS |
+| PARK | sky130_fd_pr__pfet_01v8 | 1.68 | 0.15 | 2 | VVSS, RWL, VDD |
+
+FOOT trades the all-0 read against the dip. With every cell of a row storing 0, sixteen read stacks discharge into one footer, and a weak FOOT lets VVSS rise until the stacks starve. A fast VVSS fall, on the other hand, draws the channel charge of RD from QB before the pull-up can restore it. PARK must bring VVSS back within 50 mV of VDD before the next read at sf and -40 C, where the PMOS is slowest, and at ff a faster rise lifts QB further.
+
+The plan's footer, FOOT 0.42/0.5 um and PARK 0.42/0.15 um, could not serve the row. With every cell storing 0 at ss it held VVSS near 0.31 V, where one read stack carries about 0.9 uA, and on the extracted row the bit line did not fall by 100 mV in the 4 ns of the read. At sf its parking device brought VVSS back only to 0.28 V before the next read.
 
 ## Layout
 
 sevit/layout/footer.py draws the footer from the project's primitives. It takes the row height, the met2 tracks and the implant bands from the drawn cell (`cell8t.row_geometry`), so a change of the cell's sizes reaches the footer through `make all`. The footer abuts the left edge of the last cell of a row, which is a mirrored cell in a row of even length. Its implant bands and n-well run to that edge at the cell's heights and merge with the cell's, and its diffusion and taps keep 0.14 um from it as the cell does. FOOT sits in the n-implant band and PARK in the p-implant band inside the n-well. Both gates join one poly bar between the bands, which takes RWL through a single contact. The p-tap on the bottom edge and the n-tap on the top edge tie the wells inside the cell.
 
-A device wider than its band is split into nf fingers of W/nf each. A FOOT finger may be up to 0.90 um and a PARK finger up to 0.42 um at today's cell. The generator measures every drawn gate and refuses a netlist whose W/nf or L it would draw at another value. tests/test_footer_layout.py builds every size of [menu.FOOT] and [menu.PARK] in spec/cell8t.toml and reads each gate back.
+A device wider than its band is split into nf fingers of W/nf each. At today's cell a finger of either device may be up to 1.06 um, and `sevit size cell` takes the fewest fingers of a width on the fit menu that the generator draws. The generator measures every drawn gate and refuses a netlist whose W/nf or L it would draw at another value. tests/test_footer_layout.py builds every size of [menu.FOOT] and [menu.PARK] in spec/cell8t.toml and reads each gate back.
 
 | figure | value |
 |---|---|
-| boundary | 1.35 x 3.135 um, 4.23 um2 |
-| bounding box (signoff's footer.area_um2, with the well and tap implants past the boundary) | 4.995 um2 |
-| cell8t_2x2_footer, two rows of two mirrored cells with a footer each | 9.75 x 6.27 um |
-| extracted resistance, VVSS port to the FOOT drain and to the PARK drain | 255 and 660 ohm |
-| extracted resistance, VDD rail to the PARK source | 690 to 826 ohm |
+| boundary | 1.51 x 4.025 um, 6.08 um2 |
+| cell8t_2x2_footer, two rows of two mirrored cells with a footer each | 9.91 x 8.05 um |
+| extracted wiring on VVSS | 0.95 fF |
 
-The resistance figures are from build/extracted/footer.spice (`signoff extract signoff/sram8t.toml footer` at f0f60c7). A 0.42 um finger has room for one contact in each diffusion column, so most of that resistance is in the contacts.
-
-signoff checks the footer and cell8t_2x2_footer in DRC, LVS and rc extraction. The array shows the junction between the last cell and the footer in both flips of the row.
+The wiring figure is from build/extracted/footer.spice (`signoff extract signoff/sram8t.toml footer` at 5ab2c04). signoff checks the footer and cell8t_2x2_footer in DRC, LVS and rc extraction. The array shows the junction between the last cell and the footer in both flips of the row.
 
 ## RWL and VVSS in the cell
 
@@ -53,11 +53,13 @@ The choice was made on the disturb bench on the extracted row. The figures with 
 | fs | 22.14 | 48.40 | 1.079 | 1.079 |
 | fs_cold | 23.63 | 52.43 | 1.079 | 1.079 |
 
-The shield meets read_disturb at every corner, and the tracks side by side miss it at five. At sf the shield also lets VVSS recover further between reads, but the 0.42/0.15 um parking device still returns VVSS to only 0.28 V in the 5.9 ns between the end of the RWL fall and the next read. That stays open with the sizing of the footer.
+At those sizes (the cell of 6d8035d and the plan's footer) the shield met read_disturb at every corner, and the tracks side by side missed it at five. At sf the shield also let VVSS recover further between reads, although the 0.42/0.15 um parking device still returned VVSS only to 0.28 V.
+
+At today's sizes the shield decides little. The wider pull-up restores QB, and PARK returns VVSS to VDD before every read, so the kick of RWL no longer accumulates. In `signoff run` at 5ab2c04 the fault entry without the shield gave 40.48 mV at sf against 39.04 mV with it, and read_disturb no longer catches it (signoff/pending). The shield costs no area and stays in the cell.
 
 ## Read-disturb bench
 
-benches/disturb.sp holds one row of sixteen cell8t on one footer, which signoff replaces by their extracted netlists. Cell 15 is next to the footer and cell 0 at the far end, with 2 ohm of met2 between neighbours on VVSS. Each read bit line has a 2/0.15 um precharge pfet gated by PRE_N and 13.9 fF for the read ports of the other 15 rows of the column (15 times the 0.93 fF that RBL of one extracted cell holds at tt, with RBL at VDD and the read port idle). tests/test_disturb.py extracts the cell afresh, repeats that ac run and fails when the deck's value is more than 10 % off, and it also compares the ac figure with the sum of the wiring capacitors on RBL and the device part of the schematic, within 5 %.
+benches/disturb.sp holds one row of sixteen cell8t on one footer, which signoff replaces by their extracted netlists. Cell 15 is next to the footer and cell 0 at the far end, with 2 ohm of met2 between neighbours on VVSS. Each read bit line has a 2/0.15 um precharge pfet gated by PRE_N and 15.9 fF for the read ports of the other 15 rows of the column (15 times the 1.06 fF that RBL of one extracted cell holds at tt, with RBL at VDD and the read port idle). tests/test_disturb.py extracts the cell afresh, repeats that ac run and fails when the deck's value is more than 10 % off, and it also compares the ac figure with the sum of the wiring capacitors on RBL and the device part of the schematic, within 5 %.
 
 The reads run at the tile's read cycle of 10 ns. RWL is high for 4 ns, PRE_N releases the bit lines 0.2 ns before RWL rises and precharges them again 0.1 ns after it falls, and every edge takes 50 ps. Each of four words is read 32 times back to back:
 
@@ -76,47 +78,50 @@ Every Q and QB is measured from its own level 0.3 ns before the first read, down
 | word1_mv to word4_mv | the excursion of each word |
 | vvss_first_v, vvss_last_v | the lowest VVSS of the four words 0.3 ns before the first and the last read |
 
-A run of four words takes about 40 s on the extracted row. A 100 ps time step holds the worst dip at sf within 0.01 mV of a 10 ps step, and a 1 ns step reads it 0.46 mV low (word 1 on the extracted row at f0f60c7).
+The time step is 100 ps, and an unloaded source turns every 50 ps from 0.1 to 2 ns after RWL rises in each cycle, which holds the step short where RD's drain collapses and QB dips. Without it the bench read the excursion 2.7 mV low at tt on the extracted row, and with it the excursion is within 0.5 mV of a 10 ps step at tt, sf and ff (commit 161c005). A run of four words takes about 50 s on the extracted row.
+
+## All-0 read bench
+
+benches/allzero.sp reads a row whose sixteen cells all store 0 once, with the disturb bench's footer, bit-line load and timing. Column 0, at the far end from the footer, is a copy of the cell whose RA and RD gates are lowered by a set shift (`benches.weak_cell`), a column 40 mV weaker than the rest when the sizing runs it. It prints the time from RWL at half VDD until that column and a nominal one have fallen by the swing, their fall at the sense time, and VVSS then. `sevit size cell` runs it on the extracted row at ss, with 100 mV, 3 ns and the bit line of the read floor, and at the chosen sizes the weak column fell 226.4 mV (doc/sizing.md). tests/test_allzero.py holds the time to the swing at ss against the bit line's charge over the stack current of the same run.
 
 ## Disturb figures
 
-From `signoff run signoff/sram8t.toml` at 03f44ff, on the extracted netlists, with the schematic figures of `signoff sim signoff/sram8t.toml disturb --schematic` at the same commit beside them.
+From `signoff run signoff/sram8t.toml` at 5ab2c04, on the extracted netlists.
 
-| corner | excursion (mV) | dip (mV) | lift (mV) | worst word, cell | VVSS before the 32nd read (V) | schematic excursion (mV) |
-|---|---|---|---|---|---|---|
-| tt | 26.10 | 26.10 | 24.57 | 3, 1 | 1.199 | 39.38 |
-| ss | 25.08 | 25.08 | 24.19 | 3, 2 | 1.076 | 25.55 |
-| ff | 25.45 | 25.45 | 24.01 | 3, 0 | 1.319 | 42.22 |
-| sf | 47.95 | 47.95 | 29.94 | 2, 0 | 0.284 | 75.74 |
-| fs | 22.14 | 22.14 | 21.86 | 3, 0 | 1.079 | 22.06 |
-| fs_cold | 23.63 | 23.63 | 22.73 | 3, 0 | 1.079 | 22.97 |
+| corner | excursion (mV) | dip (mV) | lift (mV) | worst word, cell | VVSS before the 32nd read (V) |
+|---|---|---|---|---|---|
+| tt | 25.42 | 25.42 | 13.47 | 1, 15 | 1.1997 |
+| ss | 18.23 | 18.23 | 13.28 | 2, 0 | 1.0796 |
+| ff | 29.31 | 29.31 | 18.29 | 2, 0 | 1.3198 |
+| sf | 39.04 | 39.04 | 16.48 | 1, 15 | 1.0778 |
+| fs | 14.66 | 14.66 | 11.95 | 2, 0 | 1.0797 |
+| fs_cold | 17.16 | 17.16 | 13.16 | 1, 15 | 1.0797 |
 
-The worst storage node is the QB of a cell that stores 0 at every corner. The row holds with 2.05 mV to spare at sf, the corner with the fast NMOS footer and the slow PMOS pull-up. The schematic misses the row at sf by 25.7 mV. The extracted cell adds wiring capacitance to QB, and the extracted VVSS falls more slowly through its wiring, so the extracted row dips less than the schematic.
+The worst storage node is the QB of a cell that stores 0 at every corner. The row holds with 10.96 mV to spare at sf, the corner with the fast NMOS footer and the slow PMOS pull-up, and VVSS is back within 2.2 mV of VDD before every read there.
 
 ## Crossings of the ranges
 
-These were run once outside CI, on the extracted cell and footer of f0f60c7 (the layout of 03f44ff), with benches/disturb.sp at 03f44ff through `sevit.benches.run_deck`.
+These were run once outside CI, on the extracted cell and footer of `signoff run` at 5ab2c04, with benches/disturb.sp at that commit through `sevit.benches.run_deck`.
 
 | process | VDD (V) | temp (C) | excursion (mV) | dip (mV) | lift (mV) | worst word | VVSS before the 32nd read (V) |
 |---|---|---|---|---|---|---|---|
-| sf | 1.32 | -40 | 35.60 | 35.60 | 28.50 | 2 | 1.316 |
-| ff | 1.08 | 85 | 23.96 | 23.96 | 23.18 | 3 | 1.079 |
-| ss | 1.08 | -40 | 27.26 | 27.26 | 27.05 | 3 | 0.647 |
+| sf | 1.32 | -40 | 35.45 | 35.45 | 13.68 | 2 | 1.3198 |
+| ff | 1.08 | 85 | 25.52 | 25.52 | 13.96 | 1 | 1.0797 |
+| ss | 1.08 | -40 | 25.51 | 25.51 | 15.40 | 1 | 1.0793 |
 
-## Pull-up width at sf
+## Pull-up width at sf, at earlier sizes
 
-On copies of the project with both pull-ups of xschem/cell8t.sch widened (L 0.18 um as now), each rebuilt with `make all` and extracted with `signoff extract`, and run as the crossings were. The row of today's pull-up repeats the signoff figures above. The cell grows taller with the pull-up, and the footer follows it.
+This probe guided the sizing. It ran on copies of the project at 03f44ff, with the cell of 6d8035d and the plan's footer, both pull-ups widened (L 0.18 um), each rebuilt with `make all`, extracted with `signoff extract` and run with `sevit.benches.run_deck`. The cell grows taller with the pull-up, and the footer follows it.
 
 | pull-up W (um) | cell height (um) | extracted excursion (mV) | schematic excursion (mV) | extracted VVSS before the 32nd read (V) |
 |---|---|---|---|---|
-| 0.42 (today) | 3.135 | 47.95 | 75.74 | 0.284 |
+| 0.42 | 3.135 | 47.95 | 75.74 | 0.284 |
 | 0.84 | 3.555 | 31.14 | 49.83 | 0.287 |
 | 1.26 | 3.975 | 23.38 | 37.61 | 0.289 |
 
-The wider pull-up restores QB faster and leaves more margin, at the cost of cell height and of write margin at fs_cold, which these runs did not measure. VVSS before the last read does not depend on the pull-up, because it is set by the parking device.
+The wider pull-up restores QB faster and leaves more margin, at the cost of cell height and of write margin at fs_cold, which these runs did not measure. VVSS before the last read does not depend on the pull-up, because it is set by the parking device. tests/test_size_footer.py repeats the order on today's other devices, in the equations and on the extracted bench.
 
 ## Open items
 
-- The footer's two devices and the pull-up are not sized under disturb, access and write together yet. The parking device must return VVSS to VDD before the next read at sf, -40 C on the extracted row, and at 0.42/0.15 um it does not.
-- The cell equations give no disturb dip or lift yet.
 - The bench's precharge device stands for the tile's, which is not drawn yet, so signoff notes a kit device in the deck that is in no layout.
+- The fault entry vvss_shield_missing is no longer caught at today's sizes (signoff/pending).

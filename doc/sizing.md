@@ -34,41 +34,61 @@ The read floor is the stack alone discharging a 16-row bit line by 100 mV in 1 n
 
 ## The run that chose today's sizes
 
-`bin/sevit size cell --jobs 6` ran on 2026-12-26 on the eight-core machine of this session, with the spec and code of commit 161c005, and wrote that commit's sizes. It needed one round. The search took 489 s for 620 candidates (600 sampled and 20 in the local pass), 236 of which were predicted, and the confirmation, with the drawing and extraction of the round, ran 143 ngspice runs in 134 s. The whole call, with `make all`, took 10 min 42 s.
+`bin/sevit size cell --jobs 6` ran on 2026-12-26 on the eight-core machine of this session, with the spec and code of commit 5ab2c04, and wrote that commit's sizes. It needed one round. The search took 309 s for 622 candidates (600 sampled and 22 in the local pass), 181 of which were predicted, and the confirmation, with the drawing and extraction of the round, ran 143 ngspice runs in 111 s. The whole call, with `make all`, took 7 min 24 s.
 
 | device | model | plan's start W/L (um) | start of the search (um) | chosen W/L (um) |
 |---|---|---|---|---|
 | PU1, PU2 | pfet_01v8 | 0.42/0.25 | 1.18/0.18 | 1.06/0.18 |
-| PD1, PD2 | nfet_01v8 | 0.42/0.15 | 0.47/0.18 | 0.47/0.18 |
-| PG1, PG2 | nfet_01v8 | 0.84/0.15 | 1.18/0.15 | 1.18/0.15 |
+| PD1, PD2 | nfet_01v8 | 0.42/0.15 | 0.47/0.18 | 0.67/0.15 |
+| PG1, PG2 | nfet_01v8 | 0.84/0.15 | 1.18/0.15 | 1.06/0.15 |
 | RA, RD | nfet_01v8_lvt | 0.42/0.15 | 0.42/0.15 | 0.42/0.15 |
-| FOOT | nfet_01v8_lvt | 0.42/0.50, 1 finger | 1.68/0.50, 2 fingers | 1.68/0.50, 2 fingers |
+| FOOT | nfet_01v8_lvt | 0.42/0.50, 1 finger | 1.68/0.50, 2 fingers | 0.84/0.15, 1 finger |
 | PARK | pfet_01v8 | 0.42/0.15, 1 finger | 1.68/0.15, 2 fingers | 1.68/0.15, 2 fingers |
-| area, cell and a sixteenth of the footer | | 13.432 um2 | 17.595 um2 | 17.067 um2 |
-| gate area, the same | | 0.731 um2 | 1.142 um2 | 1.099 um2 |
+| area, cell and a sixteenth of the footer | | 13.432 um2 | 18.341 um2 | 17.285 um2 |
+| gate area, the same | | 0.731 um2 | 1.142 um2 | 1.050 um2 |
 
-The start of the search is the cell that the first call under read disturb chose, at commit 166374c, from the plan's starting cell. That call found it in the sampler's 600 trials. With the read floor and the disturb bit line of 161c005, a call from the plan's start found no feasible cell in 600 trials, because the plan's cell misses read_disturb at sf, the all-0 floor and the parking together, and the feasible part of the menu is small. The spec now starts from the cell of 166374c.
+The start of the search is the cell that an earlier call under read disturb chose (commit 166374c). The first such call found a feasible cell in the sampler's 600 trials from the plan's starting cell. With the read floor and the disturb bit line of later commits a call from the plan's start found none, because the plan's cell misses read_disturb at sf, the all-0 floor and the parking together, and the feasible part of the menu is small. The area of the start grew from 17.595 to 18.341 um2 when the cell generator began to keep the QB line clear of the contacts of PG2 (5ab2c04), which makes a cell with a wide PG and a narrow PD taller.
 
 Predicted by the equations and confirmed on the benches, at the chosen sizes:
 
 | check | corner | predicted | bench | bound with guard | bench margin to the bound |
 |---|---|---|---|---|---|
-| hold_snm | sf | 390.6 mV | 390.8 mV | 160 mV | 240.8 mV |
-| hold_snm_mc | sf | 390.6 mV (nominal) | least 328.2 mV, mean 383.9 mV, sigma 25.4 mV | 285 mV | 157.7 mV (mean - 3 sigma 307.7 mV) |
-| write_margin | fs | 239.3 mV | 239.3 mV | 160 mV | 89.3 mV |
-| write_margin_mc | fs_cold | 246.7 mV (nominal) | least 216.8 mV, mean 237.8 mV, sigma 11.7 mV | 221 mV | 52.6 mV (mean - 3 sigma 202.6 mV) |
-| leakage | ff | 0.970 nA | 0.970 nA | at most 1 nA | 1.030 nA |
-| read_disturb | sf | 46.76 mV | 38.94 mV, extracted row | at most 47 mV | 11.06 mV |
-| read_disturb | ff | 25.76 mV | 26.87 mV, extracted row | at most 47 mV | 23.13 mV |
-| all-0 read | ss | 226.0 mV | 216.0 mV, extracted row | at least 100 mV (120 mV in the equations) | 116.0 mV |
-| parking | sf | 3.7 mV under VDD | 2.9 mV under VDD, extracted row | at most 50 mV (40 mV in the equations) | 47.1 mV |
+| hold_snm | sf | 393.7 mV | 393.9 mV | 160 mV | 243.9 mV |
+| hold_snm_mc | sf | 393.7 mV (nominal) | least 343.0 mV, mean 388.2 mV, sigma 20.1 mV | 285 mV | 177.9 mV (mean - 3 sigma 327.9 mV) |
+| write_margin | fs | 220.8 mV | 220.8 mV | 160 mV | 70.8 mV |
+| write_margin_mc | fs_cold | 231.4 mV (nominal) | least 199.3 mV, mean 221.7 mV, sigma 12.3 mV | 221 mV | 34.8 mV (mean - 3 sigma 184.8 mV) |
+| leakage | ff | 0.973 nA | 0.973 nA | at most 1 nA | 1.027 nA |
+| read_disturb | sf | 46.75 mV | 39.04 mV, extracted row | at most 47 mV | 10.96 mV |
+| read_disturb | fs_cold | 45.74 mV | 17.16 mV, extracted row | at most 47 mV | 32.84 mV |
+| read_disturb | ff | 28.84 mV | 29.31 mV, extracted row | at most 47 mV | 20.69 mV |
+| all-0 read | ss | 243.4 mV | 226.4 mV, extracted row | at least 100 mV (120 mV in the equations) | 126.4 mV |
+| parking | sf | 2.7 mV under VDD | 2.2 mV under VDD, extracted row | at most 50 mV (40 mV in the equations) | 47.8 mV |
 
-read_disturb at sf binds in the equations, with 0.24 mV to spare. The pull-up holds QB against the dip, and its width is traded against the cell's height, which the taller pull-up diffusion sets. The write margin at fs_cold is kept by the 1.18 um access device. The footer's pull-down is the weakest of the menu that meets the all-0 floor, because a faster VVSS fall deepens the dip, and the parking device the narrowest that brings VVSS back at sf. The extracted row dips 7.8 mV less than the equations at sf, because the equations over-predict the charge that RD's drain carries into QB (doc/fit.md).
+read_disturb at sf binds in the equations, with 0.25 mV to spare, and the write margin at fs_cold comes next, 10.4 mV over its line. The pull-up holds QB against the dip, and its width trades against the write margin and the height of the cell. The all-0 floor and the parking keep wide margins at these sizes. The extracted row dips 7.7 mV less than the equations at sf, and 28.6 mV less at fs_cold, where the equations over-predict the charge that RD's drain carries into QB most (doc/fit.md). The confirmation on the extracted row judges the choice, so the over-prediction costs area but no margin.
 
 ## Check of the search
 
-PENDING_CHECK
+`python doc/sizing_seeds.py` runs the search of the committed spec with seeds 11 to 14, side by side in four processes. We ran it on the tree of 5ab2c04 on the eight-core machine, each search in 390 to 569 s.
+
+| seed | feasible candidates | area (um2) | gate area (um2) | PD | PG | FOOT |
+|---|---|---|---|---|---|---|
+| 11 (the spec's) | 6 of 622 | 17.2849 | 1.0502 | 0.67/0.15 | 1.06/0.15 | 0.84/0.15 |
+| 12 | 3 of 620 | 17.8141 | 1.0990 | 0.47/0.18 | 1.18/0.15 | 1.68/0.50 |
+| 13 | 3 of 620 | 17.8141 | 1.0990 | 0.47/0.18 | 1.18/0.15 | 1.68/0.50 |
+| 14 | 3 of 620 | 17.8141 | 1.0990 | 0.47/0.18 | 1.18/0.15 | 1.68/0.50 |
+
+Every seed keeps PU 1.06/0.18, RA and RD 0.42/0.15 and PARK 1.68/0.15 um. Seeds 12 to 14 stop 3.1 % above seed 11 in area, at a local optimum next to the start that the local pass cannot leave, and only a handful of candidates of each search are feasible. So the seeds do not agree, and the choice is trusted only as far as the exhaustive pass below goes.
+
+`python doc/sizing_row_enumeration.py` ranks every pull-up width and every footer size of the menus, with PD, PG, RA and RD at the chosen sizes, by area and gate area, and judges them in that order until it has found five feasible ones, so its first is the least of that part of the menu. On the tree of 5ab2c04 it drew and ranked the 12000 candidates in 71 s, but judging them in order had not reached a feasible one after 35 minutes of one core, and we stopped it. The pass over the row's variables therefore stays open, with the disagreement of the seeds, in the pending row `sevit:study:sizing`.
 
 ## Earlier calls
 
-The first call, before read disturb joined the rows, ran at commit 51a056d and wrote commit 6d8035d: PU 0.42/0.18, PD 0.42/0.15, PG 0.75/0.15, RA and RD 0.42/0.15 um, 13.167 um2 at the array pitch. On the extracted row that cell dipped QB by 47.95 mV at sf with the plan's footer, and its parking device brought VVSS back only to 0.28 V before the next read there (doc/footer.md). The first call under read disturb, at commit 166374c, chose PU 1.18/0.18, PD 0.67/0.18, PG 1.18/0.15, RA 0.42/0.18, RD 0.42/0.15, FOOT 1.68/0.35 in 2 fingers and PARK 2.52/0.15 in 3 fingers (18.32 um2), and was confirmed on the extracted row with 38.58 mV at sf.
+The first call, before read disturb joined the rows, ran at commit 51a056d and wrote commit 6d8035d: PU 0.42/0.18, PD 0.42/0.15, PG 0.75/0.15, RA and RD 0.42/0.15 um, 13.167 um2 at the array pitch. On the extracted row that cell dipped QB by 47.95 mV at sf with the plan's footer, and its parking device brought VVSS back only to 0.28 V before the next read there (doc/footer.md). Three calls under read disturb followed in this issue, each confirmed in one round on the extracted row.
+
+| commit written | PU | PD | PG | RA, RD | FOOT | PARK | area (um2) | read_disturb at sf, extracted (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 166374c | 1.18/0.18 | 0.67/0.18 | 1.18/0.15 | 0.42/0.18, 0.42/0.15 | 1.68/0.35, 2 fingers | 2.52/0.15, 3 fingers | 18.321 | 38.58 |
+| 161c005 | 1.18/0.18 | 0.47/0.18 | 1.18/0.15 | 0.42/0.15 | 1.68/0.50, 2 fingers | 1.68/0.15, 2 fingers | 17.595 | 36.98 |
+| 5ab2c04 | 1.06/0.18 | 0.67/0.15 | 1.06/0.15 | 0.42/0.15 | 0.84/0.15, 1 finger | 1.68/0.15, 2 fingers | 17.285 | 39.04 |
+
+The second call had the first call's choice among its first trials and no local pass. signoff's DRC found li spacing errors in the cell of 161c005, where the QB line passed 0.045 um over the WBLB contacts of PG2, and the generator now keeps it clear (5ab2c04).
