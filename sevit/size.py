@@ -572,17 +572,21 @@ def choice_of(trial):
     return choice | {name: (device.w, device.l) for name, device in trial.footer.items()}
 
 
+def menu_of(spec, group):
+    """The widths and lengths that a group of the cell or the footer may take."""
+    return (spec.menu | spec.footer_menu)[group][:2]
+
+
 def neighbours(spec, choice):
     """Every choice one menu step away in one W or L, smaller sizes first. RA and RD move their
     shared width together."""
-    menus = spec.menu | {group: entry[:2] for group, entry in spec.footer_menu.items()}
     found = []
     for step in (-1, 1):
         for group in GROUPS + FOOTER_GROUPS:
             for axis in (0, 1):
                 if group == "RD" and axis == 0:
                     continue
-                values = menus[group][axis]
+                values = menu_of(spec, group)[axis]
                 index = values.index(choice[group][axis]) + step
                 if not 0 <= index < len(values):
                     continue

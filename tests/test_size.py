@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from sevit import cell, disturb, size
-from sevit.layout import footer
+from sevit.layout import cell8t, footer
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_TEXT = size.SPEC.read_text()
@@ -500,3 +500,39 @@ def test_a_read_current_under_the_floor_fails_and_writes_nothing(monkeypatch, tm
     with pytest.raises(size.SizeError, match="round 1: the read stack gives .* under the floor of 1.94 uA"):
         run_size_cell(tmp_path, [])
     assert calls["write_back"] == [] and len(calls["search"]) == 1
+
+
+# ROW CHECKS AND THE LOCAL PASS
+
+def test_the_all_zero_load_is_the_other_rows_and_the_periphery(spec):
+    # 15 rows of 1.09 fF and 2 fF of periphery
+    assert 1e15 * size.allzero_load(spec) == pytest.approx(18.35, rel=1e-9)
+
+
+def test_the_area_is_the_cell_and_a_sixteenth_of_its_footer(spec):
+    sizes = size.device_sizes(spec.start)
+    choice = {name: spec.start[name] for name in size.FOOTER_GROUPS}
+    devices, footer_area = size.footer_sizes(choice, sizes, spec)
+    width, height = cell8t.footprint({name: (found.w, found.l) for name, found in sizes.items()})
+    trial = size.trial_of(sizes, size.Equations(spec), best=size.Trial({}, 0.0, 0.0, {}, {}, True), choice=choice)
+    assert trial.area == pytest.approx(width * height + footer_area / 16)
+    assert trial.gate_area == pytest.approx(size.gate_area(sizes) + sum(d.w * d.l for d in devices.values()) / 16)
+
+
+def test_the_local_pass_moves_every_size_one_step_each_way(spec):
+    choice = dict(spec.start)
+    moves = size.neighbours(spec, choice)
+    changed = [(group, axis, step) for moved in moves for group in choice for axis in (0, 1)
+               for step in (-1, 1) if moved[group][axis] != choice[group][axis]
+               and (size.menu_of(spec, group)[axis].index(moved[group][axis])
+                    - size.menu_of(spec, group)[axis].index(choice[group][axis])) == step]
+    assert all(moved["RA"][0] == moved["RD"][0] for moved in moves)
+    for group in size.GROUPS + size.FOOTER_GROUPS:
+        for axis in (0, 1):
+            values = size.menu_of(spec, group)[axis]
+            index = values.index(choice[group][axis])
+            for step in (-1, 1):
+                if 0 <= index + step < len(values):
+                    assert (group, axis, step) in changed, (group, axis, step)
+    assert moves[0] != moves[-1] and all(sum(moved[group] != choice[group] for group in choice) <= 2
+                                          for moved in moves)
