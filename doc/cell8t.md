@@ -104,35 +104,35 @@ On the schematic of the starting cell at tt the lobes are 21.24 mV at 0.15 V, 7.
 
 The restore matters as well. In a copy of the deck with the restore shortened to 10 us (commit 8d6ed40), both cells came back with the opposite value from 0.11 V, and the cell storing 0 came back as 1 from 0.10 V, while from 0.12 V both kept their values. A supply switch that restores a retained array must therefore ramp slowly, and 1 ms was enough at tt.
 
-<!-- begin: written by doc/cell8t_corners.py at commit 6d8035d; do not edit -->
+<!-- begin: written by doc/cell8t_corners.py at commit 5ab2c04 with local changes; do not edit -->
 Retention voltage over mismatch, 40 samples a corner:
 
 | process | VDD (V) | temperature (C) | samples | seeds | least (mV) | mean (mV) | standard deviation (mV) | greatest (mV) | seed of the greatest |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 40 | 20001 to 20040 | 130 | 202.8 | 48.6 | 340.0 | 20035 |
-| sf | 1.08 | -40 | 40 | 20001 to 20040 | 170 | 220.0 | 30.9 | 310.0 | 20006 |
-| fs | 1.08 | 85 | 40 | 20001 to 20040 | 390 | 461.2 | 49.6 | 600.0, over 500 | 20035 |
-| ss | 1.08 | -40 | 40 | 20001 to 20040 | 130 | 178.0 | 32.6 | 250.0 | 20013 |
+| tt | 1.20 | 27 | 40 | 20001 to 20040 | 90 | 143.5 | 23.3 | 180.0 | 20002 |
+| sf | 1.08 | -40 | 40 | 20001 to 20040 | 130 | 193.2 | 23.1 | 240.0 | 20020 |
+| fs | 1.08 | 85 | 40 | 20001 to 20040 | 300 | 358.8 | 25.4 | 400.0 | 20002 |
+| ss | 1.08 | -40 | 40 | 20001 to 20040 | 90 | 147.5 | 18.8 | 180.0 | 20023 |
 
 Hold, write and retention at the crossings of the supply and temperature ranges:
 
 | process | VDD (V) | temperature (C) | hold SNM (mV) | hold crossings | write margin (mV) | retention (mV) |
 |---|---|---|---|---|---|---|
-| ss | 1.08 | -40 | 492.6 | 3 | 322.3 | 170.0 |
-| ff | 1.08 | 85 | 458.1 | 3 | 343.3 | 210.0 |
-| ff | 1.32 | -40 | 569.0 | 3 | 512.3 | 100.0 |
-| sf | 1.08 | 85 | 411.5 | 3 | 435.8 | 90.0 |
-| sf | 1.32 | -40 | 465.5 | 3 | 594.8 | 200.0 |
-| fs | 1.32 | -40 | 572.7 | 3 | 391.3 | 340.0 |
+| ss | 1.08 | -40 | 479.2 | 3 | 302.3 | 140.0 |
+| ff | 1.08 | 85 | 449.0 | 3 | 307.3 | 200.0 |
+| ff | 1.32 | -40 | 559.5 | 3 | 480.3 | 70.0 |
+| sf | 1.08 | 85 | 439.4 | 3 | 379.8 | 80.0 |
+| sf | 1.32 | -40 | 489.2 | 3 | 545.3 | 150.0 |
+| fs | 1.32 | -40 | 600.7 | 3 | 374.8 | 200.0 |
 <!-- end: written by doc/cell8t_corners.py -->
 
 ![retention voltage over mismatch](cell8t_retention.png)
 
-The mismatch and crossing runs are outside CI. `python doc/cell8t_corners.py` ran them at commit 6d8035d on six of eight cores in 2589 s, one ngspice process and run folder a job under build/corners/, on the cell that `signoff run signoff/sram8t.toml` extracted with resistance and capacitance at the same commit. The samples use the kit's mismatch sections with seeds 20001 to 20040, apart from the seeds 1 to 40 of signoff's samples and the 30001 on of `sevit size`. Every run uses the typical resistor and capacitor models, and every bench here is a dc sweep.
+The mismatch and crossing runs are outside CI. `python doc/cell8t_corners.py --jobs 5` ran them on the tree of commit 5ab2c04 on five of eight cores, beside other runs, in about 47 minutes, one ngspice process and run folder a job under build/corners/, on the cell that `signoff run signoff/sram8t.toml` extracted with resistance and capacitance at the same commit. The samples use the kit's mismatch sections with seeds 20001 to 20040, apart from the seeds 1 to 40 of signoff's samples and the 30001 on of `sevit size`. Every run uses the typical resistor and capacitor models, and every bench here is a dc sweep.
 
-The retention voltage of an array is that of its worst cell. Sizing did not bind it, and the shorter pull-up of the sized cell leaks more, so fs at 85 C moved from 350 to 430 mV nominal and its samples from a mean of 387 mV to 461 mV. 6 of the 40 samples at fs need more than the 500 mV of the stretch row, the worst 600 mV (seed 20035). signoff judges the stretch row at the nominal corners only, where it is met, and the samples are listed in signoff/pending as `sevit:stretch:retention-mc`. With a normal spread of 49.6 mV, a cell exceeds 500 mV with a chance of about 22 %, so almost every 16x16 tile would hold such a cell at fs. That estimate extrapolates from 40 samples and was not simulated. The other corners stand under the row: the worst samples need 340 mV at tt, 310 mV at sf and 250 mV at ss at -40 C, against nominal figures of 170, 200 and 170 mV. We sample ss at -40 C as well, a crossing that the limits file does not run, for comparison with the earlier runs.
+The retention voltage of an array is that of its worst cell. Sizing does not bind it, but the wider devices of today's cell leak less than those of 6d8035d, so fs at 85 C moved from 430 to 330 mV nominal and its samples from a mean of 461 mV to 359 mV. The worst sample needs 400 mV (seed 20002), under the 500 mV of the stretch row, where 6 of 40 samples of the cell of 6d8035d needed more. With a normal spread of 25.4 mV, a cell exceeds 500 mV with a chance of about 1e-8, so a 16x16 tile would hold one with a chance of a few in a million. That estimate extrapolates from 40 samples and was not simulated. The other corners stand well under the row: the worst samples need 180 mV at tt, 240 mV at sf and 180 mV at ss at -40 C. We sample ss at -40 C as well, a crossing that the limits file does not run, for comparison with the earlier runs.
 
-At the crossings every binding row holds. The least hold SNM is 411.5 mV (sf, 85 C, 1.08 V) and the least write margin 322.3 mV (ss, -40 C, 1.08 V), against 150 mV each. Cold raises the retention voltage at sf (200 mV at -40 C against 90 mV at 85 C) and lowers it at ss, ff and fs (170, 100 and 340 mV against 260, 210 and 430 mV). The supply that a run starts from does not change the figure. sf at -40 C gives 200 mV from 1.08 V (the corner sf) and from 1.32 V, fs at -40 C gives 340 mV from both, and ff at 85 C gives 210 mV from both.
+At the crossings every binding row holds. The least hold SNM is 439.4 mV (sf, 85 C, 1.08 V) and the least write margin 302.3 mV (ss, -40 C, 1.08 V), against 150 mV each. Cold raises the retention voltage at sf (150 mV at -40 C against 80 mV at 85 C) and lowers it at ss and ff (140 and 70 mV at -40 C against 160 and 200 mV at 85 C).
 
 ## Read, N-curve, read current and leakage
 
