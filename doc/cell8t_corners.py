@@ -6,7 +6,6 @@ The extracted netlist is the one that signoff writes, so run `signoff run signof
 folder with the venv's Python. The tables replace the block between the two markers in doc/cell8t.md.
 """
 import argparse
-import os
 import statistics
 import sys
 import tomllib
@@ -23,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from datasheet_blocks import commit, table, write_block  # noqa: E402
 from sevit import benches, model  # noqa: E402
+from sevit.jobs import cores  # noqa: E402
 
 DATASHEET = ROOT / "doc/cell8t.md"
 PLOT = ROOT / "doc/cell8t_retention.png"
@@ -161,7 +161,7 @@ def histogram(results, limit, path):
 def main():
     parser = argparse.ArgumentParser(description="retention over mismatch and the crossings, on the extracted cell")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="extracted cell8t (default: signoff's)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=cores(), help="ngspice processes at once")
     args = parser.parse_args()
     if not args.netlist.exists():
         raise SystemExit(f"no extracted netlist at {args.netlist}; run signoff first")

@@ -4,7 +4,6 @@ cell8t_read.png and cell8t_ncurve.png) from runs on the schematic netlist.
 Run `make netlist` first, then `python doc/cell8t_figures.py` from the project folder with the
 venv's Python. The tables replace the block between the two markers in doc/cell8t.md.
 """
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from datasheet_blocks import commit, table, write_block  # noqa: E402
 from sevit import benches, model, ncurve, snm  # noqa: E402
+from sevit.jobs import count as jobs_at_once  # noqa: E402
 
 DATASHEET = ROOT / "doc/cell8t.md"
 RUNS = ROOT / "build/bench"
@@ -37,7 +37,7 @@ def run_case(deck, corner, expect):
 
 def run_all(corners):
     jobs = [(name, corner) for name in ("hold", "read", "ncurve") for corner in corners]
-    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:  # one ngspice process a core
+    with ThreadPoolExecutor(max_workers=jobs_at_once(None, len(jobs))) as pool:
         benched = {job: pool.submit(benches.run, *job, NETLIST, RUNS / job[0] / job[1]) for job in jobs}
         read = {corner: pool.submit(run_case, "read_current.sp", corner, ["iread_ua", "rx_mv"])
                 for corner in READ_CORNERS}

@@ -1,6 +1,6 @@
 """Write doc/fit_accuracy.md: the tables of build/fit against direct ngspice operating points.
 
-Run `make fit` first, then `python doc/fit_accuracy.py` from the project folder with the venv's
+Run `make fit-menu` first, because the sizes are drawn from the whole menu, then `python doc/fit_accuracy.py` from the project folder with the venv's
 Python. Biases and sizes are drawn with a fixed seed, one ngspice process a corner.
 """
 import subprocess
@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sevit import fit, model  # noqa: E402
+from sevit import fit, jobs, model  # noqa: E402
 
 OUTPUT = ROOT / "doc/fit_accuracy.md"
 SEED = 5
@@ -48,7 +48,7 @@ def main():
     menu = fit.load_menu()
     corners = list(model.corners())
     drawn = {corner: draw(corner, np.random.default_rng([SEED, index]), menu) for index, corner in enumerate(corners)}
-    with ThreadPoolExecutor() as pool:
+    with ThreadPoolExecutor(max_workers=jobs.count()) as pool:
         errors = dict(zip(corners, pool.map(lambda corner: measure(corner, drawn[corner]), corners)))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 

@@ -5,7 +5,6 @@ venv's Python. The benches run on the schematic netlist, one ngspice process and
 under build/predictions/. The table replaces the block between the two markers in doc/fit.md.
 """
 import argparse
-import os
 import statistics
 import sys
 import time
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from datasheet_blocks import commit, table, write_block  # noqa: E402
 from sevit import cell, model, predictions  # noqa: E402
+from sevit.jobs import cores  # noqa: E402
 
 DOCUMENT = ROOT / "doc/fit.md"
 RUNS = ROOT / "build/predictions"
@@ -50,7 +50,7 @@ def rows(comparisons, listed):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=cores(), help="ngspice processes at once")
     args = parser.parse_args()
 
     stamp = commit(ROOT, SOURCES)

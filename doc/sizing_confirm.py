@@ -5,7 +5,6 @@ is not given keeps the size of xschem/cell8t.sch. Nothing is written outside bui
 Run `make netlist fit` first, from the project folder with the venv's Python.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sevit import benches, cell, predictions, size  # noqa: E402
+from sevit.jobs import cores  # noqa: E402
 
 RUNS = ROOT / "build/size_confirm"
 
@@ -21,7 +21,7 @@ def main():
     parser = argparse.ArgumentParser()
     for group in size.GROUPS:
         parser.add_argument(f"--{group}", help="W/L in um")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=cores(), help="ngspice processes at once")
     args = parser.parse_args()
 
     spec = size.load()

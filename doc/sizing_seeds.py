@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sevit import size  # noqa: E402
+from sevit.jobs import count  # noqa: E402
 
 SEEDS = (11, 12, 13, 14)
 
@@ -26,7 +27,7 @@ def one(seed):
 
 
 def main():
-    with ProcessPoolExecutor(max_workers=len(SEEDS)) as pool:
+    with ProcessPoolExecutor(max_workers=count(None, len(SEEDS))) as pool:
         for seed, chosen, feasible, count, seconds in pool.map(one, SEEDS):
             if chosen is None:
                 print(f"seed {seed}: no feasible trial in {count}, {seconds:.0f} s")

@@ -1,4 +1,3 @@
-import os
 import re
 import tempfile
 from collections import namedtuple
@@ -6,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sevit import model, ncurve, ngspice, retention, snm
+from sevit.jobs import count as pool_size
 from sevit.wrdata import CurveError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,8 +76,7 @@ def run(name, corner, netlist=NETLIST, folder=None, limits=model.LIMITS, seed=No
 
 def run_corners(name, corners, netlist=NETLIST, out=RUNS, jobs=None):
     """One run folder a corner under out/NAME, run side by side, figures in the order given."""
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(corners)))
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=pool_size(jobs, len(corners))) as pool:
         runs = [pool.submit(run, name, corner, netlist, Path(out) / name / corner) for corner in corners]
         return [(corner, done.result()) for corner, done in zip(corners, runs)]
 

@@ -45,8 +45,25 @@ def fit(args):
     from sevit.model import ModelError
 
     names = [name.strip() for name in args.corners.split(",") if name.strip()]
+    menu = args.menu or fitting.MENU
+    if args.also and not args.used_by:
+        print("sevit fit: --also goes with --used-by", file=sys.stderr)
+        return 1
     try:
-        written = fitting.fit(names, args.vdd, out=args.out, jobs=args.jobs, menu_path=args.menu or fitting.MENU)
+        only, chosen_by = None, ()
+        if args.used_by:
+            from sevit import size as sizing
+
+            try:
+                only = sizing.table_sizes(sizing.load(args.used_by, menu))
+            except sizing.SizeError as error:
+                raise fitting.FitError(str(error)) from None
+            chosen_by = (args.used_by,)
+            if args.also:
+                only |= fitting.load_sizes(args.also)
+                chosen_by += (args.also,)
+        written = fitting.fit(names, args.vdd, out=args.out, jobs=args.jobs, menu_path=menu, only=only,
+                              chosen_by=chosen_by)
     except (fitting.FitError, ModelError, SimulationError) as error:
         print(f"sevit fit: {error}", file=sys.stderr)
         return 1
@@ -103,6 +120,16 @@ def signoff(args):
     return subprocess.run(command, cwd=ROOT).returncode
 
 
+def runs_at_once(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count of one or more")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sevit")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -115,12 +142,14 @@ def main(argv=None):
     written.add_argument("cells", nargs="+", choices=sorted(NETLIST_CELLS))
     written.set_defaults(run=netlist)
 
-    fitted = commands.add_parser("fit", help="sweep every size of the menu at each corner into build/fit")
+    fitted = commands.add_parser("fit", help="sweep the sizes of the menu at each corner into build/fit")
     fitted.add_argument("--corners", required=True, help="processes or corner names of the limits file, comma-separated")
     fitted.add_argument("--vdd", type=float, required=True, help="nominal supply in V that the tables are labelled with")
     fitted.add_argument("--out", type=Path, help="folder for the tables (default build/fit)")
-    fitted.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
+    fitted.add_argument("--jobs", type=runs_at_once, help="ngspice processes at once (default: the cores this process may use)")
     fitted.add_argument("--menu", type=Path, help="size menu (default spec/sizes.toml)")
+    fitted.add_argument("--used-by", type=Path, help="sweep only the sizes of the menu that this sizing spec reads")
+    fitted.add_argument("--also", type=Path, help="with --used-by, a list of more sizes to sweep")
     fitted.set_defaults(run=fit)
 
     benched = commands.add_parser("bench", help="run cell benches at corners of the limits file")
@@ -128,14 +157,15 @@ def main(argv=None):
     benched.add_argument("--corners", default="all", help="corner names, comma-separated, or all (the default)")
     benched.add_argument("--netlist", type=Path, help="cell8t netlist (default the schematic's)")
     benched.add_argument("--out", type=Path, help="folder for the run folders (default build/bench)")
-    benched.add_argument("--jobs", type=int, help="ngspice processes at once (default: one a core)")
+    benched.add_argument("--jobs", type=runs_at_once, help="ngspice processes at once (default: the cores this process may use)")
     benched.set_defaults(run=bench)
 
     sized = commands.add_parser("size", help="size a cell from the equations on the fit tables and confirm it")
     sized.add_argument("cell", choices=["cell"])
     sized.add_argument("--spec", type=Path, default=ROOT / "spec/cell8t.toml", help="sizing spec (default spec/cell8t.toml)")
     sized.add_argument("--predict-only", action="store_true", help="print the choice of the equations and write nothing")
-    sized.add_argument("--jobs", type=int, help="ngspice processes at once in the confirmation (default: one a core)")
+    sized.add_argument("--jobs", type=runs_at_once,
+                       help="ngspice processes at once in the confirmation (default: the cores this process may use)")
     sized.set_defaults(run=size)
 
     judged = commands.add_parser("signoff", help="run signoff on signoff/sram8t.toml")

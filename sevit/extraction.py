@@ -5,6 +5,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from sevit import jobs
 from sevit.layout import cell8t, footer
 from sevit.layout.rules import KitError
 from sevit.netlist import NetlistError
@@ -58,8 +59,9 @@ def extract(folder, cell_netlist, footer_netlist):
     for path in extracted.values():
         path.unlink(missing_ok=True)
     try:
-        done = subprocess.run(["signoff", "extract", CONFIG, *CELLS], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT)
+        with jobs.token():
+            done = subprocess.run(["signoff", "extract", CONFIG, "-j", "1", *CELLS], cwd=folder,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise ExtractionError(f"signoff extract did not finish: {error}") from error
     if done.returncode:
@@ -69,6 +71,23 @@ def extract(folder, cell_netlist, footer_netlist):
         if not path.is_file() or not re.search(rf"^\.subckt {name}\s", path.read_text(), re.M | re.I):
             raise ExtractionError(f"signoff extract wrote no .subckt {name} into {path}")
     return extracted
+
+
+def made(root=ROOT, cells=CELLS):
+    """The extraction of `make extracted` under root, {cell: path}, checked to be newer than the
+    layout and the netlist it was made from."""
+    paths = {}
+    for name in cells:
+        path = Path(root) / "build/extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise ExtractionError(f"no {path}: run `make extracted` first")
+        for source in (Path(root) / "build/gds" / f"{name}.gds", Path(root) / "build/netlist" / f"{name}.spice"):
+            if not source.is_file():
+                raise ExtractionError(f"no {source}, which {path.name} was extracted from")
+            if source.stat().st_mtime > path.stat().st_mtime:
+                raise ExtractionError(f"{path} is older than {source}: run `make extracted`")
+        paths[name] = path
+    return paths
 
 
 def toml(config):

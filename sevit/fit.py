@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from sevit import model, ngspice
+from sevit.jobs import count as pool_size
 
 ROOT = Path(__file__).resolve().parent.parent
 MENU = ROOT / "spec/sizes.toml"
@@ -65,9 +65,8 @@ def kit_least(device):
     return least["w"], least["l"]
 
 
-def load_menu(path=MENU):
-    """Widths and lengths in um a device type, checked against the grid and the kit."""
-    path = Path(path)
+def _device_tables(path):
+    """The tables of a TOML file, each named by a device type that the fit knows."""
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
@@ -76,6 +75,13 @@ def load_menu(path=MENU):
     unknown = sorted(set(table) - set(CHANNEL))
     if unknown:
         raise FitError(f"{path}: {', '.join(unknown)} is not a device type that the fit knows ({', '.join(CHANNEL)})")
+    return table
+
+
+def load_menu(path=MENU):
+    """Widths and lengths in um a device type, checked against the grid and the kit."""
+    path = Path(path)
+    table = _device_tables(path)
     if not table:
         raise FitError(f"{path} lists no device type")
 
@@ -105,8 +111,39 @@ def load_menu(path=MENU):
     return menu
 
 
-def sizes(menu):
-    return [(device, w, l) for device, (widths, lengths) in menu.items() for w in widths for l in lengths]
+def sizes(menu, only=None):
+    """Every (device, W, L) of the menu, or those of only, in the menu's order."""
+    found = [(device, w, l) for device, (widths, lengths) in menu.items() for w in widths for l in lengths]
+    if only is None:
+        return found
+    wanted = {_key(size) for size in only}
+    missing = wanted - {_key(size) for size in found}
+    if missing:
+        device, w, l = sorted(missing)[0]
+        raise FitError(f"{device} {w:g}/{l:g} um is to be swept but is not on the menu")
+    return [size for size in found if _key(size) in wanted]
+
+
+def _key(size):
+    device, w, l = size
+    return device, round(float(w), 6), round(float(l), 6)
+
+
+def load_sizes(path):
+    """Sizes that a list file names, {(device, W, L)}, as [DEVICE] sizes = [[W, L], ...] in um."""
+    path = Path(path)
+    table = _device_tables(path)
+    found = set()
+    for device, entry in table.items():
+        pairs = entry.get("sizes") if isinstance(entry, dict) else None
+        if not isinstance(pairs, list) or not pairs or set(entry) != {"sizes"}:
+            raise FitError(f"{path}: [{device}] must hold one list, sizes = [[W, L], ...]")
+        for pair in pairs:
+            if (not isinstance(pair, list) or len(pair) != 2
+                    or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in pair)):
+                raise FitError(f"{path}: [{device}] holds {pair!r}, which is not [W, L] in um")
+            found.add(_key((device, *pair)))
+    return found
 
 
 # DECK
@@ -270,8 +307,8 @@ def _ngspice_version():
     return found[0] if found else "unknown"
 
 
-def fit_corner(name, corner, menu, vdd, out, menu_path=MENU):
-    swept = sizes(menu)
+def fit_corner(name, corner, menu, vdd, out, menu_path=MENU, only=None, chosen_by=()):
+    swept = sizes(menu, only)
     folder = Path(out) / "run" / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -279,13 +316,11 @@ def fit_corner(name, corner, menu, vdd, out, menu_path=MENU):
     ngspice.run(deck(swept), title=f"sevit fit of corner {name}", folder=folder, options=OPTIONS,
                 section=corner["process"], vdd=corner["vdd"], temp=corner["temp"])
     arrays = assemble(folder, swept)
-    try:
-        menu_name = str(Path(menu_path).resolve().relative_to(ROOT))
-    except ValueError:
-        menu_name = str(menu_path)
+    menu_name = _shown(menu_path)
     header = {"generator": model.GENERATOR, "corner": name, "process": corner["process"],
               "temp": corner["temp"], "corner_vdd": corner["vdd"], "vdd": vdd, "top": TOP / 1000,
               "models": f"{ngspice.COMBINED} section {corner['process']}", "menu": menu_name,
+              "chosen_by": [_shown(path) for path in chosen_by],
               "simulator": _ngspice_version(), "options": OPTIONS,
               "units": "A and F; p-channel devices in magnitudes, source to drain"}
     arrays["header"] = np.array(json.dumps(header, sort_keys=True))
@@ -297,15 +332,25 @@ def fit_corner(name, corner, menu, vdd, out, menu_path=MENU):
     return path, time.monotonic() - started
 
 
-def fit(names, vdd, out=None, jobs=None, menu_path=MENU):
+def fit(names, vdd, out=None, jobs=None, menu_path=MENU, only=None, chosen_by=()):
+    """Tables of the corners into out; only, where given, narrows the menu to those sizes, and
+    chosen_by names the files that chose them in each table's header."""
     out = Path(out or model.TABLES)
     chosen = select(names)
     menu = load_menu(menu_path)
+    sizes(menu, only)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(chosen)))
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = [pool.submit(fit_corner, name, corner, menu, vdd, out, menu_path) for name, corner in chosen]
+    with ThreadPoolExecutor(max_workers=pool_size(jobs, len(chosen))) as pool:
+        runs = [pool.submit(fit_corner, name, corner, menu, vdd, out, menu_path, only, chosen_by)
+                for name, corner in chosen]
         return [run.result() for run in runs]
+
+
+def _shown(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
 
 
 # SECOND METHOD

@@ -4,6 +4,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from sevit import jobs
+
 ROOT = Path(__file__).resolve().parent.parent
 COMBINED = "sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -82,8 +84,9 @@ def _simulate(deck, folder, expect):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+        with jobs.token():
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                  capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     log = done.stdout + done.stderr

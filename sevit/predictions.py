@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import time
 from collections import namedtuple
@@ -7,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sevit import benches, cell, model, netlist
+from sevit.jobs import count as pool_size
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff/pending"
@@ -115,7 +115,7 @@ def simulate(chosen, folder, jobs=None, schematic=benches.NETLIST):
             figures.update(margin_q1_mv=vdd - figures["trip_q1_mv"], margin_q0_mv=vdd - figures["trip_q0_mv"])
         return figures, time.perf_counter() - started
 
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs or os.cpu_count() or 1, len(runs)))) as pool:
+    with ThreadPoolExecutor(max_workers=pool_size(jobs, len(runs))) as pool:
         done = {run: pool.submit(one, run) for run in runs}
         return {run: future.result() for run, future in done.items()}
 

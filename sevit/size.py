@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sevit import benches, cell, disturb, extraction, fit, model, netlist, predictions
+from sevit.jobs import count as pool_size
 from sevit.layout import cell8t, footer
 from sevit.layout import primitives as draw
 
@@ -273,6 +274,19 @@ def finger_counts(width, fingers):
         if abs(finger * count - width) < 1e-6 and finger in [round(value, 6) for value in fingers]:
             counts.append(count)
     return counts
+
+
+def table_sizes(spec):
+    """Every size of the fit tables that the equations may read under the spec, {(kind, W, L)}:
+    each group's menu, every finger width that a footer width splits into, and the precharge pfet."""
+    found = set()
+    for group, (widths, lengths) in spec.menu.items():
+        found |= {(cell.KINDS[group], width, length) for width in widths for length in lengths}
+    for group, (widths, lengths, fingers) in spec.footer_menu.items():
+        found |= {(disturb.FOOTER_KINDS[group], round(width / count, 6), length)
+                  for width in widths for count in finger_counts(width, fingers) for length in lengths}
+    found.add(("pfet_01v8", *(float(value) for value in spec.disturb["precharge"])))
+    return found
 
 
 def wiring(spec):
@@ -711,7 +725,7 @@ def simulate(spec, netlist, folder, jobs=None, extracted=None):
             return benches.run_deck(predictions.DECKS / deck, run.corner, netlist, where, printed, seed=run.seed)
         return benches.run(run.bench, run.corner, netlist, where, seed=run.seed)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs or os.cpu_count() or 1, len(runs)))) as pool:
+    with ThreadPoolExecutor(max_workers=pool_size(jobs, len(runs))) as pool:
         done = {run: pool.submit(one, run) for run in runs}
         return {run: future.result() for run, future in done.items()}
 

@@ -1,10 +1,12 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from sevit import benches, cell, predictions
+from sevit import benches, cell, extraction, predictions
+
+pytest_plugins = ["sessions"]
+ROOT = Path(__file__).resolve().parent.parent
 
 # The plan's starting sizes. Tests that pin figures of the bench code, rather than of the sized
 # cell, run on them so that a new sizing does not move their numbers.
@@ -13,16 +15,11 @@ START = cell.sizes(pu=(0.42, 0.25), pd=(0.42, 0.15), pg=(0.84, 0.15), ra=(0.42, 
 
 @pytest.fixture(scope="session")
 def extracted():
-    """cell8t and the footer as signoff extracts them, written afresh into build/extracted once a session."""
-    root = Path(__file__).resolve().parent.parent
-    cells = ("cell8t", "footer")
-    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", *cells], cwd=root, capture_output=True,
-                          text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    paths = {name: root / "build/extracted" / f"{name}.spice" for name in cells}
-    for path in paths.values():
-        assert path.is_file(), f"signoff extract wrote no {path}"
-    return paths
+    """cell8t and the footer as `make extracted` had signoff extract them, for reading only."""
+    try:
+        return extraction.made()
+    except extraction.ExtractionError as error:
+        pytest.fail(str(error), pytrace=False)
 
 
 @pytest.fixture(scope="session")

@@ -92,6 +92,7 @@ def test_worst_word_and_cell_in_either_order(tmp_path, words, worst, cell):
     assert figures["excursion_mv"] == figures[f"word{worst}_mv"] > figures["word3_mv"]
 
 
+@pytest.mark.long
 @pytest.mark.parametrize("corner, larger", [("sf", "dip_mv"), ("fs", "lift_mv")])
 def test_excursion_is_the_larger_direction(tmp_path, corner, larger):
     """At sf the dip of QB is the worst, at fs its lift."""

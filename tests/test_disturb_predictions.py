@@ -6,8 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sevit import benches, cell, disturb, predictions
+from sevit import benches, cell, disturb, jobs, predictions
 from sevit.layout import footer
+
+# its module fixture simulates, so xdist keeps the module in one worker
+pytestmark = [pytest.mark.xdist_group("disturb_predictions"), pytest.mark.long]
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/disturb.sp"
@@ -161,7 +164,7 @@ def runs(extracted, tmp_path_factory):
     cell_netlist, footer_netlist = extracted["cell8t"], extracted["footer"]
 
     # The benches run side by side while the model works the corners out here.
-    with ThreadPoolExecutor(max_workers=len(CORNERS) + len(ALLZERO)) as pool:
+    with ThreadPoolExecutor(max_workers=jobs.count(None, len(CORNERS) + len(ALLZERO))) as pool:
         decks = {corner: pool.submit(benches.run_deck, deck, corner, cell_netlist, folder / "disturb" / corner,
                                      printed(), others=(footer_netlist,))
                  for corner in CORNERS}

@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -5,8 +6,11 @@ import klayout.db as db
 import pytest
 
 from sevit import cell, predictions
-from sevit.extraction import ExtractionError, extract
+from sevit.extraction import ExtractionError, extract, made
 from sevit.layout.footer import sizes as footer_sizes
+
+# its module fixture simulates, so xdist keeps the module in one worker
+pytestmark = pytest.mark.xdist_group("extraction")
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/cell8t.spice"
@@ -35,12 +39,14 @@ def today(tmp_path_factory):
     return extract(tmp_path_factory.mktemp("today"), NETLIST, FOOTER)
 
 
-def test_today_extracts_as_in_the_project(today):
-    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", "cell8t", "footer"], cwd=ROOT,
+def test_today_extracts_as_in_the_project(today, tmp_path):
+    # The project's own extraction, into folders of this test's, because other tests read build/extracted
+    done = subprocess.run(["signoff", "extract", "signoff/sram8t.toml", "cell8t", "footer", "-j", "1",
+                           "--to", tmp_path / "extracted", "--out", tmp_path / "signoff"], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     for name, path in today.items():
-        assert devices(path) == devices(ROOT / "build/extracted" / f"{name}.spice")
+        assert devices(path) == devices(tmp_path / "extracted" / f"{name}.spice")
     fingers = sum(nf for _, _, nf in footer_sizes(FOOTER).values())
     assert (len(devices(today["cell8t"])), len(devices(today["footer"]))) == (8, fingers)
 
@@ -80,3 +86,37 @@ def test_unmatched_netlist_fails_with_signoff_output(tmp_path):
         extract(tmp_path / "run", garbled, FOOTER)
     assert "cell8t" in str(error.value).split("\n", 1)[1]
     assert not (tmp_path / "run/build/extracted/cell8t.spice").exists()
+
+
+# THE EXTRACTION THAT THE TESTS READ
+
+def made_tree(root, older=()):
+    """A tree with the layouts, netlists and extraction of cell8t and the footer, the named files
+    made a second before the extraction and the others a second after it."""
+    for name in ("cell8t", "footer"):
+        for folder, suffix in (("gds", "gds"), ("netlist", "spice"), ("extracted", "spice")):
+            path = root / "build" / folder / f"{name}.{suffix}"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(name)
+            stamp = 1000 if folder == "extracted" else (999 if f"{folder}/{name}" in older else 1001)
+            os.utime(path, (stamp, stamp))
+    return root
+
+
+def test_an_extraction_newer_than_its_sources_is_read(tmp_path):
+    paths = made(made_tree(tmp_path, older=("gds/cell8t", "netlist/cell8t", "gds/footer", "netlist/footer")))
+    assert paths == {name: tmp_path / "build/extracted" / f"{name}.spice" for name in ("cell8t", "footer")}
+
+
+@pytest.mark.parametrize("newer", ["gds/cell8t", "netlist/cell8t", "gds/footer", "netlist/footer"])
+def test_a_source_newer_than_the_extraction_fails(tmp_path, newer):
+    sources = {"gds/cell8t", "netlist/cell8t", "gds/footer", "netlist/footer"}
+    with pytest.raises(ExtractionError, match=f"is older than .*{newer}"):
+        made(made_tree(tmp_path, older=tuple(sources - {newer})))
+
+
+def test_a_missing_extraction_fails(tmp_path):
+    made_tree(tmp_path, older=("gds/cell8t", "netlist/cell8t", "gds/footer", "netlist/footer"))
+    (tmp_path / "build/extracted/footer.spice").unlink()
+    with pytest.raises(ExtractionError, match="run `make extracted` first"):
+        made(tmp_path)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sevit import cell, fit, model, ngspice
+from sevit import cell, fit, model, ngspice, size
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build/fit"
@@ -17,8 +17,10 @@ SIZES = {"nfet_01v8": (0.84, 0.15), "pfet_01v8": (0.42, 0.25), "nfet_01v8_lvt": 
 STRONG = [(0.9, 0.625, 0.1125), (1.05, 0.075, 0.0375), (0.8125, 0.325, 0.625)]
 NEAR_THRESHOLD = [(0.3, 0.525, 0.0375), (0.2925, 0.075, 0.0625), (0.31, 1.025, 0.3125)]
 EPSILON_0 = 8.854e-12
-HEADER = {"generator", "corner", "process", "temp", "corner_vdd", "vdd", "top", "models", "menu", "simulator",
-          "options", "units"}
+HEADER = {"generator", "corner", "process", "temp", "corner_vdd", "vdd", "top", "models", "menu", "chosen_by",
+          "simulator", "options", "units"}
+# the files that choose the sizes of `make fit`, as the Makefile names them
+USED = ["spec/cell8t.toml", "tests/cases/fit_sizes.toml"]
 
 
 @pytest.mark.parametrize("corner", ["tt", "fs_cold"])
@@ -135,13 +137,20 @@ def test_tables_name_their_own_corner_only():
         assert (header["corner"], header["process"], header["temp"]) == (name, corner["process"], corner["temp"])
         assert header["models"].startswith("sky130A/libs.tech/combined/sky130.lib.spice")
         assert header["menu"] == "spec/sizes.toml" and header["vdd"] == 1.2
+        assert header["chosen_by"] in ([], USED)
         assert set(header) == HEADER
 
 
+@pytest.mark.long
 def test_one_corner_fit_repeats_the_five_corner_table(tmp_path):
-    """Two one-corner fits into two folders, run side by side, and the table of `make fit`."""
+    """Two one-corner fits into two folders, run side by side, and the table of `make fit`, on
+    the sizes that it swept."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    runs = [subprocess.Popen([ROOT / "bin/sevit", "fit", "--corners", "tt", "--vdd", "1.2", "--out", tmp_path / name],
+    with np.load(TABLES / "tt.npz") as table:
+        chosen_by = json.loads(str(table["header"]))["chosen_by"]
+    narrowed = ["--used-by", ROOT / chosen_by[0], "--also", ROOT / chosen_by[1]] if chosen_by else []
+    runs = [subprocess.Popen([ROOT / "bin/sevit", "fit", "--corners", "tt", "--vdd", "1.2", "--out", tmp_path / name,
+                              *narrowed],
                              cwd=ROOT / "tests", env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             for name in ("first", "second")]
     for run in runs:
@@ -150,3 +159,50 @@ def test_one_corner_fit_repeats_the_five_corner_table(tmp_path):
     first, second = ((tmp_path / name / "tt.npz").read_bytes() for name in ("first", "second"))
     assert first == second
     assert first == (TABLES / "tt.npz").read_bytes()
+
+
+# CI'S TABLES
+
+def test_the_tables_hold_every_size_that_the_spec_and_the_case_list_read():
+    wanted = size.table_sizes(size.load()) | fit.load_sizes(ROOT / "tests/cases/fit_sizes.toml")
+    for name in model.corners():
+        table = model.table(name)
+        missing = []
+        for device, w, l in sorted(wanted):
+            try:
+                table.index(device, w, l)
+            except model.ModelError:
+                missing.append(f"{device} {w:g}/{l:g}")
+        assert missing == [], f"{name}: {len(missing)} sizes missing, {missing[:3]}"
+
+
+def test_the_spec_reads_its_menus_the_footer_fingers_and_the_precharge():
+    """Today's spec by hand: PU takes all 75 pfet sizes, PD and PG share 33 nfet sizes, RA and RD
+    take 10 lvt sizes, and FOOT's widths 0.42 to 1.68 um split into fingers of 0.42, 0.84 and 1.68 um
+    (1.26 only into three of 0.42), at 5 lengths."""
+    found = size.table_sizes(size.load())
+    by_kind = {kind: {(w, l) for device, w, l in found if device == kind} for kind in model.DEVICES}
+    assert {kind: len(sizes) for kind, sizes in by_kind.items()} == {"pfet_01v8": 75, "nfet_01v8": 33,
+                                                                     "nfet_01v8_lvt": 23}
+    lengths = (0.15, 0.18, 0.25, 0.35, 0.5)
+    fingers = {(w, l) for w in (0.42, 0.84, 1.68) for l in lengths}
+    ports = {(w, l) for w in (0.42, 0.47, 0.53, 0.59, 0.67) for l in (0.15, 0.18)}
+    assert by_kind["nfet_01v8_lvt"] == fingers | ports
+    assert ("pfet_01v8", 2.0, 0.15) in found
+
+
+def test_also_without_used_by_fails(tmp_path):
+    done = subprocess.run([ROOT / "bin/sevit", "fit", "--corners", "tt", "--vdd", "1.2", "--out", tmp_path,
+                           "--also", ROOT / "tests/cases/fit_sizes.toml"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "--also goes with --used-by" in done.stderr
+    assert not (tmp_path / "tt.npz").exists()
+
+
+def test_a_spec_off_the_menu_fails_before_any_run(tmp_path):
+    spec = tmp_path / "cell8t.toml"
+    spec.write_text((ROOT / "spec/cell8t.toml").read_text().replace("[menu.RA]\nwidths = [0.42,",
+                                                                     "[menu.RA]\nwidths = [0.43,"))
+    done = subprocess.run([ROOT / "bin/sevit", "fit", "--corners", "tt", "--vdd", "1.2", "--out", tmp_path,
+                           "--used-by", spec], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "0.43 um is not on the menu" in done.stderr
+    assert not (tmp_path / "run").exists()

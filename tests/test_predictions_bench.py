@@ -2,6 +2,9 @@ import pytest
 
 from sevit import predictions
 
+# its module fixture simulates, so xdist keeps the module in one worker
+pytestmark = [pytest.mark.xdist_group("predictions_bench"), pytest.mark.long]
+
 CASES = predictions.cases()
 
 

@@ -4,6 +4,9 @@ import pytest
 
 from sevit import benches, ngspice
 
+# its module fixture simulates, so xdist keeps the module in one worker
+pytestmark = [pytest.mark.xdist_group("retention_bench"), pytest.mark.long]
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 HELD = ["q0_low", "qb0_low", "q1_low", "qb1_low", "q0_end", "q1_end"]

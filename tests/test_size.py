@@ -377,6 +377,7 @@ def spec_from_today(tmp_path, trials):
     return path
 
 
+@pytest.mark.long
 def test_the_same_seed_gives_the_same_sizes(tmp_path):
     spec = size.load(spec_from_today(tmp_path, 30))
     first, _ = size.search(spec)
@@ -385,6 +386,7 @@ def test_the_same_seed_gives_the_same_sizes(tmp_path):
     assert first.sizes == second.sizes and first.footer == second.footer and size.rank(first) == size.rank(second)
 
 
+@pytest.mark.long
 def test_a_run_with_grown_guards_is_repeated_from_the_written_spec(tmp_path):
     """The guard bands that a round grew are written back, and a search on the file chooses the same."""
     path = spec_from_today(tmp_path, 20)
@@ -403,6 +405,7 @@ def test_a_run_with_grown_guards_is_repeated_from_the_written_spec(tmp_path):
         size.guard(before) + 10.0 + spec.step)
 
 
+@pytest.mark.long
 def test_the_schematic_holds_the_sizes_that_the_spec_chooses(spec):
     chosen, judged_trials = size.search(spec)
     assert len(judged_trials) >= spec.trials

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sevit import benches, cell, disturb, extraction, predictions, size
+from sevit import benches, cell, disturb, extraction, jobs, predictions, size
 from sevit.layout import cell8t, footer
 from sevit.layout import primitives as draw
 
@@ -367,6 +367,6 @@ def test_a_wider_pull_up_dips_less_on_the_extracted_row(tmp_path):
         return benches.run_deck(deck, "sf", extracted["cell8t"], folder / "disturb", benches.BENCHES["disturb"].printed,
                                 others=(extracted["footer"],))["excursion_mv"]
 
-    with ThreadPoolExecutor(max_workers=len(WIDTHS)) as pool:
+    with ThreadPoolExecutor(max_workers=jobs.count(None, len(WIDTHS))) as pool:
         excursions = list(pool.map(excursion, WIDTHS))
     assert excursions[0] > excursions[1] > excursions[2], excursions

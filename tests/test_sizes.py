@@ -59,3 +59,48 @@ def test_bad_menu_fails(tmp_path, text, named):
 def test_missing_menu_fails(tmp_path):
     with pytest.raises(fit.FitError, match=r"cannot be read"):
         fit.load_menu(tmp_path / "sizes.toml")
+
+
+# THE SIZES OF CI'S FIT
+
+def test_only_narrows_the_menu_in_its_order():
+    menu = fit.load_menu()
+    wanted = {("pfet_01v8", 2.0, 0.5), ("nfet_01v8", 0.42, 0.15), ("nfet_01v8_lvt", 1.68, 0.15)}
+    narrowed = fit.sizes(menu, wanted)
+    assert set(narrowed) == wanted
+    everything = fit.sizes(menu)
+    assert narrowed == sorted(narrowed, key=everything.index)
+
+
+def test_only_off_the_menu_fails():
+    with pytest.raises(fit.FitError, match=r"pfet_01v8 0.43/0.25 um is to be swept but is not on the menu"):
+        fit.sizes(fit.load_menu(), {("pfet_01v8", 0.42, 0.25), ("pfet_01v8", 0.43, 0.25)})
+
+
+def test_size_list_is_read_by_device(tmp_path):
+    path = menu_file(tmp_path, "[nfet_01v8]\nsizes = [[2.0, 0.5], [0.42, 0.15]]\n[pfet_01v8]\nsizes = [[1, 0.5]]\n")
+    assert fit.load_sizes(path) == {("nfet_01v8", 2.0, 0.5), ("nfet_01v8", 0.42, 0.15), ("pfet_01v8", 1.0, 0.5)}
+
+
+@pytest.mark.parametrize("text, named", [
+    ("[nokit_fet]\nsizes = [[0.42, 0.15]]\n", r"nokit_fet is not a device type"),
+    ("[nfet_01v8]\nsizes = [[0.42]]\n", r"\[0.42\], which is not \[W, L\]"),
+    ("[nfet_01v8]\nsizes = [[0.42, '0.15']]\n", r"which is not \[W, L\]"),
+    ("[nfet_01v8]\nsizes = [[0.42, true]]\n", r"which is not \[W, L\]"),
+    ("[nfet_01v8]\nsizes = []\n", r"must hold one list"),
+    ("[nfet_01v8]\nwidths = [0.42]\nsizes = [[0.42, 0.15]]\n", r"must hold one list"),
+    ("[nfet_01v8\nsizes = [[0.42, 0.15]]\n", r"cannot be read"),
+])
+def test_bad_size_list_fails(tmp_path, text, named):
+    with pytest.raises(fit.FitError, match=named):
+        fit.load_sizes(menu_file(tmp_path, text))
+
+
+def test_missing_size_list_fails(tmp_path):
+    with pytest.raises(fit.FitError, match=r"cannot be read"):
+        fit.load_sizes(tmp_path / "none.toml")
+
+
+def test_the_case_list_holds_sizes_of_the_menu():
+    listed = fit.load_sizes(ROOT / "tests/cases/fit_sizes.toml")
+    assert set(fit.sizes(fit.load_menu(), listed)) == listed

@@ -15,6 +15,8 @@ To type `sevit` as a command, put the tree's bin/ folder on PATH, for example wi
 
 `.ci/install` installs the Debian packages it needs and a Python venv outside the tree (`/tmp/sevit-venv`, or `$SEVIT_VENV`). The package itself is never installed into it, and the Makefile runs `python -m sevit` from the tree it is in. `.ci/run` is what CI runs: the install, `make all`, `make fit`, `make test`, a whole `signoff run signoff/sram8t.toml`, then the pending list.
 
+`make test` first makes the fit tables and the extraction of cell8t and the footer under build/extracted, which the tests read and never write. pytest then runs with pytest-xdist, one worker for each core that the process may use. All the ngspice runs of a test session, those of subprocesses included, share one pool of as many tokens as there are such cores, so that no more runs go at once than there are cores. A module whose fixture simulates for several tests is kept in one worker, and a check fails the session when such a fixture runs in a second worker. Each pool of ngspice runs in sevit takes its size from the same count, or from `--jobs`. doc/budget.md gives the times of CI.
+
 ## Tools
 
 | tool | used for |
@@ -33,7 +35,8 @@ The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
 
 | command | does |
 |---|---|
-| `sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2` | sweeps every size of spec/sizes.toml at each corner into build/fit/, one table per corner (`make fit`, which `make test` needs) |
+| `sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2` | sweeps every size of spec/sizes.toml at each corner into build/fit/, one table per corner (`make fit-menu`) |
+| `sevit fit ... --used-by spec/cell8t.toml --also tests/cases/fit_sizes.toml` | sweeps only the sizes that the sizing spec and the tests read (`make fit`, which `make test` needs) |
 | `sevit bench read ncurve` | runs cell benches (hold, read, ncurve, write, retention, disturb) on the schematic netlists at every corner of the limits file (`--corners tt,sf` for some) and prints their figures; run folders under build/bench/ |
 | `sevit size cell` | chooses the sizes of cell8t and of the row footer from the menus by the cell and row equations under the rows of spec/cell8t.toml, confirms them with the benches, read disturb and the all-0 read on the extracted row of each round (run folders under build/size/), writes them into xschem/cell8t.sch, xschem/footer.sch and the pullup_4x fault patch, then runs `make all` |
 | `sevit size cell --predict-only` | prints the choice of the equations with every row's margin, and every figure of the equations at the chosen sizes, and writes nothing |

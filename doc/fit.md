@@ -3,10 +3,13 @@
 The sizing equations read the kit's devices from tables, not from ngspice. `sevit fit` sweeps every size of a menu at every corner of the limits file and writes one table per corner under build/fit/. sevit/model.py reads a table and gives the drain current and the gate and drain capacitances of a menu size at any bias inside it.
 
 ```
-sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2     # or: make fit
+sevit fit --corners tt,ss,ff,sf,fs --vdd 1.2     # the whole menu, or: make fit-menu
+make fit                                         # the sizes that sizing and the tests read
 ```
 
 `--corners` takes processes or corner names of signoff/sram8t.limits.toml. A process gives every corner that uses it, so fs gives fs (85 C) and fs_cold (-40 C). `--vdd` is the nominal supply that the tables are labelled with. The sweep itself always runs to 1.45 V.
+
+`make fit`, which `make test` and CI use, adds `--used-by spec/cell8t.toml --also tests/cases/fit_sizes.toml`. It then sweeps only the sizes that `sevit size` may read under that spec and the few that the tests read besides. The spec's sizes are every size of its device menus, every finger width into which a footer width splits, and the precharge pfet of [disturb]. That is 131 sizes, and the tests add the nfet_01v8 2.00/0.50 of the gate-capacitance check, so 132 of the 225 are swept. doc/fit_accuracy.py draws from the whole menu and needs the tables of `make fit-menu`. The header of a table names the files that chose its sizes (`chosen_by`, empty for the whole menu). tests/test_fit.py fails when a table lacks a size that the spec or the list reads, and a look-up of any size that a table lacks raises an error that names the size.
 
 ## The size menu
 
@@ -53,9 +56,10 @@ doc/fit_accuracy.md compares the interpolated current with direct ngspice operat
 | one table | 77.7 MB, float32, 225 sizes by 42 raise by 59 gate by 34 VDS points |
 | all six tables | 466 MB |
 | one corner | 144 to 148 s of one core, with the model load |
-| `make fit`, 6 corners on 8 cores | 147 s |
+| `make fit-menu`, 6 corners on 8 cores | 147 s |
+| one corner of the 132 sizes of `make fit` | 88 to 96 s of one core, six side by side on six cores of the 8-core machine, 2026-12-26, with the code of commit FITCOMMIT |
 
-These times come from `make fit` on 2026-12-25 on the 8-core machine of this session, at the code of commit 02d2461. On 2 cores in CI the six corners took 508 s (doc/budget.md). Two fits of the same corner write the same bytes, because each entry of the npz file has a fixed date and the header names only the table's own corner, process, temperature, supply, model file, menu, simulator and simulator options (R-6).
+The whole-menu times come from `make fit` on 2026-12-25 on the 8-core machine of this session, at the code of commit 02d2461. On 2 cores in CI the six corners took 508 s (doc/budget.md). Two fits of the same corner write the same bytes, because each entry of the npz file has a fixed date and the header names only the table's own corner, process, temperature, supply, model file, menu, the files that chose its sizes, simulator and simulator options (R-6).
 
 ## Cell equations
 
