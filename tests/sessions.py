@@ -31,6 +31,8 @@ def pytest_configure(config):
     config.add_cleanup(lambda: shutil.rmtree(session, ignore_errors=True))
 
 
+# tryfirst, because xdist's own answer comes first where this plugin is loaded with -p
+@pytest.hookimpl(tryfirst=True)
 def pytest_xdist_auto_num_workers(config):
     return jobs.count()
 

@@ -191,6 +191,16 @@ def test_the_spec_reads_its_menus_the_footer_fingers_and_the_precharge():
     assert ("pfet_01v8", 2.0, 0.15) in found
 
 
+def test_a_footer_width_brings_every_finger_width_it_splits_into(tmp_path):
+    spec = tmp_path / "cell8t.toml"
+    text = (ROOT / "spec/cell8t.toml").read_text()
+    old = "[menu.FOOT]\nwidths = [0.42, 0.84, 1.26, 1.68]\n"
+    assert old in text
+    spec.write_text(text.replace(old, "[menu.FOOT]\nwidths = [1.68]\n"))
+    found = size.table_sizes(size.load(spec))
+    assert {w for device, w, l in found if device == "nfet_01v8_lvt" and l == 0.5} == {0.42, 0.84, 1.68}
+
+
 def test_also_without_used_by_fails(tmp_path):
     done = subprocess.run([ROOT / "bin/sevit", "fit", "--corners", "tt", "--vdd", "1.2", "--out", tmp_path,
                            "--also", ROOT / "tests/cases/fit_sizes.toml"], cwd=ROOT, capture_output=True, text=True)
