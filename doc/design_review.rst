@@ -130,3 +130,25 @@ R-13 to R-16 concern the sense amplifier and its offset bench, and they will be 
    * - R-12
      - RWL and VVSS ran side by side on met2 in the drawn cell, with 0.389 fF between them. On 16 extracted cells at sf each RWL edge kicked VVSS, which came back only to 0.12 V before the next read, and QB was lifted by 71.3 mV.
      - sevit/layout/cell8t.py puts a VSS track between RWL and VVSS in the same outline, which leaves 0.011 fF between them. At the sizes of 6d8035d the excursion at sf fell from 72.83 to 47.95 mV on the extracted row (doc/footer.md). The parking device of the sized footer brings VVSS back within 2.2 mV of VDD before every read at sf (``signoff run`` at 5ab2c04), and the equations and the confirmation of ``sevit size cell`` hold the row on the extracted netlists. With those sizes the shield no longer decides the row: the fault entry vvss_shield_missing gave 40.48 mV against 39.04 mV with the shield (``signoff run`` at 5ab2c04), and it stays in signoff/pending as not caught. tests/test_disturb.py holds the extracted coupling under 0.05 fF.
+
+Findings of the review of the CI budget and the row equations
+-------------------------------------------------------------
+
+R-25 and R-26 concern the row equations and the sizing that follows them, and they will be answered with that repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - id
+     - finding
+     - answered by
+   * - R-22
+     - Parallel tests alone do not bring CI to 40 minutes. The fit and signoff stay fixed, and the longest tests already run several ngspice processes at once.
+     - ``make fit`` sweeps only the 132 of 225 sizes that spec/cell8t.toml and tests/cases/fit_sizes.toml read (doc/fit.md), and tests/test_fit.py fails when a table lacks one of them. The tests run in two workers at the CPU bound. Two clean-clone runs of ``.ci/run`` at 32cc9f2 on two cores each took 42 min 28 s and 42 min 3 s (doc/budget.md), against 49 min 13 s at c1901b6. That misses the 35-minute target, and the row sevit:ci:budget in signoff/pending gives the best time and what remains.
+   * - R-23
+     - Test workers collide on ``signoff extract`` in the project root, and a test rewrote build/extracted while others read it.
+     - ``make extracted``, which ``make test`` needs, writes build/extracted once. The tests read it through ``extraction.made``, which fails when the extraction is missing or older than the layout or netlist it came from (tests/test_extraction.py, a case for each of the four sources). test_today_extracts_as_in_the_project extracts into folders of its own with ``--to`` and ``--out``.
+   * - R-24
+     - Heavy module fixtures run once in every worker that gets a test of their module.
+     - Each module whose fixture simulates for several tests has an xdist_group of its own, and ``make test`` runs ``--dist loadgroup``. tests/sessions.py fails the session when a fixture wider than one test runs ngspice or an extraction in a second worker, and tests/test_sessions.py runs a small session in two workers with and without the group. All ngspice runs of a session share a pool of as many tokens as there are usable cores (tests/test_jobs.py). With the group taken out of tests/test_retention_bench.py or tests/test_extraction.py in a scratch copy, the check failed the session.

@@ -1,6 +1,6 @@
 """Print the longest tests of the last pytest run from build/test-times, or write them into doc/budget.md.
 
-Run `make test` first, then `python doc/test_times.py [--write]` from the project folder.
+Run `make test` first, then `python doc/test_times.py [--write] [--tree CLONE]` from the project folder.
 """
 import argparse
 import json
@@ -60,13 +60,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--write", action="store_true", help="replace the block in doc/budget.md")
     parser.add_argument("--count", type=int, default=20)
+    parser.add_argument("--tree", type=Path, default=ROOT, help="the tree whose last run is read, a clone for a CI run")
     args = parser.parse_args()
     try:
-        found = lines(read(), args.count)
+        found = lines(read(args.tree / "build/test-times"), args.count)
     except TimesError as error:
         raise SystemExit(f"test_times: {error}")
     if args.write:
-        write_block(BUDGET, "doc/test_times.py", found, f"commit {commit(ROOT, ['sevit', 'tests'])}")
+        write_block(BUDGET, "doc/test_times.py", found, f"commit {commit(args.tree, ['sevit', 'tests'])}")
     else:
         print("\n".join(found))
 

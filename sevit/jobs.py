@@ -1,6 +1,5 @@
 import fcntl
 import os
-import sys
 import threading
 import time
 from contextlib import contextmanager
@@ -89,4 +88,3 @@ def token():
 
 if __name__ == "__main__":
     print(count())
-    sys.exit(0)

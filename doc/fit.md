@@ -57,7 +57,7 @@ doc/fit_accuracy.md compares the interpolated current with direct ngspice operat
 | all six tables | 466 MB |
 | one corner | 144 to 148 s of one core, with the model load |
 | `make fit-menu`, 6 corners on 8 cores | 147 s |
-| one corner of the 132 sizes of `make fit` | 88 to 96 s of one core, six side by side on six cores of the 8-core machine, 2026-12-26, with the code of commit FITCOMMIT |
+| one corner of the 132 sizes of `make fit` | 88 to 96 s of one core, six side by side on six cores of the 8-core machine, 2026-12-26, with the code of commit 32cc9f2 |
 
 The whole-menu times come from `make fit` on 2026-12-25 on the 8-core machine of this session, at the code of commit 02d2461. On 2 cores in CI the six corners took 508 s (doc/budget.md). Two fits of the same corner write the same bytes, because each entry of the npz file has a fixed date and the header names only the table's own corner, process, temperature, supply, model file, menu, the files that chose its sizes, simulator and simulator options (R-6).
 
