@@ -30,14 +30,14 @@ def test_a_count_below_one_fails():
         jobs.count(0)
 
 
-@pytest.mark.parametrize("cpus, printed", [("0", "1"), ("0,1", "2")])
-def test_cores_follow_the_affinity_not_the_machine(cpus, printed):
-    if len(os.sched_getaffinity(0)) < 2:
-        pytest.skip("the affinity test needs two usable cores")
-    done = subprocess.run(["taskset", "-c", cpus, sys.executable, "-m", "sevit.jobs"], cwd=ROOT,
-                          capture_output=True, text=True)
+@pytest.mark.parametrize("cores", [1, 2])
+def test_cores_follow_the_affinity_not_the_machine(cores):
+    usable = sorted(os.sched_getaffinity(0))
+    assert len(usable) >= cores, f"the check needs {cores} usable cores"
+    done = subprocess.run(["taskset", "-c", ",".join(map(str, usable[:cores])), sys.executable, "-m", "sevit.jobs"],
+                          cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.strip() == printed
+    assert done.stdout.strip() == str(cores)
 
 
 def test_jobs_zero_is_refused_on_the_command_line():

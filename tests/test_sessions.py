@@ -1,4 +1,5 @@
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -61,11 +62,13 @@ def test_every_test_has_its_wall_and_core_time(pytester, monkeypatch):
     assert all(entry["wall_s"] >= 0 and entry["core_s"] >= 0 for entry in entries)
 
 
-@pytest.mark.parametrize("workers", ["1", "3"])
+@pytest.mark.parametrize("workers", [1, 2])
 def test_auto_starts_a_worker_a_usable_core(pytester, monkeypatch, workers):
+    usable = sorted(os.sched_getaffinity(0))
+    assert len(usable) >= workers, f"the check needs {workers} usable cores"
     monkeypatch.setenv("PYTHONPATH", f"{ROOT / 'tests'}:{ROOT}")
     pytester.makepyfile(test_one="def test_one():\n    pass\n")
-    done = pytester.run("taskset", "-c", "0" if workers == "1" else "0-2", sys.executable, "-m", "pytest",
+    done = pytester.run("taskset", "-c", ",".join(map(str, usable[:workers])), sys.executable, "-m", "pytest",
                         "-p", "sessions", "-p", "no:cacheprovider", "-n", "auto", pytester.path)
     assert done.ret == 0, done.stdout.str()
     done.stdout.fnmatch_lines([f"created: {workers}/{workers} worker*"])
