@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from sevit import benches, fit, jobs, ngspice, predictions, size
+from sevit import benches, extraction, fit, jobs, ngspice, predictions, size
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -190,3 +190,26 @@ def test_confirmation_runs_go_as_many_at_once_as_counted(monkeypatch, tmp_path, 
     size.simulate(spec, ROOT / "build/netlist/cell8t.spice", tmp_path, jobs=given,
                   extracted={"cell8t": tmp_path / "cell8t.spice", "footer": tmp_path / "footer.spice"})
     assert overlap.most == most
+
+
+def test_an_extraction_holds_a_token_for_its_run(tmp_path, monkeypatch):
+    pool = jobs.make_pool(tmp_path / "tokens", 1)
+    monkeypatch.setenv(jobs.POOL, str(pool))
+    seen = []
+
+    def run(command, cwd, **settings):
+        with open(pool / "slot0", "a") as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                seen.append("free")
+            except BlockingIOError:
+                seen.append("held")
+        for name in extraction.CELLS:
+            path = Path(cwd) / "build/extracted" / f"{name}.spice"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(f".subckt {name} a b\n.ends\n")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(extraction.subprocess, "run", run)
+    extraction.extract(tmp_path / "round", ROOT / "build/netlist/cell8t.spice", ROOT / "build/netlist/footer.spice")
+    assert seen == ["held"]
