@@ -145,7 +145,7 @@ R-25 and R-26 concern the row equations and the sizing that follows them, and th
      - answered by
    * - R-22
      - Parallel tests alone do not bring CI to 40 minutes. The fit and signoff stay fixed, and the longest tests already run several ngspice processes at once.
-     - ``make fit`` sweeps only the 132 of 225 sizes that spec/cell8t.toml and tests/cases/fit_sizes.toml read (doc/fit.md), and tests/test_fit.py fails when a table lacks one of them. The tests run in two workers at the CPU bound. Two clean-clone runs of ``.ci/run`` at 32cc9f2 on two cores each took 42 min 28 s and 42 min 3 s (doc/budget.md), against 49 min 13 s at c1901b6. That misses the 35-minute target, and the row sevit:ci:budget in signoff/pending gives the best time and what remains.
+     - ``make fit`` sweeps only the 132 of 225 sizes that spec/cell8t.toml and tests/cases/fit_sizes.toml read (doc/fit.md), and tests/test_fit.py fails when a table lacks one of them. The tests run in two workers at the CPU bound. Four clean-clone runs of ``.ci/run`` at 32cc9f2 and ec07587, each on two cores, took 42 min 3 s to 44 min 31 s (doc/budget.md), against 49 min 13 s at c1901b6. That misses the 35-minute target, and the row sevit:ci:budget in signoff/pending gives the best time and what remains.
    * - R-23
      - Test workers collide on ``signoff extract`` in the project root, and a test rewrote build/extracted while others read it.
      - ``make extracted``, which ``make test`` needs, writes build/extracted once. The tests read it through ``extraction.made``, which fails when the extraction is missing or older than the layout or netlist it came from (tests/test_extraction.py, a case for each of the four sources). test_today_extracts_as_in_the_project extracts into folders of its own with ``--to`` and ``--out``.

@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with two cores, against CI's hard limit of 120 minutes. Before the amplifier and the tile are added, the target is 35 minutes on two idle cores, which leaves 25 minutes for them. Today CI takes 42 minutes, so the target is missed, and the row sevit:ci:budget of signoff/pending gives the best time and what remains.
+CI must end within 60 minutes on a machine with two cores, against CI's hard limit of 120 minutes. Before the amplifier and the tile are added, the target is 35 minutes on two idle cores, which leaves 25 minutes for them. Today CI takes 42 to 45 minutes, so the target is missed, and the row sevit:ci:budget of signoff/pending gives the best time and what remains.
 
 ## How a run uses the cores
 
@@ -15,19 +15,21 @@ Every pool of ngspice runs in sevit/, doc/ and tests/ takes its size from `sevit
 
 tests/sessions.py starts the tests marked `long` first, so that no worker is left with one of them at the end. A module whose fixture simulates for several tests has an xdist_group of its own, and the session fails when such a fixture runs in a second worker. The tests over a minute share their runs where the runs are the same. The 56 bench runs of tests/test_predictions_bench.py and the seven runs of tests/test_disturb_predictions.py are each one module fixture that every case of the module reads, and the two fits of tests/test_fit.py go side by side under the pool. The sizing searches of tests/test_size.py are Python and cannot be split, so they start first.
 
-## Runs at 32cc9f2
+## Runs at 32cc9f2 and ec07587
 
-Both runs were clean clones of commit 32cc9f2, with an empty HOME, a venv that did not exist yet and CI=true, started at the same time on 2026-12-26 with `taskset -c 0,1` and `taskset -c 2,3`. The other four cores ran the planted-fault checks of the issue for part of the time, so the machine was not idle. Both exited 0 with SIGNOFF OPEN. The times are the differences between the clock times that .ci/run prints.
+Each run was a clean clone, with an empty HOME, a venv that did not exist yet and CI=true, and the two runs of a commit were started at the same time on 2026-12-26 with `taskset -c 0,1` and `taskset -c 2,3`. During the runs of 32cc9f2 the other four cores ran the planted-fault checks of the issue for part of the time, so the machine was not idle. All four exited 0 with SIGNOFF OPEN. The times are the differences between the clock times that .ci/run prints.
 
-| step | run on cores 0 and 1 | run on cores 2 and 3 |
-|---|---|---|
-| install | 31 s | 31 s |
-| build | 2 s | 2 s |
-| fit | 287 s | 285 s |
-| extract | 2 s | 2 s |
-| test, 650 tests | 942 s | 935 s |
-| signoff | 1284 s (spec 686 s, faults 597 s) | 1268 s (spec 679 s, faults 589 s) |
-| total | 2548 s (42 min 28 s) | 2523 s (42 min 3 s) |
+| step | 32cc9f2, cores 0 and 1 | 32cc9f2, cores 2 and 3 | ec07587, cores 0 and 1 | ec07587, cores 2 and 3 |
+|---|---|---|---|---|
+| install | 31 s | 31 s | 29 s | 30 s |
+| build | 2 s | 2 s | 1 s | 2 s |
+| fit | 287 s | 285 s | 278 s | 276 s |
+| extract | 2 s | 2 s | 1 s | 2 s |
+| test | 942 s, 650 tests | 935 s, 650 tests | 966 s, 651 tests | 970 s, 651 tests |
+| signoff | 1284 s (spec 686 s, faults 597 s) | 1268 s (spec 679 s, faults 589 s) | 1392 s (spec 736 s, faults 655 s) | 1391 s (spec 730 s, faults 660 s) |
+| total | 2548 s (42 min 28 s) | 2523 s (42 min 3 s) | 2667 s (44 min 27 s) | 2671 s (44 min 31 s) |
+
+Between the two commits one test was added, the worker hook of the tests was made tryfirst, an unused import left sevit/jobs.py, and documents changed. Its two runs were started together at 09:46 on the same day, with the other cores nearly idle. The same tests then took 1906 and 1917 core-s against 1831, and the signoff runs took 8 % longer, so the machine itself ran slower in that hour.
 
 The same commit before this issue, c1901b6, took 49 min 13 s on two idle cores (fit 573 s, test 1189 s with 593 tests, signoff 1166 s). The fit step fell by half, because it sweeps 132 of 225 sizes. The test step fell from 19 min 49 s to 15 min 40 s with 57 more tests. The two workers were busy for 937 and 911 s, and the tests used 1831 core-s, so the step runs at the bound that two cores set. Signoff ran about two minutes longer than at c1901b6, on a machine that was not idle. Its code and benches did not change.
 
@@ -81,7 +83,7 @@ From the file times of the run folders, the disturb runs of the spec and the fau
 
 ## Planned growth
 
-The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench and 3 for the leakage bench. On today's 42 minutes that is 63 to 69 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
+The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench and 3 for the leakage bench. On today's 42 to 45 minutes that is 63 to 72 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
 
 | addition | estimate on 2 cores |
 |---|---|
@@ -89,7 +91,7 @@ The plan adds, on two cores, about 4 minutes for the offset bench and its fault,
 | DRC, LVS and extraction of sa and tile16 | 3 to 5 min |
 | tile bench at tt, ss and ff | 11 to 15 min |
 | leakage bench at tt, ss and ff | 3 min |
-| total with today's 42 min | 63 to 69 min |
+| total with today's 42 to 45 min | 63 to 72 min |
 
 ## Earlier runs
 
