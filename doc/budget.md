@@ -29,13 +29,13 @@ Each run was a clean clone, with an empty HOME, a venv that did not exist yet an
 | signoff | 1284 s (spec 686 s, faults 597 s) | 1268 s (spec 679 s, faults 589 s) | 1392 s (spec 736 s, faults 655 s) | 1391 s (spec 730 s, faults 660 s) |
 | total | 2548 s (42 min 28 s) | 2523 s (42 min 3 s) | 2667 s (44 min 27 s) | 2671 s (44 min 31 s) |
 
-Between the two commits one test was added, the worker hook of the tests was made tryfirst, an unused import left sevit/jobs.py, and documents changed. Its two runs were started together at 09:46 on the same day, with the other cores nearly idle. The same tests then took 1906 and 1917 core-s against 1831, and the signoff runs took 8 % longer, so the machine itself ran slower in that hour.
+Between the two commits one test was added, the worker hook of the tests was made tryfirst, an unused import left sevit/jobs.py, and documents changed. The two runs of ec07587 were started together at 09:46 on the same day, with the other cores nearly idle. The same tests then took 1906 and 1917 core-s against 1831, and the signoff runs took 8 % longer, which points to a slower machine in that hour rather than to the change.
 
-The same commit before this issue, c1901b6, took 49 min 13 s on two idle cores (fit 573 s, test 1189 s with 593 tests, signoff 1166 s). The fit step fell by half, because it sweeps 132 of 225 sizes. The test step fell from 19 min 49 s to 15 min 40 s with 57 more tests. The two workers were busy for 937 and 911 s, and the tests used 1831 core-s, so the step runs at the bound that two cores set. Signoff ran about two minutes longer than at c1901b6, on a machine that was not idle. Its code and benches did not change.
+The commit before this issue, c1901b6, took 49 min 13 s on two idle cores (fit 573 s, test 1189 s with 593 tests, signoff 1166 s). The fit step fell by half, because it sweeps 132 of 225 sizes. The test step fell from 19 min 49 s to 15 min 40 s with 57 more tests. The two workers were busy for 937 and 911 s, and the tests used 1831 core-s, so the step runs at the bound that two cores set. Signoff ran about two minutes longer than at c1901b6, on a machine that was not idle. Its code and benches did not change.
 
 ## Token pool against a split by worker
 
-Two `make test` runs of the same tree, one with the token pool and one in which each worker took its share of the cores and no pool, ran at the same time on cores 2 and 3 and on cores 4 and 5. The pool took 940.7 s and the split 932.1 s, each with about 1850 core-s, and the workers were busy within 3 s of each other. On two cores both reach the bound, so the difference is noise. We keep the pool, because one worker's pool can then use every core while the other worker runs Python, and the `sevit fit` subprocesses of a test wait on it too. In the split run six tests of tests/test_jobs.py failed, because they expect the pool.
+Two `make test` runs of the tree just before commit 32cc9f2, one with the token pool and one in which each worker took its share of the cores and no pool, ran at the same time on cores 2 and 3 and on cores 4 and 5. The pool took 940.7 s and the split 932.1 s, each with about 1850 core-s, and the workers were busy within 3 s of each other. On two cores both reach the bound, so the difference is noise. We keep the pool, because one worker's pool can then use every core while the other worker runs Python, and the `sevit fit` subprocesses of a test wait on it too. In the split run six tests of tests/test_jobs.py failed, because they expect the pool.
 
 ## The longest tests
 
