@@ -177,7 +177,7 @@ def test_the_tables_hold_every_size_that_the_spec_and_the_case_list_read():
 
 
 def test_the_spec_reads_its_menus_the_footer_fingers_and_the_precharge():
-    """Today's spec by hand: PU takes all 75 pfet sizes, PD and PG share 33 nfet sizes, RA and RD
+    """Today's spec, counted from its menus: PU takes all 75 pfet sizes, PD and PG share 33 nfet sizes, RA and RD
     take 10 lvt sizes, and FOOT's widths 0.42 to 1.68 um split into fingers of 0.42, 0.84 and 1.68 um
     (1.26 only into three of 0.42), at 5 lengths."""
     found = size.table_sizes(size.load())

@@ -110,18 +110,23 @@ def test_a_token_of_a_killed_process_comes_back(tmp_path, monkeypatch):
         assert held == pool / "slot0"
 
 
+def token_state(slot):
+    """Whether another holder has the token of a slot, tried without waiting."""
+    with open(slot, "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return "held"
+    return "free"
+
+
 def test_ngspice_holds_a_token_for_its_run(tmp_path, monkeypatch):
     pool = jobs.make_pool(tmp_path / "tokens", 1)
     monkeypatch.setenv(jobs.POOL, str(pool))
     seen = []
 
     def run(*args, **settings):
-        with open(pool / "slot0", "a") as handle:
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                seen.append("free")
-            except BlockingIOError:
-                seen.append("held")
+        seen.append(token_state(pool / "slot0"))
         return subprocess.CompletedProcess(args, 0, "figure = 1.5\n", "")
 
     monkeypatch.setattr(ngspice.subprocess, "run", run)
@@ -198,12 +203,7 @@ def test_an_extraction_holds_a_token_for_its_run(tmp_path, monkeypatch):
     seen = []
 
     def run(command, cwd, **settings):
-        with open(pool / "slot0", "a") as handle:
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                seen.append("free")
-            except BlockingIOError:
-                seen.append("held")
+        seen.append(token_state(pool / "slot0"))
         for name in extraction.CELLS:
             path = Path(cwd) / "build/extracted" / f"{name}.spice"
             path.parent.mkdir(parents=True, exist_ok=True)
