@@ -9,10 +9,11 @@ from sevit import cell, predictions
 from sevit.extraction import ExtractionError, extract, made
 from sevit.layout.footer import sizes as footer_sizes
 
-# its module fixture simulates, so xdist keeps the module in one worker
+# its module fixture extracts, so xdist keeps the module in one worker
 pytestmark = pytest.mark.xdist_group("extraction")
 
 ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ("gds/cell8t", "netlist/cell8t", "gds/footer", "netlist/footer")  # of the extraction that tests read
 NETLIST = ROOT / "build/netlist/cell8t.spice"
 FOOTER = ROOT / "build/netlist/footer.spice"
 
@@ -104,19 +105,18 @@ def made_tree(root, older=()):
 
 
 def test_an_extraction_newer_than_its_sources_is_read(tmp_path):
-    paths = made(made_tree(tmp_path, older=("gds/cell8t", "netlist/cell8t", "gds/footer", "netlist/footer")))
+    paths = made(made_tree(tmp_path, older=SOURCES))
     assert paths == {name: tmp_path / "build/extracted" / f"{name}.spice" for name in ("cell8t", "footer")}
 
 
-@pytest.mark.parametrize("newer", ["gds/cell8t", "netlist/cell8t", "gds/footer", "netlist/footer"])
+@pytest.mark.parametrize("newer", SOURCES)
 def test_a_source_newer_than_the_extraction_fails(tmp_path, newer):
-    sources = {"gds/cell8t", "netlist/cell8t", "gds/footer", "netlist/footer"}
     with pytest.raises(ExtractionError, match=f"is older than .*{newer}"):
-        made(made_tree(tmp_path, older=tuple(sources - {newer})))
+        made(made_tree(tmp_path, older=tuple(source for source in SOURCES if source != newer)))
 
 
 def test_a_missing_extraction_fails(tmp_path):
-    made_tree(tmp_path, older=("gds/cell8t", "netlist/cell8t", "gds/footer", "netlist/footer"))
+    made_tree(tmp_path, older=SOURCES)
     (tmp_path / "build/extracted/footer.spice").unlink()
     with pytest.raises(ExtractionError, match="run `make extracted` first"):
         made(tmp_path)
