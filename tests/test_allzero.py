@@ -163,6 +163,32 @@ def test_weak_cell_with_a_garbled_line(garbled, error):
         benches.weak_cell("\n".join(lines), 0.04)
 
 
+@pytest.mark.parametrize("spaced", ["W= 0.42", "W =0.42", "W = 0.42"])
+def test_a_parameter_written_with_spaces_is_one_word(spaced):
+    line = f"XRA RBL RWL RX VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 {spaced} nf=1"
+    assert benches._words(line)[-3:] == ["L=0.15", "W=0.42", "nf=1"]
+
+
+def test_a_braced_expression_with_a_brace_and_a_space_is_one_word():
+    line = "xpre RBL PRE VDD VDD sky130_fd_pr__pfet_01v8 L={lpre} W={ {wpre} * 2} nf=1"
+    assert benches._words(line)[-3:] == ["L={lpre}", "W={ {wpre} * 2}", "nf=1"]
+
+
+def test_weak_cell_of_a_netlist_with_spaced_parameters():
+    """RA and RD written with W = 0.42 and L= 0.15 are still found and rewired."""
+    lines = []
+    for line in NETLIST.read_text().splitlines():
+        if line.startswith(("XRA ", "XRD ")):
+            line = line.replace(" W=", " W = ").replace(" L=", " L= ")
+        lines.append(line)
+    text = "\n".join(lines)
+    assert text.count(" W = ") >= 2
+    changed = changed_lines(text, benches.weak_cell(text, 0.04))
+    assert [line.split()[:5] for line in changed] == [
+        ["XRA", "RBL", "weak_access_gate", "RX", "VSS"], ["XRD", "RX", "weak_driver_gate", "VVSS", "VSS"],
+        ["vweak_access", "RWL", "weak_access_gate", "0.04"], ["vweak_driver", "QB", "weak_driver_gate", "0.04"]]
+
+
 # FAILURES
 def test_a_swing_never_reached_fails(tmp_path):
     with pytest.raises(SimulationError, match="failed!"):

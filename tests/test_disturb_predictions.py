@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sevit import benches, cell, disturb, jobs, predictions
+from sevit import benches, cell, disturb, jobs, predictions, size
 from sevit.layout import footer
 
 # its module fixture simulates, so xdist keeps the module in one worker
@@ -35,9 +35,17 @@ ALLZERO_FIGURES = {"allzero_nominal": ("nominal_mv", "mV"), "allzero_weak": ("we
 APART_MV = 20
 ABSOLUTE = {"vvss"}
 
+# The all-0 read as the sizer judges it: the corner, shift, swing, time and bit-line load of
+# spec/cell8t.toml, with the spec's wiring in the equations, as size.Equations and size.simulate run it.
+SIZER = size.load()
+SIZER_ALLZERO = {"corner": SIZER.allzero["corner"], "shift": SIZER.allzero["shift_mv"] / 1000,
+                 "swing": SIZER.allzero["swing_mv"] / 1000, "sense": SIZER.allzero["time_ns"] * 1e-9,
+                 "load": size.allzero_load(SIZER)}
+
 CASES = ([predictions.Case("row", function, corner)
           for function in ("excursion", "dip", "lift", "read_dip", "read_lift", "vvss") for corner in CORNERS]
-         + [predictions.Case("row", function, corner) for function in ALLZERO_FIGURES for corner in ALLZERO])
+         + [predictions.Case("row", function, corner) for function in ALLZERO_FIGURES for corner in ALLZERO]
+         + [predictions.Case("row", f"sizer_{function}", SIZER_ALLZERO["corner"]) for function in ALLZERO_FIGURES])
 
 # DECK
 # At the bench's 100 ps step ngspice reads the dip of QB up to 3 mV (a tenth) short, because the
@@ -164,13 +172,17 @@ def runs(extracted, tmp_path_factory):
     cell_netlist, footer_netlist = extracted["cell8t"], extracted["footer"]
 
     # The benches run side by side while the model works the corners out here.
-    with ThreadPoolExecutor(max_workers=jobs.count(None, len(CORNERS) + len(ALLZERO))) as pool:
+    with ThreadPoolExecutor(max_workers=jobs.count(None, len(CORNERS) + len(ALLZERO) + 1)) as pool:
         decks = {corner: pool.submit(benches.run_deck, deck, corner, cell_netlist, folder / "disturb" / corner,
                                      printed(), others=(footer_netlist,))
                  for corner in CORNERS}
         reads = {corner: pool.submit(benches.run_allzero, corner, cell_netlist, footer_netlist,
                                      folder / "allzero" / corner, settings["shift"], swing=settings["swing"])
                  for corner, settings in ALLZERO.items()}
+        judged = SIZER_ALLZERO
+        sizer_read = pool.submit(benches.run_allzero, judged["corner"], cell_netlist, footer_netlist,
+                                 folder / "allzero_sizer", judged["shift"], cbl=judged["load"], swing=judged["swing"],
+                                 tsense=judged["sense"])
         found = {}
         for corner in CORNERS:
             row = row_at(corner, extracted, **bench_load(DECK))
@@ -179,10 +191,15 @@ def runs(extracted, tmp_path_factory):
                 row = row_at(corner, extracted, **bench_load(ROOT / benches.ALLZERO.deck))
                 found[corner]["allzero_model"] = row.all_zero(ALLZERO[corner]["shift"], ALLZERO[corner]["swing"],
                                                               SENSE)
+        drawn = footer.sizes(benches.FOOTER)
+        row = size.Equations(SIZER).row(judged["corner"], cell.schematic_sizes(),
+                                        disturb.footer_sizes(drawn["FOOT"], drawn["PARK"]), judged["load"])
+        found[judged["corner"]]["sizer_allzero_model"] = row.all_zero(judged["shift"], judged["swing"], judged["sense"])
         for corner in CORNERS:
             found[corner]["bench"] = per_word(decks[corner].result())
             if corner in ALLZERO:
                 found[corner]["allzero_bench"] = reads[corner].result()
+        found[judged["corner"]]["sizer_allzero_bench"] = sizer_read.result()
     return found
 
 
@@ -204,9 +221,10 @@ def worst_read(case, pairs):
 
 
 def compare(case, found):
-    if case.function.startswith("allzero"):
-        figure, unit = ALLZERO_FIGURES[case.function]
-        return comparison(case, found["allzero_model"][figure], found["allzero_bench"][figure], unit), ""
+    for prefix in ("allzero", "sizer_allzero"):
+        if case.function.startswith(prefix):
+            figure, unit = ALLZERO_FIGURES[case.function.removeprefix("sizer_")]
+            return comparison(case, found[f"{prefix}_model"][figure], found[f"{prefix}_bench"][figure], unit), ""
 
     vdd = 1000 * found["vdd"]
     sides = ({word: found["model"][disturb.WORDS[word]] for word in WATCHED}, found["bench"])

@@ -62,7 +62,11 @@ def test_wider_pull_ups_extract_in_a_taller_cell(tmp_path, today):
     pull_ups = [device for device in devices(paths["cell8t"]) if device[0] == "sky130_fd_pr__pfet_01v8"]
     assert pull_ups == [("sky130_fd_pr__pfet_01v8", 1.68, 0.18)] * 2
     start = today["cell8t"].parents[2]
-    assert height(tmp_path / "sized/build/gds/cell8t.gds") > height(start / "build/gds/cell8t.gds")
+    taller = height(tmp_path / "sized/build/gds/cell8t.gds") - height(start / "build/gds/cell8t.gds")
+    assert taller > 0
+    # the footer is drawn at the height of the round's cell, not of the project's
+    assert height(tmp_path / "sized/build/gds/footer.gds") - height(start / "build/gds/footer.gds") == pytest.approx(
+        taller, abs=1e-6)
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -101,6 +101,16 @@ def test_missing_device_or_netlist_fails(tmp_path):
         footer.build(tmp_path / "absent.spice", tmp_path / "footer.gds", CELL_NETLIST)
 
 
+@pytest.mark.parametrize("name", footer.DEVICES)
+def test_a_device_of_no_fingers_fails(name, tmp_path):
+    none = tmp_path / "none.spice"
+    none.write_text(resized(name, nf=0))
+    with pytest.raises(netlist.NetlistError, match=f"{name} has nf 0"):
+        footer.sizes(none)
+    with pytest.raises(netlist.NetlistError, match=f"{name} has nf 0"):
+        footer.build(none, tmp_path / "footer.gds", CELL_NETLIST)
+
+
 # ROW FIT
 def test_footer_continues_the_row_tracks(row, tmp_path):
     gds = footer.build(NETLIST, tmp_path / "footer.gds", CELL_NETLIST)

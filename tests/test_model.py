@@ -99,9 +99,9 @@ def test_channel_current_swaps_drain_and_source(table):
 
 def test_capacitances_are_read(table, arrays):
     assert table.gate_capacitance("nfet_01v8", 0.42, 0.15, arrays["gate"][10], 0.0) == pytest.approx(
-        arrays["gate_capacitance"][0, 10, 0], rel=1e-6)
+        arrays["gate_capacitance"][0, 10, 0], rel=1e-6, abs=0)
     assert table.drain_capacitance("pfet_01v8", 0.42, 0.25, arrays["drain"][5]) == pytest.approx(
-        arrays["drain_capacitance"][1, 5], rel=1e-6)
+        arrays["drain_capacitance"][1, 5], rel=1e-6, abs=0)
 
 
 # REFUSALS

@@ -4,9 +4,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from sevit import cell, disturb, size
+from sevit import benches, cell, disturb, predictions, size
 from sevit.layout import cell8t, footer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -437,26 +438,29 @@ def test_size_without_a_spec_fails_and_writes_nothing(tmp_path):
 
 # THE CALL
 
-def stubbed(monkeypatch, spec, margins=(300.0,), read_ua=17.0):
-    """size_cell with the equations, the search, the benches and the write-back stubbed.
+def stubbed(monkeypatch, spec, margins=(300.0,), read_ua=17.0, devices=None):
+    """size_cell with the equations, the search, the extraction, the benches and the write-back
+    stubbed. The chosen footer is today's where devices is None.
 
-    Returns the trial that every round chooses and the specs searched and write-backs made.
+    Returns the trial that every round chooses and the specs searched, netlists extracted and
+    write-backs made.
     """
     keys = [(row.name, corner) for row in spec.rows for corner in row.corners] + [("read_current", spec.read["corner"])]
-    drawn = footer.sizes(ROOT / "build/netlist/footer.spice")
-    devices = disturb.footer_sizes(drawn["FOOT"], drawn["PARK"])
+    if devices is None:
+        drawn = footer.sizes(ROOT / "build/netlist/footer.spice")
+        devices = disturb.footer_sizes(drawn["FOOT"], drawn["PARK"])
     chosen = size.Trial(cell.schematic_sizes(), 13.0, 0.7, dict.fromkeys(keys, 1.0), dict.fromkeys(keys, 1.0), True,
                         devices)
     results = confirmation(spec, margins)
     results[size.Run("read_current", spec.read["corner"], None)] = {"iread_ua": read_ua}
-    calls = {"search": [], "write_back": []}
+    calls = {"search": [], "extract": [], "write_back": []}
     monkeypatch.setattr(size, "trial_of", lambda *args, **kwargs: chosen)
     monkeypatch.setattr(size, "full", lambda *args, **kwargs: chosen)
     monkeypatch.setattr(size, "search", lambda searched, *args, **kwargs:
                         calls["search"].append(searched) or (chosen, [chosen]))
     monkeypatch.setattr(size, "simulate", lambda *args, **kwargs: results)
-    monkeypatch.setattr(size.extraction, "extract", lambda folder, *args: {"cell8t": folder / "cell8t.spice",
-                                                                          "footer": folder / "footer.spice"})
+    monkeypatch.setattr(size.extraction, "extract", lambda folder, *args: calls["extract"].append((folder, *args))
+                        or {"cell8t": folder / "cell8t.spice", "footer": folder / "footer.spice"})
     monkeypatch.setattr(size, "write_back", lambda *args, **kwargs: calls["write_back"].append(args))
     return chosen, calls
 
@@ -488,6 +492,18 @@ def test_a_row_short_in_every_round_fails_after_the_third_and_writes_nothing(mon
     assert [growth["round"] for growth in grown] == [1, 2]
 
 
+def test_a_round_extracts_the_cell_and_footer_that_it_sized(monkeypatch, tmp_path, spec):
+    devices = disturb.footer_sizes((1.26, 0.25, 3), (2.94, 0.18, 7))
+    chosen, calls = stubbed(monkeypatch, spec, devices=devices)
+    run_size_cell(tmp_path, [])
+    folder = tmp_path / "size/round1"
+    [(extracted, cell_netlist, footer_netlist)] = calls["extract"]
+    assert (extracted, cell_netlist, footer_netlist) == (folder / "extracted", folder / "cell8t.spice",
+                                                         folder / "footer.spice")
+    assert cell.schematic_sizes(cell_netlist) == chosen.sizes
+    assert footer.sizes(footer_netlist) == {name: (device.w, device.l, device.nf) for name, device in devices.items()}
+
+
 @pytest.mark.parametrize("read_ua", [17.0, 1.954])
 def test_a_read_current_over_the_floor_writes_back(monkeypatch, tmp_path, spec, read_ua):
     assert size.read_floor(spec.read) == pytest.approx(1.944)
@@ -512,13 +528,27 @@ def test_the_all_zero_load_is_the_other_rows_and_the_periphery(spec):
     assert 1e15 * size.allzero_load(spec) == pytest.approx(18.35, rel=1e-9)
 
 
-def test_the_area_is_the_cell_and_a_sixteenth_of_its_footer(spec):
+def boundary_area(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().bbox_per_layer(layout.layer(235, 4))
+    return box.width() * box.height() * layout.dbu**2
+
+
+def test_the_area_is_the_cell_and_a_sixteenth_of_its_footer(tmp_path, spec):
+    """Against the boundaries that the two generators draw from the resized netlists."""
     sizes = size.device_sizes(spec.start)
     choice = {name: spec.start[name] for name in size.FOOTER_GROUPS}
-    devices, footer_area = size.footer_sizes(choice, sizes, spec)
-    width, height = cell8t.footprint({name: (found.w, found.l) for name, found in sizes.items()})
     trial = size.trial_of(sizes, size.Equations(spec), best=size.Trial({}, 0.0, 0.0, {}, {}, True), choice=choice)
-    assert trial.area == pytest.approx(width * height + footer_area / 16)
+    devices = trial.footer
+    assert {name: (device.w, device.l) for name, device in devices.items()} == choice
+
+    cell_netlist, footer_netlist = tmp_path / "cell8t.spice", tmp_path / "footer.spice"
+    cell_netlist.write_text(predictions.resized(benches.NETLIST.read_text(), sizes))
+    footer_netlist.write_text(size.resized_footer(benches.FOOTER.read_text(), devices))
+    drawn_cell = cell8t.build(cell_netlist, tmp_path / "cell8t.gds")
+    drawn_footer = footer.build(footer_netlist, tmp_path / "footer.gds", cell_netlist)
+    assert trial.area == pytest.approx(boundary_area(drawn_cell) + boundary_area(drawn_footer) / 16, abs=1e-6)
     assert trial.gate_area == pytest.approx(size.gate_area(sizes) + sum(d.w * d.l for d in devices.values()) / 16)
 
 
@@ -539,3 +569,29 @@ def test_the_local_pass_moves_every_size_one_step_each_way(spec):
                     assert (group, axis, step) in changed, (group, axis, step)
     assert moves[0] != moves[-1] and all(sum(moved[group] != choice[group] for group in choice) <= 2
                                           for moved in moves)
+
+
+def test_the_local_pass_walks_on_until_no_neighbour_ranks_better(monkeypatch, spec):
+    """The search of the start alone, under equations that clear every choice no more than one menu
+    step under the start, moves more than one size down, and leaves no better neighbour that clears."""
+    def steps(choice):
+        """Least number of menu steps that a size of the choice stands above the floor."""
+        return min(size.menu_of(spec, group)[axis].index(choice[group][axis])
+                   - max(0, size.menu_of(spec, group)[axis].index(spec.start[group][axis]) - 1)
+                   for group in size.GROUPS + size.FOOTER_GROUPS for axis in (0, 1))
+
+    def evaluate(equations, sizes, stop_early=True, footer=None):
+        choice = size.choice_of(size.Trial(sizes, 0.0, 0.0, {}, {}, True, footer))
+        found = steps(choice)
+        return {("hold_snm", "tt"): (float(found), float(found))}, found >= 0
+
+    monkeypatch.setattr(size.Equations, "evaluate", evaluate)
+    chosen, _ = size.search(spec, trials=1)
+    walked = size.choice_of(chosen)
+    moved = [(group, axis) for group in walked for axis in (0, 1) if walked[group][axis] != spec.start[group][axis]]
+    assert len(moved) > 1, moved
+
+    equations = size.Equations(spec)
+    for choice in size.neighbours(spec, walked):
+        neighbour = size.trial_of(size.device_sizes(choice), equations, choice=choice)
+        assert not (neighbour.feasible and size.rank(neighbour) < size.rank(chosen)), choice

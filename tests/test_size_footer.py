@@ -125,12 +125,23 @@ def predicted(monkeypatch, excursion=20.0, weak=300.0, short=0.0):
     """
     monkeypatch.setattr(size.Equations, "FUNCTIONS",
                         {name: (lambda where, figures=figures: figures) for name, figures in PASSING.items()})
-    monkeypatch.setattr(disturb.Row, "disturb",
-                        lambda row, reads=None: ({"excursion_mv": excursion, "vvss_last_v": row.vdd - short / 1000},
-                                                 {}))
+    monkeypatch.setattr(disturb.Row, "disturb", lambda row, reads=None: (row_figures(row, excursion, short), {}))
     asked = []
     monkeypatch.setattr(disturb.Row, "all_zero", lambda row, *args: asked.append(args) or {"weak_mv": weak})
     return asked
+
+
+def row_figures(row, excursion, short):
+    """Every figure of Row.disturb, with the excursion and VVSS short of VDD before the last read
+    given in mV, and VVSS at VDD before the first read."""
+    words = {f"word{word}_mv": excursion for word in disturb.WORDS}
+    return words | {"excursion_mv": excursion, "dip_mv": excursion, "lift_mv": excursion / 2, "worst_word": 1,
+                    "vvss_first_v": row.vdd, "vvss_last_v": row.vdd - short / 1000}
+
+
+def test_the_stub_of_the_row_gives_every_figure_of_the_row(spec):
+    row = size.Equations(spec).row(spec.park["corner"], cell.schematic_sizes(), today())
+    assert set(row_figures(row, 20.0, 0.0)) == set(row.disturb(reads=2)[0])
 
 
 def start_trial(spec):
@@ -201,6 +212,25 @@ def test_a_footer_device_takes_the_fewest_fingers_drawn(spec, width):
 
     assert len(drawn) > 1, drawn
     assert devices["FOOT"] == disturb.Device("nfet_01v8_lvt", width, 0.15, drawn[0])
+    assert area > 0
+
+
+def test_a_footer_width_splits_into_as_many_as_twelve_fingers():
+    # 12 fingers is the most that a footer device is split into
+    assert size.finger_counts(12 * 0.42, [0.42]) == [12]
+    assert size.finger_counts(13 * 0.42, [0.42]) == []
+    assert size.finger_counts(1.68, [0.42, 0.84, 1.68]) == [1, 2, 4]
+
+
+def test_the_widest_park_takes_eight_fingers_beside_the_smallest_cell(spec):
+    """3.36 um splits into 2, 4 or 8 fingers of the menu (1.68, 0.84 and 0.42 um), and of the three
+    only the 0.42 um finger fits the psdm band of the smallest cell."""
+    smallest = {group: (spec.menu[group][0][0], spec.menu[group][1][0]) for group in size.GROUPS}
+    sizes = size.device_sizes(smallest)
+    choice = {"FOOT": (0.42, 0.15), "PARK": (3.36, 0.15)}
+    assert 8 in size.finger_counts(3.36, spec.footer_menu["PARK"][2])
+    devices, area = size.footer_sizes(choice, sizes, spec)
+    assert devices["PARK"] == disturb.Device("pfet_01v8", 3.36, 0.15, 8)
     assert area > 0
 
 

@@ -17,6 +17,8 @@ To type `sevit` as a command, put the tree's bin/ folder on PATH, for example wi
 
 `make test` first makes the fit tables and the extraction of cell8t and the footer under build/extracted, which the tests read and never write. pytest then runs with pytest-xdist, one worker for each core that the process may use. All the ngspice runs of a test session, those of subprocesses included, share one pool of as many tokens as there are such cores, so that no more runs go at once than there are cores. A module whose fixture simulates for several tests is kept in one worker, and a check fails the session when such a fixture runs in a second worker. Each pool of ngspice runs in sevit takes its size from the same count, or from `--jobs`. doc/budget.md gives the times of CI.
 
+`python tests/plant_bugs.py` plants each deliberate bug of tests/cases/planted in a copy of the tree, one at a time, runs the tests of the changed module there, and prints the bugs that no test catches. It runs outside CI, after `make all fit extracted`.
+
 ## Tools
 
 | tool | used for |
@@ -61,4 +63,4 @@ Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the 
 | benches/ | ngspice benches |
 | signoff/ | configuration, the specification's limits (a copy) and the pending list |
 | doc/ | datasheet, device tables, design review table, CI budget |
-| tests/ | pytest, with cases/ and faults/ |
+| tests/ | pytest, with cases/ and faults/, and the planted-bug check plant_bugs.py |
