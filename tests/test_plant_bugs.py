@@ -58,6 +58,20 @@ def test_a_patch_that_does_not_apply_fails_and_leaves_the_module(tmp_path):
     assert (copy / "sevit/size.py").read_bytes() == (ROOT / "sevit/size.py").read_bytes()
 
 
+def test_a_planted_bug_runs_the_module_tests_and_is_taken_out_again(tmp_path, monkeypatch):
+    copy = tmp_path / "tree"
+    (copy / "sevit").mkdir(parents=True)
+    (copy / "tests").mkdir()
+    shutil.copyfile(ROOT / "sevit/size.py", copy / "sevit/size.py")
+    (copy / "tests/test_case.py").write_text("from pathlib import Path\n\n\ndef test_unplanted():\n"
+                                             "    assert 'import difflab' not in Path('sevit/size.py').read_text()\n")
+    monkeypatch.setitem(plant_bugs.TESTS, "sevit/size.py", ("tests/test_case.py",))
+    bug = written(tmp_path, "Deliberate test bug: a misspelt import.\n\n" + BODY)
+    assert plant_bugs.plant(copy, bug, "sevit/size.py", 1) == ("tests/test_case.py",
+                                                              ["tests/test_case.py::test_unplanted"])
+    assert (copy / "sevit/size.py").read_bytes() == (ROOT / "sevit/size.py").read_bytes()
+
+
 # THE TEST RUNS IN THE COPY
 
 def tree(tmp_path, text):
