@@ -120,8 +120,8 @@ def all_zero(monkeypatch, corner="ss", shift=0.04, swing=0.1, sense=3e-9):
         trace = []
         for t in np.arange(0, 10e-9, 5e-12):
             after = max(0.0, t - half) * 1e9
-            trace.append((t, {"rbl": np.array([sample.vdd - 0.3 * after]), "rbl_weak": np.array([sample.vdd - 0.2 * after]),
-                              "v": np.array([0.05 * after])}))
+            lines = {"rbl": sample.vdd - 0.3 * after, "rbl_weak": sample.vdd - 0.2 * after, "v": 0.05 * after}
+            trace.append((t, {name: np.array([level]) for name, level in lines.items()}))
         return trace, None, None
 
     monkeypatch.setattr(sample, "_run", run)

@@ -40,7 +40,8 @@ BODY = """--- a/sevit/size.py
 @pytest.mark.parametrize("text, message", [
     (BODY, "does not start with 'Deliberate test bug'"),
     ("Deliberate test bug: no diff.\n", "changes no file"),
-    ("Deliberate test bug: two files.\n\n" + BODY + BODY.replace("size.py", "disturb.py"), "changes ['sevit/disturb.py'"),
+    ("Deliberate test bug: two files.\n\n" + BODY + BODY.replace("size.py", "disturb.py"),
+     "changes ['sevit/disturb.py'"),
     ("Deliberate test bug: untested module.\n\n" + BODY.replace("size.py", "cell.py"), "changes ['sevit/cell.py']"),
 ])
 def test_a_patch_that_is_not_a_planted_bug_fails(tmp_path, text, message):

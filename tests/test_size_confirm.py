@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from sevit import benches, cell, extraction, predictions, size
+from sevit import benches, cell, disturb, extraction, predictions, size
 from sevit.layout import footer
 
 # its module fixture extracts and simulates, so xdist keeps the module in one worker
@@ -16,16 +16,18 @@ CHOICE = {"FOOT": (0.84, 0.15), "PARK": (2.52, 0.15)}
 
 
 def spied(monkeypatch, owner, name, calls):
-    """owner.name run as it is, each call's arguments (defaults filled in) and result kept in calls."""
+    """owner.name run as it is, each call's arguments (defaults filled in) and result kept in calls.
+    A call that raises keeps None as its result."""
     real = getattr(owner, name)
     signature = inspect.signature(real)
 
     def spy(*args, **kwargs):
         bound = signature.bind(*args, **kwargs)
         bound.apply_defaults()
-        found = real(*args, **kwargs)
-        calls.append((bound.arguments, found))
-        return found
+        entry = [bound.arguments, None]
+        calls.append(entry)
+        entry[1] = real(*args, **kwargs)
+        return entry[1]
 
     monkeypatch.setattr(owner, name, spy)
 
@@ -54,12 +56,12 @@ def round_one(tmp_path_factory):
         spied(monkeypatch, benches, "run_allzero", calls["run_allzero"])
         spied(monkeypatch, size, "simulate", calls["simulate"])
         lines = []
-        # A round that misses is kept, so that each test below still reads what the round ran
+        # A round that misses or fails is kept, so that each test below still reads what the round ran
         try:
             size.size_cell(out=folder / "size", echo=lines.append)
             failure = None
-        except size.SizeError as error:
-            failure = str(error)
+        except Exception as error:
+            failure = f"{type(error).__name__}: {error}"
     return {"spec": spec, "chosen": chosen, "calls": calls, "writes": writes, "lines": lines, "failure": failure,
             "round": folder / "size/round1"}
 
@@ -70,7 +72,8 @@ def deck_calls(found, deck):
 
 def test_the_round_extracts_its_own_sized_cell_and_footer(round_one):
     chosen, folder = round_one["chosen"], round_one["round"]
-    assert chosen.footer["PARK"].nf == 3 and chosen.footer != size.disturb.footer_sizes(*footer.sizes(benches.FOOTER).values())
+    drawn = disturb.footer_sizes(*footer.sizes(benches.FOOTER).values())
+    assert chosen.footer["PARK"].nf == 3 and chosen.footer != drawn
     [(arguments, extracted)] = round_one["calls"]["extract"]
     assert Path(arguments["folder"]) == folder / "extracted"
     assert Path(arguments["cell_netlist"]) == folder / "cell8t.spice"
@@ -84,8 +87,7 @@ def test_the_round_extracts_its_own_sized_cell_and_footer(round_one):
 
 
 def test_the_disturb_bench_runs_on_the_extracted_cell_and_footer(round_one):
-    [(arguments, _)] = round_one["calls"]["extract"]
-    extracted = round_one["calls"]["extract"][0][1]
+    [(_, extracted)] = round_one["calls"]["extract"]
     [(asked, _)] = deck_calls(round_one, ROOT / benches.BENCHES["disturb"].deck)
     assert asked["corner"] == round_one["spec"].park["corner"] and asked["seed"] is None
     assert Path(asked["netlist"]) == extracted["cell8t"]

@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with two cores, against CI's hard limit of 120 minutes. Before the amplifier and the tile are added, the target is 35 minutes on two idle cores, which leaves 25 minutes for them. Today CI takes 42 to 45 minutes, so the target is missed, and the row sevit:ci:budget of signoff/pending gives the best time and what remains.
+CI must end within 60 minutes on a machine with two cores, against CI's hard limit of 120 minutes. Before the amplifier and the tile are added, the target is 35 minutes on two idle cores, which leaves 25 minutes for them. Today CI takes 45 minutes, so the target is missed, and the row sevit:ci:budget of signoff/pending gives the best time and what remains.
 
 ## How a run uses the cores
 
@@ -14,6 +14,22 @@ Every pool of ngspice runs in sevit/, doc/ and tests/ takes its size from `sevit
 | signoff | `signoff run signoff/sram8t.toml`, whole | signoff's own job count, which follows the usable cores |
 
 tests/sessions.py starts the tests marked `long` first, so that no worker is left with one of them at the end. A module whose fixture simulates for several tests has an xdist_group of its own, and the session fails when such a fixture runs in a second worker. The tests over a minute share their runs where the runs are the same. The 56 bench runs of tests/test_predictions_bench.py and the seven runs of tests/test_disturb_predictions.py are each one module fixture that every case of the module reads, and the two fits of tests/test_fit.py go side by side under the pool. The sizing searches of tests/test_size.py are Python and cannot be split, so they start first.
+
+## Runs at 21dd483
+
+Commit 21dd483 added the tests that catch fourteen bugs planted in the disturb row, the footer sizing and the sizing confirmation. Two clean-clone runs were started together on 2026-12-26 at 13:48 with `taskset -c 0,1` and `taskset -c 2,3`, with an empty HOME, a new venv and CI=true, while `python tests/plant_bugs.py --jobs 4` ran on cores 4 to 7. Both exited 0 with SIGNOFF OPEN.
+
+| step | cores 0 and 1 | cores 2 and 3 |
+|---|---|---|
+| install | 30 s | 32 s |
+| build | 2 s | 2 s |
+| fit | 277 s | 277 s |
+| extract | 2 s | 1 s |
+| test | 1046 s, 718 tests | 1070 s, 718 tests |
+| signoff | 1341 s (spec 702 s, faults 638 s) | 1333 s (spec 696 s, faults 636 s) |
+| total | 2698 s (44 min 58 s) | 2715 s (45 min 15 s) |
+
+The new tests take about 125 core-s of the run on cores 0 and 1. tests/test_size_confirm.py is one round of `sevit size cell` run for real between a stubbed search and write-back, and takes 111 core-s and 120 s of one worker, most of it the disturb bench at sf. The all-0 read at the sizer's conditions adds one run of about 3 s to the fixture of tests/test_disturb_predictions.py, and the 43 other new tests take 6 s together. The whole session took 2069 core-s against 1906 to 1917 at ec07587, and signoff ran as long as at ec07587 with the same benches, so the rest of the difference is the load of the planted-bug run on the other cores. On two idle cores the issue should add about 1 minute to the test step.
 
 ## Runs at 32cc9f2 and ec07587
 
@@ -39,33 +55,33 @@ Two `make test` runs of the tree just before commit 32cc9f2, one with the token 
 
 ## The longest tests
 
-The run on cores 0 and 1 above, read from the clone's build/test-times. Wall time includes the wait for a token, and core time counts the test's process and every ngspice run that it waited for. The first case of a module with a heavy fixture carries the fixture's setup.
+The run of 21dd483 on cores 0 and 1, read from the clone's build/test-times. Wall time includes the wait for a token, and core time counts the test's process and every ngspice run that it waited for. The first case of a module with a heavy fixture carries the fixture's setup.
 
-<!-- begin: written by doc/test_times.py at commit 32cc9f2; do not edit -->
+<!-- begin: written by doc/test_times.py at commit 21dd483; do not edit -->
 | test | wall (s) | core (s) | worker |
 |---|---|---|---|
-| `tests/test_predictions_bench.py::test_prediction_against_the_bench[sevit:predict:cell:hold_snm:tt]` | 406.9 | 302.9 | gw0 |
-| `tests/test_size.py::test_the_schematic_holds_the_sizes_that_the_spec_chooses` | 379.2 | 337.6 | gw0 |
-| `tests/test_disturb_predictions.py::test_every_watched_node_is_a_stored_0` | 255.9 | 430.9 | gw1 |
-| `tests/test_fit.py::test_one_corner_fit_repeats_the_five_corner_table` | 147.9 | 194.9 | gw1 |
-| `tests/test_size.py::test_a_run_with_grown_guards_is_repeated_from_the_written_spec` | 85.9 | 59.6 | gw0 |
-| `tests/test_retention_bench.py::test_retention_at_tt` | 68.4 | 36.3 | gw1 |
-| `tests/test_size.py::test_the_same_seed_gives_the_same_sizes` | 62.2 | 62.1 | gw0 |
-| `tests/test_size_footer.py::test_a_wider_pull_up_dips_less_on_the_extracted_row` | 58.4 | 78.1 | gw1 |
-| `tests/test_disturb.py::test_excursion_is_the_larger_direction[sf-dip_mv]` | 35.5 | 35.4 | gw1 |
-| `tests/test_disturb.py::test_excursion_is_the_larger_direction[fs-lift_mv]` | 33.9 | 33.8 | gw1 |
-| `tests/test_size.py::test_predict_only_prints_the_choice_and_writes_nothing` | 33.4 | 33.3 | gw1 |
-| `tests/test_extraction.py::test_wider_pull_ups_extract_in_a_taller_cell` | 27.6 | 2.9 | gw1 |
-| `tests/test_disturb.py::test_a_word_of_ones_disturbs_far_less_than_one_zero` | 21.8 | 21.6 | gw1 |
-| `tests/test_disturb.py::test_extracted_row_prints_vvss_before_the_first_and_last_read` | 19.4 | 19.4 | gw1 |
-| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words0-1-15]` | 19.0 | 18.9 | gw1 |
-| `tests/test_retention_bench.py::test_state_kept_at_and_above_retention[20]` | 18.4 | 4.7 | gw1 |
-| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words3-2-0]` | 18.4 | 18.4 | gw1 |
-| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words2-2-0]` | 17.8 | 17.8 | gw1 |
-| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words1-1-15]` | 16.3 | 16.3 | gw1 |
-| `tests/test_disturb.py::test_every_read_is_watched` | 12.7 | 12.7 | gw1 |
+| `tests/test_predictions_bench.py::test_prediction_against_the_bench[sevit:predict:cell:hold_snm:tt]` | 424.6 | 309.5 | gw0 |
+| `tests/test_size.py::test_the_schematic_holds_the_sizes_that_the_spec_chooses` | 401.9 | 373.8 | gw1 |
+| `tests/test_disturb_predictions.py::test_every_watched_node_is_a_stored_0` | 239.2 | 406.5 | gw1 |
+| `tests/test_fit.py::test_one_corner_fit_repeats_the_five_corner_table` | 199.9 | 231.0 | gw0 |
+| `tests/test_size_confirm.py::test_the_round_extracts_its_own_sized_cell_and_footer` | 119.5 | 111.1 | gw1 |
+| `tests/test_size.py::test_the_same_seed_gives_the_same_sizes` | 83.7 | 78.4 | gw1 |
+| `tests/test_size.py::test_a_run_with_grown_guards_is_repeated_from_the_written_spec` | 65.9 | 65.8 | gw0 |
+| `tests/test_size_footer.py::test_a_wider_pull_up_dips_less_on_the_extracted_row` | 64.4 | 87.3 | gw0 |
+| `tests/test_size.py::test_predict_only_prints_the_choice_and_writes_nothing` | 61.2 | 41.9 | gw1 |
+| `tests/test_disturb.py::test_excursion_is_the_larger_direction[fs-lift_mv]` | 44.6 | 44.4 | gw0 |
+| `tests/test_retention_bench.py::test_retention_at_tt` | 42.4 | 42.2 | gw1 |
+| `tests/test_disturb.py::test_excursion_is_the_larger_direction[sf-dip_mv]` | 40.6 | 40.5 | gw0 |
+| `tests/test_disturb.py::test_extracted_row_prints_vvss_before_the_first_and_last_read` | 23.7 | 23.7 | gw0 |
+| `tests/test_extraction.py::test_today_extracts_as_in_the_project` | 19.8 | 5.0 | gw1 |
+| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words0-1-15]` | 18.7 | 18.7 | gw0 |
+| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words1-1-15]` | 18.6 | 18.6 | gw0 |
+| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words2-2-0]` | 18.3 | 18.3 | gw0 |
+| `tests/test_extraction.py::test_unmatched_netlist_fails_with_signoff_output` | 17.6 | 1.6 | gw1 |
+| `tests/test_disturb.py::test_a_word_of_ones_disturbs_far_less_than_one_zero` | 17.3 | 17.3 | gw0 |
+| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words3-2-0]` | 17.0 | 17.0 | gw0 |
 
-650 tests, 1831 core-s in all; busy time a worker: gw0 937 s, gw1 911 s.
+718 tests, 2069 core-s in all; busy time a worker: gw0 1043 s, gw1 1043 s.
 <!-- end: written by doc/test_times.py -->
 
 ## Where the time goes
@@ -83,7 +99,7 @@ From the file times of the run folders, the disturb runs of the spec and the fau
 
 ## Planned growth
 
-The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench and 3 for the leakage bench. On today's 42 to 45 minutes that is 63 to 72 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
+The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench and 3 for the leakage bench. On today's 45 minutes that is 66 to 72 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
 
 | addition | estimate on 2 cores |
 |---|---|
@@ -91,7 +107,7 @@ The plan adds, on two cores, about 4 minutes for the offset bench and its fault,
 | DRC, LVS and extraction of sa and tile16 | 3 to 5 min |
 | tile bench at tt, ss and ff | 11 to 15 min |
 | leakage bench at tt, ss and ff | 3 min |
-| total with today's 42 to 45 min | 63 to 72 min |
+| total with today's 45 min | 66 to 72 min |
 
 ## Earlier runs
 
