@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from sevit import benches, cell, extraction, predictions
+from sevit import benches, cell, disturb, extraction, predictions
+from sevit.layout import footer
 
 pytest_plugins = ["sessions"]
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,12 @@ def start_netlist(tmp_path_factory):
     path = tmp_path_factory.mktemp("start") / "cell8t.spice"
     path.write_text(predictions.resized(Path(benches.NETLIST).read_text(), START))
     return path
+
+
+def drawn_footer():
+    """FOOT and PARK of the footer netlist that `make netlist` wrote, as the row takes them."""
+    drawn = footer.sizes(benches.FOOTER)
+    return disturb.footer_sizes(drawn["FOOT"], drawn["PARK"])
 
 
 def replaced(text, prefixes, **values):

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import drawn_footer
 
 from sevit import benches, cell, disturb, jobs, predictions, size
-from sevit.layout import footer
 
 # its module fixture simulates, so xdist keeps the module in one worker
 pytestmark = [pytest.mark.xdist_group("disturb_predictions"), pytest.mark.long]
@@ -159,8 +159,7 @@ def bench_load(path):
 
 
 def row_at(corner, extracted, **settings):
-    sizes = footer.sizes(benches.FOOTER)
-    return disturb.Row(corner, cell.schematic_sizes(), disturb.footer_sizes(sizes["FOOT"], sizes["PARK"]),
+    return disturb.Row(corner, cell.schematic_sizes(), drawn_footer(),
                        disturb.wiring(extracted["cell8t"], extracted["footer"]), **settings)
 
 
@@ -191,9 +190,7 @@ def runs(extracted, tmp_path_factory):
                 row = row_at(corner, extracted, **bench_load(ROOT / benches.ALLZERO.deck))
                 found[corner]["allzero_model"] = row.all_zero(ALLZERO[corner]["shift"], ALLZERO[corner]["swing"],
                                                               SENSE)
-        drawn = footer.sizes(benches.FOOTER)
-        row = size.Equations(SIZER).row(judged["corner"], cell.schematic_sizes(),
-                                        disturb.footer_sizes(drawn["FOOT"], drawn["PARK"]), judged["load"])
+        row = size.Equations(SIZER).row(judged["corner"], cell.schematic_sizes(), drawn_footer(), judged["load"])
         found[judged["corner"]]["sizer_allzero_model"] = row.all_zero(judged["shift"], judged["swing"], judged["sense"])
         for corner in CORNERS:
             found[corner]["bench"] = per_word(decks[corner].result())

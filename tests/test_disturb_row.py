@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
+from conftest import drawn_footer
 
 from sevit import benches, cell, disturb
-from sevit.layout import footer
 
-FOOTER = disturb.footer_sizes(*footer.sizes(benches.FOOTER).values())
+FOOTER = drawn_footer()
 COUNTS = sorted(set(disturb.WORDS.values()))  # the cells storing 0 in each simulated word: 1, 8 and 16
 
 

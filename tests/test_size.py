@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from conftest import drawn_footer
 
 from sevit import benches, cell, disturb, predictions, size
 from sevit.layout import cell8t, footer
@@ -446,9 +447,7 @@ def stubbed(monkeypatch, spec, margins=(300.0,), read_ua=17.0, devices=None):
     write-backs made.
     """
     keys = [(row.name, corner) for row in spec.rows for corner in row.corners] + [("read_current", spec.read["corner"])]
-    if devices is None:
-        drawn = footer.sizes(ROOT / "build/netlist/footer.spice")
-        devices = disturb.footer_sizes(drawn["FOOT"], drawn["PARK"])
+    devices = drawn_footer() if devices is None else devices
     chosen = size.Trial(cell.schematic_sizes(), 13.0, 0.7, dict.fromkeys(keys, 1.0), dict.fromkeys(keys, 1.0), True,
                         devices)
     results = confirmation(spec, margins)

@@ -2,8 +2,9 @@ import inspect
 from pathlib import Path
 
 import pytest
+from conftest import drawn_footer
 
-from sevit import benches, cell, disturb, extraction, predictions, size
+from sevit import benches, cell, extraction, predictions, size
 from sevit.layout import footer
 
 # its module fixture extracts and simulates, so xdist keeps the module in one worker
@@ -72,8 +73,7 @@ def deck_calls(found, deck):
 
 def test_the_round_extracts_its_own_sized_cell_and_footer(round_one):
     chosen, folder = round_one["chosen"], round_one["round"]
-    drawn = disturb.footer_sizes(*footer.sizes(benches.FOOTER).values())
-    assert chosen.footer["PARK"].nf == 3 and chosen.footer != drawn
+    assert chosen.footer["PARK"].nf == 3 and chosen.footer != drawn_footer()
     [(arguments, extracted)] = round_one["calls"]["extract"]
     assert Path(arguments["folder"]) == folder / "extracted"
     assert Path(arguments["cell_netlist"]) == folder / "cell8t.spice"

@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import drawn_footer
 
 from sevit import benches, cell, disturb, extraction, jobs, predictions, size
 from sevit.layout import cell8t, footer
@@ -23,8 +24,7 @@ def spec():
 
 
 def today():
-    given = footer.sizes(FOOTER)
-    return disturb.footer_sizes(given["FOOT"], given["PARK"])
+    return drawn_footer()
 
 
 def rows(spec):
