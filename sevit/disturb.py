@@ -15,7 +15,8 @@ Timing = namedtuple("Timing", "cycle first high edge reads before")
 CYCLE = Timing(cycle=10e-9, first=1e-9, high=4e-9, edge=50e-12, reads=32, before=0.3e-9)
 
 # Wiring of one cell and of the footer (F)
-Wiring = namedtuple("Wiring", "qb qb_vvss qb_rwl vvss rwl_vvss footer_vvss footer_rwl_vvss")
+Wiring = namedtuple("Wiring", "qb qb_vvss qb_rwl vvss rwl_vvss footer_vvss footer_rwl_vvss rx rx_rwl",
+                    defaults=(0.0, 0.0))
 NO_WIRING = Wiring(0, 0, 0, 0, 0, 0, 0)
 
 # Stored words of the bench, by the count of cells that store 0. Words 1 and 2 differ only in
@@ -31,9 +32,15 @@ EDGE_STEPS = 20  # time steps a word-line edge
 MOST_CHANGE = 0.01  # largest node change a time step, V
 LONGEST_STEP = 50e-12
 SHORTEST_STEP = 1e-12
-OVERLAP = 1 / 3  # share of RD's gate capacitance below threshold that each diffusion holds
-SHARED = 0.36  # RX diffusion against the table's drain, 0.044 against 0.122 um2 at W 0.42 um
+OVERLAP = 1 / 3  # share of a read device's gate capacitance below threshold that each diffusion holds
+# The extraction gives RA and RD each half of the diffusion between their gates (0.105 W um2 and
+# W + 0.21 um). Its junction is 0.47 to 0.53 of the table's drain over 0 to 1 V at the six corners
+# and W of 0.42 and 0.67 um, from the capbd of both geometries in ngspice.
+SHARED = 0.49
 SETTLED = 1e-5  # a read that starts this close to the one before it repeats, V
+GMIN = 1e-12  # S, which ngspice puts across every junction of the bench
+STACKS = 24  # read-stack tables kept across rows, about 9 MB each
+_STACKS = {}
 
 
 class DisturbError(ValueError):
@@ -76,7 +83,8 @@ def wiring(cell_netlist, footer_netlist):
 
     row, footer = capacitors(cell_netlist), capacitors(footer_netlist)
     return Wiring(total(row, "QB"), total(row, "QB", "VVSS"), total(row, "QB", "RWL"), total(row, "VVSS"),
-                  total(row, "RWL", "VVSS"), total(footer, "VVSS"), total(footer, "RWL", "VVSS"))
+                  total(row, "RWL", "VVSS"), total(footer, "VVSS"), total(footer, "RWL", "VVSS"), total(row, "RX"),
+                  total(row, "RX", "RWL"))
 
 
 # GRIDS
@@ -203,17 +211,16 @@ class Row:
         # QB of a cell storing 0: its own diffusions, the gates of the Q inverter and the wiring
         self.qb_fixed = float(junction("PU2", 0.0) + junction("PD2", vdd) + junction("PG2", vdd)
                               + gate("PU1", 0.0, vdd) + gate("PD1", vdd, 0.0) + wire.qb)
-        self.rd_axis = np.linspace(-0.3, vdd + 0.3, 161)
-        self.rd_gate = gate("RD", self.rd_axis, 0.0)
-        channel = self.rd_gate - self.rd_gate[0]
-        self.rd_charge = np.concatenate([[0.0], np.cumsum((channel[1:] + channel[:-1]) / 2 * np.diff(self.rd_axis))])
+        self.gate_axis = np.linspace(-0.3, vdd + 0.3, 161)
+        self.gates = {name: self._gate_charge(gate(name, self.gate_axis, 0.0)) for name in ("RD", "RA")}
 
-        # RX: one diffusion shared by RA and RD without a contact, and the overlap of RA. RD's gate
-        # joins it in the step, by the split of its channel.
-        self.rx_load = SHARED * junction("RD", self.rx_axis) + gate("RA", 0.0, 0.0) / 2
-        self.rx_leak = self.cell._junction("RA", np.clip(self.rx_axis, 0, None)) + self.cell._junction(
-            "RD", np.clip(self.rx_axis, 0, None))
-        self.rx_kick = float(gate("RA", 0.0, 0.0) / 2)
+        # RX: one diffusion shared by RA and RD without a contact, and its wiring. The gates of RA
+        # and RD join it in the step, each by the split of its channel.
+        self.rx_load = SHARED * (junction("RA", self.rx_axis) + junction("RD", self.rx_axis)) + wire.rx
+        # RX floats between reads, and the bench's gmin across its two junctions sets where it rests
+        # as much as their own leakage does.
+        reverse = np.clip(self.rx_axis, 0, None)
+        self.rx_leak = self.cell._junction("RA", reverse) + self.cell._junction("RD", reverse) + 2 * GMIN * self.rx_axis
 
         # VVSS a cell: RD's source, and with RD on the node RX and RD's gate to QB
         vvss = self.vvss_axis
@@ -239,22 +246,28 @@ class Row:
         self.kick = float(sum(kick) + CELLS * wire.rwl_vvss + wire.footer_rwl_vvss)
 
     def stack(self, shift=0.0):
-        """RA from RBL into RX and RD from RX into VVSS, each over its two diffusions, with their
-        slopes. RA's gate is at VDD and RD's at QB = VDD, both lowered by shift for a weaker column."""
+        """RA from RBL into RX at every RWL level of the footer's grid, and RD from RX into VVSS,
+        each over its two diffusions, with their slopes. RA's gate is at RWL and RD's at QB = VDD,
+        both lowered by shift for a weaker column.
+
+        The tables take about a second to fill, and a search meets the same read stack at the same
+        corner many times, so the last STACKS made are kept for every row.
+        """
         if shift not in self._stacks:
-            vdd, axis = self.vdd, self.rx_axis
-            first, second = np.meshgrid(axis, axis, indexing="ij")
-            access = self._cell_device("RA", vdd - shift, first, second)
-            read = self._cell_device("RD", vdd - shift, first, second)
-            idle = self._cell_device("RA", 0.0, first, second)
-            self._stacks[shift] = {"access": access, "access_by_rx": np.gradient(access, axis, axis=1),
-                                   "access_off": idle, "access_off_by_rx": np.gradient(idle, axis, axis=1),
-                                   "read": read, "read_by_rx": np.gradient(read, axis, axis=0),
-                                   "read_by_vvss": np.gradient(read, axis, axis=1)}
-            tables = self._stacks[shift]
-            tables["by_rbl"] = np.stack([tables[name] for name in ("access", "access_by_rx", "access_off",
-                                                                   "access_off_by_rx")], axis=-1)
-            tables["by_vvss"] = np.stack([tables[name] for name in ("read", "read_by_rx", "read_by_vvss")], axis=-1)
+            sizes = self.cell.sizes
+            key = (self.table, sizes["RA"], sizes["RD"], self.vdd, shift)
+            if key not in _STACKS:
+                vdd, axis = self.vdd, self.rx_axis
+                first, second = np.meshgrid(axis, axis, indexing="ij")
+                access = np.stack([self._cell_device("RA", max(level - shift, 0.0), first, second)
+                                   for level in self.rwl_axis])
+                read = self._cell_device("RD", vdd - shift, first, second)
+                _STACKS[key] = {"by_rbl": np.stack([access, np.gradient(access, axis, axis=2)], axis=-1),
+                                "read": read, "by_vvss": np.stack([read, np.gradient(read, axis, axis=0),
+                                                                   np.gradient(read, axis, axis=1)], axis=-1)}
+                while len(_STACKS) > STACKS:
+                    _STACKS.pop(next(iter(_STACKS)))
+            self._stacks[shift] = _STACKS[key]
         return self._stacks[shift]
 
     # WORD LINE
@@ -283,33 +296,52 @@ class Row:
         """One semi-implicit step of a node whose rate falls as the node rises."""
         return dt * value / (1 - dt * np.minimum(slope, 0.0))
 
-    def _split(self, vgs, vgd):
-        """RD's gate capacitance to its source and to its drain.
+    def _gate_charge(self, gates):
+        """A gate capacitance over VGS at VDS = 0 as its fixed part, the channel above it and the
+        channel's charge.
+
+        The capacitance dips below its value at VGS = 0 in depletion at fs_cold. Its least value
+        is the fixed part, and the channel starts where that is reached, so no charge is negative.
+        """
+        lowest = int(np.argmin(gates))
+        least = float(gates[lowest])
+        channel = np.where(np.arange(len(gates)) >= lowest, gates - least, 0.0)
+        charge = np.concatenate([[0.0], np.cumsum((channel[1:] + channel[:-1]) / 2 * np.diff(self.gate_axis))])
+        return least, channel, charge
+
+    def _split(self, vgs, vgd, name="RD"):
+        """A read device's gate capacitance to its source and to its drain.
 
         The gate capacitance below threshold is fixed, and OVERLAP of it goes to each end, the
         rest to the body. The channel charge follows the long-channel partition 2/3 (a^2 + ab + b^2) / (a + b)
         of the charges a and b that the channel would hold at VDS = 0 with the gate at VGS and at
         VGD, which gives each end half the channel at VDS = 0 and the drain none once it pinches off.
         """
-        least = self.rd_gate[0]
-        a = np.interp(vgs, self.rd_axis, self.rd_charge)
-        b = np.interp(vgd, self.rd_axis, self.rd_charge)
+        least, channel, charge = self.gates[name]
+        a = np.interp(vgs, self.gate_axis, charge)
+        b = np.interp(vgd, self.gate_axis, charge)
         both = a + b
         with np.errstate(invalid="ignore", divide="ignore"):
             share_a = np.where(both > 1e-21, 2 / 3 * (a * a + 2 * a * b) / both**2, 0.5)
             share_b = np.where(both > 1e-21, 2 / 3 * (b * b + 2 * a * b) / both**2, 0.5)
-        channel_a = np.interp(vgs, self.rd_axis, self.rd_gate) - least
-        channel_b = np.interp(vgd, self.rd_axis, self.rd_gate) - least
+        channel_a = np.interp(vgs, self.gate_axis, channel)
+        channel_b = np.interp(vgd, self.gate_axis, channel)
         return least * OVERLAP + share_a * channel_a, least * OVERLAP + share_b * channel_b
 
-    def _column(self, tables, on, rbl, rx, v):
-        """Currents at RX of a cell storing 0 and their slopes: into RX, through RA from RBL and
-        through RD to VVSS."""
+    def _column(self, tables, level, rbl, rx, v):
+        """Currents at RX of a cell storing 0 and their slopes, with RWL at level: into RX, through
+        RA from RBL and through RD to VVSS."""
         axis = self.rx_axis
-        access_on, access_by_rx_on, access_off, access_by_rx_off = np.moveaxis(
-            _bilinear(tables["by_rbl"], axis, axis, rbl, rx), -1, 0)
-        access = on * access_on + (1 - on) * access_off
-        access_by_rx = on * access_by_rx_on + (1 - on) * access_by_rx_off
+        row = np.interp(level, self.rwl_axis, np.arange(RWL_POINTS))
+        index = min(int(row), RWL_POINTS - 2)
+        part = row - index
+        # RWL sits on a grid level between the edges, where one table is enough
+        if part in (0.0, 1.0):
+            found = _bilinear(tables["by_rbl"][index + int(part)], axis, axis, rbl, rx)
+        else:
+            found = ((1 - part) * _bilinear(tables["by_rbl"][index], axis, axis, rbl, rx)
+                     + part * _bilinear(tables["by_rbl"][index + 1], axis, axis, rbl, rx))
+        access, access_by_rx = np.moveaxis(found, -1, 0)
         read, read_by_rx, read_by_vvss = np.moveaxis(_bilinear(tables["by_vvss"], axis, axis, rx, v), -1, 0)
         leak = np.interp(rx, self.rx_axis, self.rx_leak)
         return {"into": access - read - leak, "by_rx": access_by_rx - read_by_rx, "by_vvss": -read_by_vvss,
@@ -325,7 +357,6 @@ class Row:
         vdd = self.vdd
         level, slope = self.rwl(t)
         after = self.rwl(t + dt * (1 - 1e-9))[0]
-        on = max(0.0, min(1.0, after / vdd))
         v, qb = state["v"], state["qb"]
         zeros, weak = state["zeros"], state["weak"]
 
@@ -339,36 +370,40 @@ class Row:
                         + part * np.interp(v, self.vvss_axis, self.footer_slope[index + 1]))
 
         # VVSS AND RX
-        columns = [(zeros - weak, "rx", "rbl", self._column(self.stack(0.0), on, state["rbl"], state["rx"], v))]
+        columns = [(zeros - weak, "rx", "rbl", self._column(self.stack(0.0), after, state["rbl"], state["rx"], v))]
         if weak.any():
             columns.append((weak, "rx_weak", "rbl_weak",
-                            self._column(self.stack(shift), on, state["rbl_weak"], state["rx_weak"], v)))
+                            self._column(self.stack(shift), after, state["rbl_weak"], state["rx_weak"], v)))
         to_source, to_drain = self._split(qb - v, qb - state["rx"])
         high = level > vdd / 2
         load = ((CELLS - zeros) * np.interp(v, self.vvss_axis, self.vvss_one)
                 + zeros * (np.interp(v, self.vvss_axis, self.vvss_zero) + to_source)
                 + np.interp(v, self.vvss_axis, self.footer_high if high else self.footer_low))
-        rx_kick = self.rx_kick * slope
         into = footer + self.kick * slope
         stiffness = load / dt - footer_slope
-        for count, _, _, column in columns:
-            own = (column["load"] + to_drain) / dt - column["by_rx"]
-            into = into + count * (column["read"] + column["read_by_rx"] * (column["into"] + rx_kick) / own)
-            stiffness = stiffness - count * (column["read_by_vvss"] + column["read_by_rx"] * column["by_vvss"] / own)
+        for count, node, line, column in columns:
+            # RWL kicks RX through RA's overlap while RA is off, and through RA's channel as it turns off.
+            access = self._split(level - state[node], level - state[line], "RA")[0] + self.wire.rx_rwl
+            column["kick"] = access * slope
+            column["own"] = (column["load"] + to_drain + access) / dt - column["by_rx"]
+            into = into + count * (column["read"] + column["read_by_rx"] * (column["into"] + column["kick"])
+                                   / column["own"])
+            stiffness = stiffness - count * (column["read_by_vvss"]
+                                             + column["read_by_rx"] * column["by_vvss"] / column["own"])
         change = into / stiffness
         new_v = v + change
         moved = {"v": new_v}
         for _, node, line, column in columns:
-            own = (column["load"] + to_drain) / dt - column["by_rx"]
             # RX is kicked above the tables' reach only while RD is off, where it decides nothing.
-            moved[node] = np.minimum(state[node] + (column["into"] + rx_kick + column["by_vvss"] * change) / own,
-                                     self.rx_axis[-1])
+            moved[node] = np.minimum(
+                state[node] + (column["into"] + column["kick"] + column["by_vvss"] * change) / column["own"],
+                self.rx_axis[-1])
             moved[line] = state[line] - dt * column["access"] / self.bitline
         vvss_rate = change / dt
         rx_rate = (moved["rx"] - state["rx"]) / dt
 
         # QB OF A CELL STORING 0
-        body = self.rd_gate[0] * (1 - 2 * OVERLAP)
+        body = self.gates["RD"][0] * (1 - 2 * OVERLAP)
         total = self.qb_fixed + body + to_source + to_drain + self.wire.qb_vvss + self.wire.qb_rwl
         into = np.interp(qb, self.qb_axis, self.qb_in)
         into_slope = np.interp(qb, self.qb_axis, self.qb_slope)
@@ -415,7 +450,7 @@ class Row:
 
         def floating(tables):
             def into(x):
-                return (_bilinear(tables["access_off"], axis, axis, np.full_like(x, vdd), x)
+                return (_bilinear(tables["by_rbl"][0, ..., 0], axis, axis, np.full_like(x, vdd), x)
                         - _bilinear(tables["read"], axis, axis, x, np.full_like(x, v))
                         - np.interp(x, axis, self.rx_leak))
             return float(cell.falling_root(into, np.array(axis[0]), np.array(min(vdd, axis[-1]))))
@@ -446,9 +481,15 @@ class Row:
         return self._figures(counts, cycles)
 
     def _at(self, trace, when):
-        for t, state in trace:
+        """Every node at a time, interpolated between the steps on either side as the bench's find
+        at= does. A step can be 50 ps long, in which PARK lifts VVSS by about 30 mV at sf."""
+        for index, (t, state) in enumerate(trace):
             if t >= when:
-                return state
+                if index == 0 or t == when:
+                    return state
+                earlier, before = trace[index - 1]
+                part = (when - earlier) / (t - earlier)
+                return {name: before[name] + part * (state[name] - before[name]) for name in state}
         raise DisturbError(f"no step at {when:.3g} s")
 
     def _figures(self, counts, cycles):

@@ -229,6 +229,10 @@ def load(path=SPEC, menu_path=fit.MENU):
             if key == "corner":
                 if value not in corners:
                     raise SizeError(f"{path}: [{name}] corner {value!r} is not in the limits file")
+            elif key == "wiring":
+                if value is None:
+                    raise SizeError(f"{path}: no [{name}.wiring] table")
+                _wiring_table(value, f"{path}: [{name}.wiring]")
             elif key == "precharge":
                 if not isinstance(value, list) or len(value) != 2:
                     raise SizeError(f"{path}: [{name}] precharge must be [W, L]")
@@ -259,11 +263,30 @@ def load(path=SPEC, menu_path=fit.MENU):
 
 
 SECTIONS = {
-    "disturb": ("qb_ff", "qb_vvss_ff", "qb_rwl_ff", "vvss_ff", "rwl_vvss_ff", "footer_vvss_ff", "footer_rwl_vvss_ff",
-                "bitline_ff", "precharge"),
+    "disturb": ("wiring", "bitline_ff", "precharge"),
     "allzero": ("corner", "shift_mv", "swing_mv", "time_ns", "guard_mv"),
     "park": ("corner", "within_mv", "guard_mv"),
 }
+
+
+# Wiring terms of the disturb row, each fitted as c0 + c1 * height + c2 * width in fF and um on the
+# drawn cell's or the footer's boundary
+CELL_WIRING = ("qb", "qb_vvss", "qb_rwl", "vvss", "rwl_vvss", "rx", "rx_rwl")
+FOOTER_WIRING = ("footer_vvss", "footer_rwl_vvss")
+
+
+def _wiring_table(table, where):
+    if not isinstance(table, dict):
+        raise SizeError(f"{where} must be a table of wiring terms")
+    keys = {f"{term}_ff" for term in CELL_WIRING + FOOTER_WIRING}
+    missing, unknown = sorted(keys - set(table)), sorted(set(table) - keys)
+    if missing or unknown:
+        raise SizeError(f"{where}: {'no ' + ', '.join(missing) if missing else 'unknown ' + ', '.join(unknown)}")
+    for key, value in table.items():
+        if not isinstance(value, list) or len(value) != 3:
+            raise SizeError(f"{where} {key} must be [c0, c1, c2], fF and fF/um of height and width")
+        for number in value:
+            _number(number, f"{where} {key}")
 
 
 def finger_counts(width, fingers):
@@ -289,11 +312,27 @@ def table_sizes(spec):
     return found
 
 
-def wiring(spec):
-    """The wiring of the disturb row from the spec, in F."""
-    found = spec.disturb
-    return disturb.Wiring(*(found[key] * 1e-15 for key in ("qb_ff", "qb_vvss_ff", "qb_rwl_ff", "vvss_ff",
-                                                         "rwl_vvss_ff", "footer_vvss_ff", "footer_rwl_vvss_ff")))
+def boundaries(sizes, devices):
+    """(height, width) in um of the cell that the generator draws for the sizes, and of its footer."""
+    row = cell8t.row_geometry({name: (size.w, size.l) for name, size in sizes.items()})
+    drawn = {name: (device.w, device.l, device.nf) for name, device in devices.items()}
+    geometry = footer.draw_footer(draw.Canvas("footer"), drawn, row)
+    return (row["height"], row["width"]), (geometry["height"], geometry["width"])
+
+
+def wiring(spec, sizes, devices):
+    """The wiring of the disturb row for a cell and footer as drawn, in F, from the fit in the spec.
+
+    A term that the fit would put below 0 is 0.
+    """
+    fitted = spec.disturb["wiring"]
+    drawn_cell, drawn_footer = boundaries(sizes, devices)
+    values = {}
+    for terms, (height, width) in ((CELL_WIRING, drawn_cell), (FOOTER_WIRING, drawn_footer)):
+        for term in terms:
+            constant, by_height, by_width = fitted[f"{term}_ff"]
+            values[term] = max(0.0, constant + by_height * height + by_width * width) * 1e-15
+    return disturb.Wiring(**values)
 
 
 def allzero_load(spec):
@@ -392,6 +431,7 @@ class Equations:
         self.spec = spec
         self.folder = folder
         self.floor = read_floor(spec.read)
+        self._wiring = {}
 
     def checks(self):
         """(row or check name, corner) in the order that they are tried.
@@ -423,7 +463,10 @@ class Equations:
     def row(self, corner, sizes, footer, bitline=None):
         spec = self.spec
         bitline = spec.disturb["bitline_ff"] * 1e-15 if bitline is None else bitline
-        return disturb.Row(corner, sizes, footer, wiring(spec), bitline, tuple(spec.disturb["precharge"]),
+        key = (tuple(sorted(sizes.items())), tuple(sorted(footer.items())))
+        if key not in self._wiring:
+            self._wiring[key] = wiring(spec, sizes, footer)
+        return disturb.Row(corner, sizes, footer, self._wiring[key], bitline, tuple(spec.disturb["precharge"]),
                            folder=self.folder)
 
     def evaluate(self, sizes, stop_early=True, footer=None):

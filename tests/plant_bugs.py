@@ -21,6 +21,8 @@ TESTS = {
     "sevit/extraction.py": ("tests/test_extraction.py",),
     "sevit/benches.py": ("tests/test_benches.py", "tests/test_allzero.py", "tests/test_disturb.py"),
     "sevit/layout/footer.py": ("tests/test_footer_layout.py", "tests/test_size_footer.py"),
+    "sevit/layout/cell8t.py": ("tests/test_cell8t_layout.py",),
+    "benches/disturb.sp": ("tests/test_disturb_pacing.py",),
 }
 BUILT = ("build/netlist", "build/gds", "build/extracted")  # copied with their times, which extraction.made reads
 FIRST_LINE = "Deliberate test bug"

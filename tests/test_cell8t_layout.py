@@ -19,7 +19,8 @@ GROUPS = {
     "pull-up": (("PU1", "PU2"), "pfet_01v8", 75),
     "pull-down": (("PD1", "PD2"), "nfet_01v8", 75),
     "pass gate": (("PG1", "PG2"), "nfet_01v8", 75),
-    "read stack": (("RA", "RD"), "nfet_01v8_lvt", 40),  # W of 1.06 um and over leaves no room for RWL
+    # W of 0.75 to 0.94 um puts the RWL track on the WWL track, and 1.06 um and over leaves no room for RWL
+    "read stack": (("RA", "RD"), "nfet_01v8_lvt", 25),
 }
 
 
@@ -99,7 +100,22 @@ def test_every_menu_size_is_drawn_as_asked_or_refused(group):
         drawable.append((w, l))
     assert start[names[0]] in drawable, f"the schematic's {names[0]} {start[names[0]]} is not drawn"
     assert len(drawable) == count
-    assert refused <= {NO_RWL_ROOM}
+    assert refused <= {NO_RWL_ROOM, cell8t.NO_RWL_TRACK}
+
+
+# A short cell with a wide read stack brings the RWL contact, and so its met2 track, down to WWL.
+# With PD 0.47/0.18 um the tracks would overlap (RWL at 0.695 um), and with PD 0.67/0.18 um they
+# are 0.445 um apart, 0.045 um more than two half tracks and the met2 spacing.
+@pytest.mark.parametrize("pull_down, drawn", [((0.47, 0.18), False), ((0.67, 0.18), True)])
+def test_rwl_track_keeps_clear_of_wwl(pull_down, drawn):
+    size = {"PU1": (0.42, 0.25), "PU2": (0.42, 0.25), "PD1": pull_down, "PD2": pull_down, "PG1": (0.84, 0.15),
+            "PG2": (0.84, 0.15), "RA": (0.67, 0.18), "RD": (0.67, 0.18)}
+    if not drawn:
+        with pytest.raises(cell8t.DrawError, match=cell8t.NO_RWL_TRACK):
+            cell8t.row_geometry(size)
+        return
+    tracks = cell8t.row_geometry(size)["tracks"]
+    assert tracks["RWL"] - tracks["WWL"] == pytest.approx(0.445, abs=1e-9)
 
 
 # The pull-up gate is centred on the pull-down gate, so a length whose difference from the pull-down's

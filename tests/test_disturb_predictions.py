@@ -14,7 +14,7 @@ pytestmark = [pytest.mark.xdist_group("disturb_predictions"), pytest.mark.long]
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/disturb.sp"
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "fs_cold")
 READS = 32
 WATCHED = {1: "qb15", 3: "qb0", 4: "qb0"}  # QB of a cell storing 0 in each word read
 UNIT = "mV"
@@ -35,8 +35,10 @@ ALLZERO_FIGURES = {"allzero_nominal": ("nominal_mv", "mV"), "allzero_weak": ("we
 APART_MV = 20
 ABSOLUTE = {"vvss"}
 
-# The all-0 read as the sizer judges it: the corner, shift, swing, time and bit-line load of
-# spec/cell8t.toml, with the spec's wiring in the equations, as size.Equations and size.simulate run it.
+# Every case works the row out as `sevit size cell` does, through size.Equations with the wiring
+# that the spec fits to the drawn cell and footer. The all-0 read is also judged as the sizer
+# judges it: the corner, shift, swing, time and bit-line load of spec/cell8t.toml, as
+# size.Equations and size.simulate run it.
 SIZER = size.load()
 SIZER_ALLZERO = {"corner": SIZER.allzero["corner"], "shift": SIZER.allzero["shift_mv"] / 1000,
                  "swing": SIZER.allzero["swing_mv"] / 1000, "sense": SIZER.allzero["time_ns"] * 1e-9,
@@ -159,15 +161,27 @@ def bench_load(path):
 
 
 def row_at(corner, extracted, **settings):
+    """The row on the wiring of the extracted cell and footer, for the hand check."""
     return disturb.Row(corner, cell.schematic_sizes(), drawn_footer(),
                        disturb.wiring(extracted["cell8t"], extracted["footer"]), **settings)
 
 
+def sizer_row(corner, deck):
+    """The row as `sevit size cell` works it out, with the wiring that the spec fits to the drawn
+    cell and footer, on the bit line of a bench."""
+    load = bench_load(deck)
+    assert load["precharge"] == tuple(SIZER.disturb["precharge"]), f"{deck} has another precharge pfet than the spec"
+    return size.Equations(SIZER).row(corner, cell.schematic_sizes(), drawn_footer(), load["bitline"])
+
+
 @pytest.fixture(scope="module")
 def runs(extracted, tmp_path_factory):
-    """Per-word figures of the bench and the model at every corner, and both all-0 reads at tt and ss."""
-    folder = tmp_path_factory.mktemp("disturb_predictions")
-    deck = reads_deck(folder / "disturb_reads.sp")
+    return simulate(extracted, tmp_path_factory.mktemp("disturb_predictions"))
+
+
+def simulate(extracted, folder):
+    """Per-word figures of the bench and the model at every corner, and the all-0 reads at tt and ss."""
+    deck = reads_deck(Path(folder) / "disturb_reads.sp")
     cell_netlist, footer_netlist = extracted["cell8t"], extracted["footer"]
 
     # The benches run side by side while the model works the corners out here.
@@ -184,10 +198,10 @@ def runs(extracted, tmp_path_factory):
                                  tsense=judged["sense"])
         found = {}
         for corner in CORNERS:
-            row = row_at(corner, extracted, **bench_load(DECK))
+            row = sizer_row(corner, DECK)
             found[corner] = {"model": row.disturb()[1], "vdd": row.vdd}
             if corner in ALLZERO:
-                row = row_at(corner, extracted, **bench_load(ROOT / benches.ALLZERO.deck))
+                row = sizer_row(corner, ROOT / benches.ALLZERO.deck)
                 found[corner]["allzero_model"] = row.all_zero(ALLZERO[corner]["shift"], ALLZERO[corner]["swing"],
                                                               SENSE)
         row = size.Equations(SIZER).row(judged["corner"], cell.schematic_sizes(), drawn_footer(), judged["load"])

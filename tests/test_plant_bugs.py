@@ -18,9 +18,10 @@ def test_every_planted_bug_applies_to_the_tree(patch):
     assert all((ROOT / name).is_file() for name in plant_bugs.TESTS[module])
 
 
-def test_the_planted_bugs_are_the_fourteen_of_the_disturb_and_sizing_tests():
+def test_the_planted_bugs_are_those_of_the_disturb_sizing_and_row_tests():
     assert [patch.stem for patch in PATCHES] == sorted(
-        ["D01", "D07", "D08", "D10", "D11", "S06", "S13", "S14", "S15", "S18", "E01", "B02", "B03", "F03"])
+        ["D01", "D07", "D08", "D10", "D11", "S06", "S13", "S14", "S15", "S18", "E01", "B02", "B03", "F03", "P01",
+         "R01", "R02", "R03", "R04", "R05", "R06", "R07", "L01"])
 
 
 def written(tmp_path, text):

@@ -38,7 +38,8 @@ def edited(section, key=None, value=None):
     Without a key the whole section is dropped."""
     lines = SPEC_TEXT.split("\n")
     start = lines.index(f"[{section}]")
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith("[")), len(lines))
+    end = next((index for index in range(start + 1, len(lines))
+                if lines[index].startswith("[") and not lines[index].startswith(f"[{section}.")), len(lines))
     if key is None:
         return "\n".join(lines[:start] + lines[end:])
     found = [index for index in range(start + 1, end) if re.match(rf"{key}\s*=", lines[index])]
@@ -91,8 +92,7 @@ def test_a_spec_without_a_park_menu_fails(tmp_path):
 
 
 KEYS = {
-    "disturb": ("qb_ff", "qb_vvss_ff", "qb_rwl_ff", "vvss_ff", "rwl_vvss_ff", "footer_vvss_ff", "footer_rwl_vvss_ff",
-                "bitline_ff", "precharge"),
+    "disturb": ("bitline_ff", "precharge"),
     "allzero": ("corner", "shift_mv", "swing_mv", "time_ns", "guard_mv"),
     "park": ("corner", "within_mv", "guard_mv"),
 }
@@ -109,6 +109,80 @@ def test_a_missing_or_garbled_row_key_fails(tmp_path, section, key, garbled):
 @pytest.mark.parametrize("section", list(KEYS))
 def test_a_missing_row_section_fails(tmp_path, section):
     fails(tmp_path, edited(section), f"no [{section}] table")
+
+
+WIRING_TERMS = [f"{term}_ff" for term in size.CELL_WIRING + size.FOOTER_WIRING]
+
+
+@pytest.mark.parametrize("key", WIRING_TERMS)
+@pytest.mark.parametrize("value, message", [
+    (None, "[disturb.wiring]: no "),
+    ("[0.1, 0.2]", "must be [c0, c1, c2]"),
+    ("0.1", "must be [c0, c1, c2]"),
+    ('[0.1, "tall", 0.0]', "[disturb.wiring] "),
+])
+def test_a_missing_or_garbled_wiring_term_fails(tmp_path, key, value, message):
+    fails(tmp_path, edited("disturb.wiring", key, value), message)
+
+
+def test_an_unknown_wiring_term_fails(tmp_path):
+    text = SPEC_TEXT.replace("[disturb.wiring]\n", "[disturb.wiring]\nrbl_ff = [0.1, 0.0, 0.0]\n")
+    fails(tmp_path, text, "[disturb.wiring]: unknown rbl_ff")
+
+
+def test_a_spec_without_the_wiring_fit_fails(tmp_path):
+    fails(tmp_path, edited("disturb.wiring"), "no [disturb.wiring] table")
+
+
+# WIRING OF THE DRAWN CELL
+
+SHORT = cell.sizes(pu=(0.42, 0.25), pd=(0.42, 0.15), pg=(0.84, 0.15), ra=(0.42, 0.15), rd=(0.42, 0.15))
+
+
+def fitted(spec, **terms):
+    """The spec with every wiring term 0 but those given as [c0, c1, c2]."""
+    table = {f"{term}_ff": terms.get(term, [0.0, 0.0, 0.0]) for term in size.CELL_WIRING + size.FOOTER_WIRING}
+    return spec._replace(disturb=dict(spec.disturb, wiring=table))
+
+
+@pytest.mark.parametrize("sizes", [cell.schematic_sizes(), SHORT], ids=["today", "short"])
+def test_each_wiring_term_follows_its_own_boundary(spec, sizes):
+    devices = size.footer_sizes({"FOOT": (0.84, 0.15), "PARK": (2.52, 0.15)}, sizes, spec)[0]
+    (height, width), (footer_height, footer_width) = size.boundaries(sizes, devices)
+    assert (width, height) == cell8t.footprint({name: (value.w, value.l) for name, value in sizes.items()})
+    assert footer_height == height and footer_width > 1.0
+    found = size.wiring(fitted(spec, qb=[0.1, 0.2, 0.03], vvss=[0.5, 0.0, 0.2], rx=[0.01, 0.001, 0.0],
+                               footer_vvss=[0.2, 0.01, 0.3], footer_rwl_vvss=[0.05, 0.0, 0.1]), sizes, devices)
+    expected = disturb.Wiring(qb=0.1 + 0.2 * height + 0.03 * width, qb_vvss=0, qb_rwl=0, vvss=0.5 + 0.2 * width,
+                              rwl_vvss=0, footer_vvss=0.2 + 0.01 * footer_height + 0.3 * footer_width,
+                              footer_rwl_vvss=0.05 + 0.1 * footer_width, rx=0.01 + 0.001 * height, rx_rwl=0)
+    assert [value * 1e15 for value in found] == pytest.approx(list(expected), rel=1e-9, abs=0)
+
+
+def test_a_wiring_term_fitted_below_0_is_0(spec):
+    found = size.wiring(fitted(spec, footer_rwl_vvss=[-10.0, 0.0, 0.1], qb=[1.0, 0.0, 0.0]), cell.schematic_sizes(),
+                        today())
+    assert found.footer_rwl_vvss == 0.0 and found.qb == pytest.approx(1e-15, rel=1e-12, abs=0)
+
+
+def test_the_row_takes_the_wiring_of_its_own_cell(spec):
+    equations = size.Equations(spec)
+    rows = [equations.row("sf", sizes, size.footer_sizes(spec.start | {"FOOT": (0.84, 0.15)}, sizes, spec)[0])
+            for sizes in (cell.schematic_sizes(), SHORT)]
+    heights = [size.boundaries(sizes, row.footer)[0][0] for sizes, row in zip((cell.schematic_sizes(), SHORT), rows)]
+    assert heights[0] > heights[1]
+    assert rows[0].wire.qb > rows[1].wire.qb
+    assert rows[0].wire == size.wiring(spec, cell.schematic_sizes(), rows[0].footer)
+
+
+# The fit of the spec left today's cell out.
+@pytest.mark.parametrize("term, within", [("qb", 0.05), ("qb_vvss", 0.1), ("qb_rwl", 0.05), ("vvss", 0.05),
+                                          ("rwl_vvss", 0.1), ("rx", 0.3), ("rx_rwl", 0.3), ("footer_vvss", 0.05),
+                                          ("footer_rwl_vvss", 0.05)])
+def test_the_fitted_wiring_of_today_is_near_its_extraction(spec, extracted, term, within):
+    found = size.wiring(spec, cell.schematic_sizes(), today())._asdict()[term]
+    assert found == pytest.approx(disturb.wiring(extracted["cell8t"], extracted["footer"])._asdict()[term],
+                                  rel=within, abs=0)
 
 
 # CHOICE AT THE ROW LIMITS

@@ -11,6 +11,7 @@ PAIRS = (("PU1", "PU2"), ("PD1", "PD2"), ("PG1", "PG2"))
 EDGE = snap(rule("difftap.3") / 2 + 0.0025)  # diff to the cell edge, so that mirrored cells keep difftap.3
 TAP = 0.26  # tap strip width on the shared edges
 TOLERANCE = 1e-4  # um between an asked and a drawn size, a tenth of the database unit
+NO_RWL_TRACK = "no room for the RWL track above the WWL track"
 
 
 class DrawError(ValueError):
@@ -252,6 +253,8 @@ def draw_shapes(canvas, size):
     track = 0.13
     y_rwl = snap(y_ra + 0.165)
     y_vvss = snap((read_bottom + read_top) / 2)
+    if y_rwl - y_wwl < 2 * track + rule("m2.2"):
+        raise DrawError(NO_RWL_TRACK)
     for x in (x_wwl, mirror(x_wwl)):
         draw.li_to_met2(canvas, x, y_wwl)
     draw.mcon(canvas, rwl_pad, y_ra)

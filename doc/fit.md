@@ -214,20 +214,53 @@ The row is a small transient on four kinds of node.
 | node | what moves it |
 |---|---|
 | VVSS, one node for the row | FOOT and PARK over RWL and VVSS, the read current of every cell storing 0, the kick of RWL through the overlaps of FOOT and PARK and the wiring, and a capacitance of the diffusions, the RD gates and the wiring of every cell and of the footer |
-| RX of a cell storing 0 | RA from RBL and RD into VVSS, the junctions of RX, and the kick of RWL through the overlap of RA |
+| RX of a cell storing 0 | RA from RBL with its gate at RWL and RD into VVSS, its half of each device's diffusion and its wiring, the kick of RWL through RA's gate, and the bench's gmin |
 | QB of a cell storing 0 | its pull-up and pull-down, the gate charge of RD, and its wiring to VVSS and RWL |
 | RBL of a column that reads 0 | RA, over the bit line, the read port and the precharge pfet |
 
 Q of such a cell, both nodes of a cell storing 1 and RX of a cell storing 1 are taken as held. The bench watches every node, and on every extracted run so far its worst node was the QB of a cell storing 0. Words 1 and 2 of the bench differ only in where their 0 sits, which one VVSS node cannot tell apart, so the equations run three words (one, eight and sixteen cells storing 0).
 
-The gate charge of RD is split between VVSS and RX. Below threshold the table's gate capacitance is a fixed part, a third of which is taken to each diffusion and the rest to the body. The channel above it follows the long-channel partition 2/3 (a² + ab + b²) / (a + b), where a and b are the charges a channel would hold at VDS = 0 with the gate at VGS and at VGD. Each end then holds half the channel at VDS = 0, and a pinched-off drain holds none, so RX falling from above QB couples little into QB until RD's drain end turns on.
+The gate charge of RD is split between VVSS and RX, and that of RA between RX and RBL. The least gate capacitance of the table's sweep at VDS = 0 is a fixed part, a third of which is taken to each diffusion and the rest to the body. The channel above it follows the long-channel partition 2/3 (a² + ab + b²) / (a + b), where a and b are the charges a channel would hold at VDS = 0 with the gate at VGS and at VGD. Each end then holds half the channel at VDS = 0, and a pinched-off drain holds none, so RX falling from above QB couples little into QB until RD's drain end turns on. RA's current is tabulated at 25 levels of RWL, so that it turns on and off with its gate on the word-line edges.
 
-Every step is a linearised backward Euler step of VVSS and the RX nodes together, because RD ties them with a time constant of a few picoseconds while it conducts. QB and the bit lines follow the step. The step is 2.5 ps on the word-line edges and up to 50 ps elsewhere, and it is shortened so that no node moves more than 10 mV in one step. A first version stepped VVSS and RX apart with 50 ps steps and recovered VVSS at half the rate of a 5 ps run. Once a read starts within 10 uV of the read before it on every node, the later reads repeat it.
+Every step is a linearised backward Euler step of VVSS and the RX nodes together, because RD ties them with a time constant of a few picoseconds while it conducts. QB and the bit lines follow the step. The step is 2.5 ps on the word-line edges and up to 50 ps elsewhere, and it is shortened so that no node moves more than 10 mV in one step. A node at the bench's measuring point is interpolated between the two steps around it. Once a read starts within 10 uV of the read before it on every node, the later reads repeat it.
 
-Where a bias leaves the tables, the equations stay inside them. VVSS kicked below VSS, and QB lifted above VDD in the frame of the pull-up, move all three terminals of the device up by the depth below the rail, which leaves out a forward bias of the body by that depth (55 mV at most on the extracted row). RX kicked above the tables' reach (1.345 V at tt, 1.385 V at ff) is held there. That happens only while RD is off, and the extracted row lifts RX further, to 1.68 V at ff. The fit's range was not extended.
+Where a bias leaves the tables, the equations stay inside them. VVSS kicked below VSS, and QB lifted above VDD in the frame of the pull-up, move all three terminals of the device up by the depth below the rail, which leaves out a forward bias of the body by that depth (74 mV in the all-0 word at fs_cold on the extracted row). RX kicked above the tables' reach (1.345 V at tt, 1.385 V at ff) is held there. That happens only while RD is off. The fit's range was not extended.
 
-The wiring comes from spec/cell8t.toml for sizing, and from the capacitors of an extracted netlist for the tests (`disturb.wiring`). A capacitor between two pieces of one net counts for neither.
-
-tests/test_disturb_predictions.py holds the equations against the bench on the extracted cell and footer at tt, ss, ff, sf and fs, every read of words 1, 3 and 4 included, under the 20 % rule of the cell equations, and the all-0 read at tt and ss. It lists its misses in signoff/pending as `sevit:predict:row:FUNCTION:CORNER`. At the sizes of 5ab2c04 the equations put QB's excursion 2 % under the bench at ff and 14 to 22 % over it elsewhere, the dip of single reads up to 34 % over and their lift up to 39 % over, so 14 cases miss. The model kicks RX about twice as far as the bench when RWL rises (0.64 to 1.19 V against 0.64 to 0.93 V at sf at the sizes of 166374c), and RD's gate-drain charge carries that into QB. The over-prediction is on the safe side for sizing, and the confirmation on the extracted row judges the choice. VVSS before each read agrees within 1 mV, and the all-0 figures within 7 %. tests/test_disturb_predictions.py also holds the rate at which PARK alone recharges VVSS after RWL falls at sf against the table current of PARK over the row's VVSS capacitance, within 10 %. At the sizes of 166374c the two agreed within 2 %, and thirteen bugs planted in a copy of sevit/disturb.py (signs of the kicks, the coupling shares, the PARK current, the bit line's start, the capacitances of VVSS and QB) were each caught by at least one case. Two of them were caught by a single case each: VVSS sampled at the read instead of 0.3 ns before it, by the PARK rate, and every column on the weak stack, by the VVSS of the all-0 read at tt.
+`sevit size cell` takes the wiring of each candidate from the fit in spec/cell8t.toml, on the height and width of the cell and footer that the generators draw for it (`size.wiring`). `python doc/wiring_fit.py` extracted twelve cells and footers across the menus and fitted every term, and today's extracted cell lies within 5 % of the fit on every term but the RX wiring, which is 0.004 fF (24 %) under it. The tests read the wiring of an extracted netlist with `disturb.wiring`. A capacitor between two pieces of one net counts for neither.
 
 One evaluation of the six corners takes about 12 s of one core, against about 40 s a corner for the bench on the extracted row.
+
+### What the repair of 2026-12-26 found
+
+Before the repair the equations put read_disturb at fs_cold at 45.74 mV on the sizer's path against 17.16 mV on the extracted row, and 14 cases at the other corners missed the bench by 22 to 39 %. We ran the bench circuit on the extracted row with a 10 ps step at sf and fs_cold, at the sizes of 57a86bc, beside the equations, and compared VVSS, RX and QB of a cell storing 0 through the first two reads of words 1 and 3 (`python doc/row_waveforms.py`). Where they parted, a cell alone was run in ngspice with VVSS, QB and RBL held, to measure the capacitance of RX and the kick of RWL on it by an ac run at 1 GHz and by the transient of one edge. Six faults came out.
+
+- **RX held too little junction.** The equations took 0.36 of RD's drain junction, as if RX were one device's share of the shared diffusion. The extraction gives RA and RD each half of it, and each half is 0.47 to 0.53 of the table's drain, so RX now holds 0.49 of both junctions, 2.7 times as much.
+- **RWL kicked RX through half of RA's gate capacitance.** That is 0.154 fF at sf, where the ac run of the extracted cell gives 0.095 fF with RWL low and 0.112 fF with it high. RA now couples through a third of its fixed gate capacitance (0.105 fF) while it is off, and through its share of the channel as it turns off at the falling edge. With both changes the rising edge lifts RX by 286 mV at sf against 292 mV on the bench, where it lifted it by 533 mV before.
+- **RA conducted by RWL's share of VDD.** Its current on an edge was a blend of the tables at gate 0 and gate VDD in proportion to RWL, so RA still drove RX from RBL with RWL at half VDD. In the all-0 word at fs_cold that held VVSS up as RWL fell, by 21 mV against the bench's 72 mV. RA now takes the table at the RWL of each step.
+- **A gate capacitance that dips made the partition blow up.** At fs_cold the gate capacitance of RD and RA falls about 2 % below its value at VGS = 0 in depletion. Taking the fixed part at -0.3 V gave the channel a negative charge there, the partition's shares reached -70, and in the second read of the all-0 word QB jumped 42 mV in one step. That jump was the 45.74 mV at fs_cold. It came with the spec's wiring of f0f60c7, which has 0.12 fF less on the footer's VVSS than today's cell, and not with the extracted wiring that the tests took, so no test saw it. The fixed part is now the least value, and the channel starts where it is reached.
+- **RX rested 0.24 V too high before the first read.** The bench runs at ngspice's default gmin, 1 pS across each junction, which holds RX at 0.831 V at sf against 1.07 V from the junctions and RD alone. The equations now add it, and RX rests within 1 mV of the bench's operating point.
+- **VVSS before a read was read at the next step.** With steps of up to 50 ps that moved the rate at which PARK recovers VVSS at sf by 16 % in the hand check below. Every node at a measuring point is now interpolated.
+
+The tables at fs_cold are fitted at -40 C, as their header records and tests/test_disturb_row.py checks. The body of RD, forward biased by up to 74 mV when VVSS falls below VSS, was not changed, because the reads where it happens now come within 10 % of the bench.
+
+![VVSS, RX and QB of a cell storing 0 in the second read at sf and fs_cold, bench solid, equations dashed](row_waveforms.svg)
+
+Per read, at the sizes of 57a86bc with the repaired equations on the spec's wiring (`python doc/row_waveforms.py`):
+
+| corner | word | read | dip, bench | dip, equations | lift, bench | lift, equations | RX rise on the edge, bench | RX rise, equations |
+|---|---|---|---|---|---|---|---|---|
+| sf | 1 | 1 | 39.3 mV | 42.8 mV (+9 %) | 15.4 mV | 17.0 mV (+10 %) | | |
+| sf | 1 | 2 | 35.7 mV | 38.4 mV (+8 %) | 16.6 mV | 18.1 mV (+9 %) | 292 mV | 286 mV |
+| sf | 3 | 1 | 27.5 mV | 30.6 mV (+11 %) | 15.5 mV | 17.0 mV (+10 %) | | |
+| sf | 3 | 2 | 24.1 mV | 26.7 mV (+11 %) | 16.6 mV | 18.1 mV (+9 %) | 292 mV | 286 mV |
+| fs_cold | 1 | 1 | 17.3 mV | 18.8 mV (+8 %) | 12.4 mV | 12.8 mV (+3 %) | | |
+| fs_cold | 1 | 2 | 15.3 mV | 16.3 mV (+7 %) | 13.2 mV | 13.4 mV (+1 %) | 233 mV | 237 mV |
+| fs_cold | 3 | 1 | 14.1 mV | 14.9 mV (+5 %) | 12.4 mV | 12.8 mV (+3 %) | | |
+| fs_cold | 3 | 2 | 14.1 mV | 14.9 mV (+5 %) | 13.1 mV | 13.4 mV (+2 %) | 233 mV | 237 mV |
+
+### Against the bench
+
+tests/test_disturb_predictions.py holds the row as `sevit size cell` works it out, `size.Equations(spec).row` with the fitted wiring, against the bench on the extracted cell and footer at all six corners, every read of words 1, 3 and 4 included, under the 20 % rule of the cell equations, and the all-0 read at tt and ss and as the sizer judges it. It lists its misses in signoff/pending as `sevit:predict:row:FUNCTION:CORNER`. VVSS before each read is held within 20 mV instead, because VDD less VVSS is 0 before the first read. The same file holds the rate at which PARK alone recharges VVSS after RWL falls at sf against the table current of PARK over the row's VVSS capacitance, within 10 %. tests/test_disturb_row.py holds RX at rest and its rise on the rising edge against ngspice on the extracted cell, within 10 mV and 10 %. tests/test_disturb_pacing.py holds the bench's 100 ps step with its pacing source against a 10 ps step, within 1 mV. The table below is written by `python doc/row_predictions.py`.
+
+<!-- begin: written by doc/row_predictions.py; do not edit -->
+<!-- end: written by doc/row_predictions.py -->
