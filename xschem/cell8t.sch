@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=PU1
-W=1.06
-L=0.18
+W=0.94
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -17,8 +17,8 @@ C {lab_pin.sym} 220 -370 0 1 {name=l8 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 180 -400 0 0 {name=l9 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 220 -400 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=PU2
-W=1.06
-L=0.18
+W=0.94
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -29,7 +29,7 @@ C {lab_pin.sym} 420 -370 0 1 {name=l13 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 380 -400 0 0 {name=l14 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 420 -400 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=PD1
-W=0.67
+W=0.59
 L=0.15
 nf=1
 mult=1
@@ -41,7 +41,7 @@ C {lab_pin.sym} 620 -370 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -400 0 0 {name=l19 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 620 -400 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=PD2
-W=0.67
+W=0.59
 L=0.15
 nf=1
 mult=1
@@ -53,7 +53,7 @@ C {lab_pin.sym} 820 -370 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 -400 0 0 {name=l24 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 820 -400 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=PG1
-W=1.06
+W=0.75
 L=0.15
 nf=1
 mult=1
@@ -65,7 +65,7 @@ C {lab_pin.sym} 220 -170 0 1 {name=l28 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 180 -200 0 0 {name=l29 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 220 -200 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=PG2
-W=1.06
+W=0.75
 L=0.15
 nf=1
 mult=1

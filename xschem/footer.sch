@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=FOOT
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -17,9 +17,9 @@ C {lab_pin.sym} 420 -170 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 -200 0 0 {name=l3 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 420 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=PARK
-W=1.68
+W=3.36
 L=0.15
-nf=2
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
