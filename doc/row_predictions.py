@@ -28,7 +28,7 @@ def main():
         name = predictions.key(case)
         apart = comparison.predicted - comparison.simulated
         if case.function in cases.ABSOLUTE:
-            error = f"{apart:+.1f} {comparison.unit}"
+            error = f"{apart:+.2f} {comparison.unit}"
             missed = abs(apart) > cases.APART_MV
         else:
             error = f"{100 * comparison.error:+.1f} %"

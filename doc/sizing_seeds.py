@@ -28,14 +28,14 @@ def one(seed):
 
 def main():
     with ProcessPoolExecutor(max_workers=count(None, len(SEEDS))) as pool:
-        for seed, chosen, feasible, count, seconds in pool.map(one, SEEDS):
+        for seed, chosen, feasible, trials, seconds in pool.map(one, SEEDS):
             if chosen is None:
-                print(f"seed {seed}: no feasible trial in {count}, {seconds:.0f} s")
+                print(f"seed {seed}: no feasible trial in {trials}, {seconds:.0f} s")
                 continue
             sizes, devices = chosen.sizes, chosen.footer
             shown = " ".join(f"{name} {sizes[name].w:g}/{sizes[name].l:g}" for name in ("PU1", "PD1", "PG1", "RA", "RD"))
             shown += " " + " ".join(f"{name} {device.w:g}/{device.l:g}" for name, device in devices.items())
-            print(f"seed {seed}: {feasible} feasible of {count}, area {chosen.area:.4f} um2, gate area"
+            print(f"seed {seed}: {feasible} feasible of {trials}, area {chosen.area:.4f} um2, gate area"
                   f" {chosen.gate_area:.4f} um2, {shown}, {seconds:.0f} s")
 
 

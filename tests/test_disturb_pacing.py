@@ -36,11 +36,12 @@ def excursion_mv(text, folder, extracted):
 
 
 # STEP PACING
-# At tt on the extracted row, word 1 and its first read, the excursion read 25.42 mV as committed
-# and 25.81 mV at a 10 ps step. With vpace and rpace taken out it read 23.91 mV at 100 ps and
-# 25.66 mV at 10 ps. Two and three reads gave the same figures, since the first read dips QB the
+# At tt on the extracted row of 57a86bc, word 1 and its first read, the excursion read 25.42 mV as
+# committed and 25.81 mV at a 10 ps step. With vpace and rpace taken out it read 23.91 mV at 100 ps
+# and 25.66 mV at 10 ps. Two and three reads gave the same figures, since the first read dips QB the
 # most. At ff the gap without pacing is wider (3.1 mV), but there the committed deck already reads
-# 0.78 mV below a 10 ps step, and a 5 ps step reads another 0.39 mV higher.
+# 0.78 mV below a 10 ps step, and a 5 ps step reads another 0.39 mV higher. On the cell of 11316e8
+# the first read at tt gave 28.91 mV as committed, 29.36 mV at 10 ps and 27.12 mV without pacing.
 def test_paced_step_reads_the_excursion_of_a_fine_step(tmp_path, extracted):
     decks = {"paced": shortened(), "fine": shortened(FINE_STEP)}
     with ThreadPoolExecutor(max_workers=jobs.count(runs=len(decks))) as pool:

@@ -181,6 +181,7 @@ def runs(extracted, tmp_path_factory):
 
 def simulate(extracted, folder):
     """Per-word figures of the bench and the model at every corner, and the all-0 reads at tt and ss."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
     deck = reads_deck(Path(folder) / "disturb_reads.sp")
     cell_netlist, footer_netlist = extracted["cell8t"], extracted["footer"]
 

@@ -50,7 +50,7 @@ The kit is `sky130A` under `$PDK_ROOT` (default `/opt/pdk`).
 | `sevit signoff` | `signoff run signoff/sram8t.toml --only drc,lvs`, output and exit code passed through |
 | `sevit signoff --extracted` | the whole run |
 
-Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables and the cell and row equations on them, doc/sizing.md the sizing call and its last run, doc/cell8t.md the cell and its bench figures, and doc/footer.md the row footer and the read-disturb figures.
+Inside the tree, `python -m sevit` stands for `sevit`. doc/fit.md describes the tables and the cell and row equations on them (doc/row_waveforms.py and doc/row_predictions.py compare the row with the bench, and doc/wiring_fit.py fits the wiring that the sizer gives each candidate), doc/sizing.md the sizing call and its last run, doc/cell8t.md the cell and its bench figures, and doc/footer.md the row footer and the read-disturb figures.
 
 ## Layout of the tree
 

@@ -228,7 +228,7 @@ Where a bias leaves the tables, the equations stay inside them. VVSS kicked belo
 
 `sevit size cell` takes the wiring of each candidate from the fit in spec/cell8t.toml, on the height and width of the cell and footer that the generators draw for it (`size.wiring`). `python doc/wiring_fit.py` extracted twelve cells and footers across the menus and fitted every term, and today's extracted cell lies within 5 % of the fit on every term but the RX wiring, which is 0.004 fF (24 %) under it. The tests read the wiring of an extracted netlist with `disturb.wiring`. A capacitor between two pieces of one net counts for neither.
 
-One evaluation of the six corners takes about 12 s of one core, against about 40 s a corner for the bench on the extracted row.
+The 32 reads of the three words take about 1.4 s of one core a corner, against about 40 s a corner for the bench on the extracted row. Making RA's tables at 25 RWL levels takes about 1 s more for each corner, read stack and shift, and the last 24 of them are kept across rows, because a search meets the same read stack at the same corner many times.
 
 ### What the repair of 2026-12-26 found
 
@@ -245,7 +245,7 @@ The tables at fs_cold are fitted at -40 C, as their header records and tests/tes
 
 ![VVSS, RX and QB of a cell storing 0 in the second read at sf and fs_cold, bench solid, equations dashed](row_waveforms.svg)
 
-Per read, at the sizes of 57a86bc with the repaired equations on the spec's wiring (`python doc/row_waveforms.py`):
+Per read, at the sizes of 57a86bc with the repaired equations on the spec's wiring (`python doc/row_waveforms.py` at cf46746, which also drew the figure):
 
 | corner | word | read | dip, bench | dip, equations | lift, bench | lift, equations | RX rise on the edge, bench | RX rise, equations |
 |---|---|---|---|---|---|---|---|---|
@@ -262,5 +262,62 @@ Per read, at the sizes of 57a86bc with the repaired equations on the spec's wiri
 
 tests/test_disturb_predictions.py holds the row as `sevit size cell` works it out, `size.Equations(spec).row` with the fitted wiring, against the bench on the extracted cell and footer at all six corners, every read of words 1, 3 and 4 included, under the 20 % rule of the cell equations, and the all-0 read at tt and ss and as the sizer judges it. It lists its misses in signoff/pending as `sevit:predict:row:FUNCTION:CORNER`. VVSS before each read is held within 20 mV instead, because VDD less VVSS is 0 before the first read. The same file holds the rate at which PARK alone recharges VVSS after RWL falls at sf against the table current of PARK over the row's VVSS capacitance, within 10 %. tests/test_disturb_row.py holds RX at rest and its rise on the rising edge against ngspice on the extracted cell, within 10 mV and 10 %. tests/test_disturb_pacing.py holds the bench's 100 ps step with its pacing source against a 10 ps step, within 1 mV. The table below is written by `python doc/row_predictions.py`.
 
-<!-- begin: written by doc/row_predictions.py; do not edit -->
+<!-- begin: written by doc/row_predictions.py at commit 11316e8 with local changes; do not edit -->
+The row equations on the sizer's path against the benches on the extracted row, 51 cases:
+
+| figure | corner | predicted | simulated | error | worst read | state |
+|---|---|---|---|---|---|---|
+| excursion | tt | 31.03 mV | 28.91 mV | +7.3 % |  |  |
+| excursion | ss | 23.62 mV | 22.19 mV | +6.4 % |  |  |
+| excursion | ff | 33.38 mV | 37.62 mV | -11.3 % |  |  |
+| excursion | sf | 46.81 mV | 43.52 mV | +7.6 % |  |  |
+| excursion | fs | 19.33 mV | 22.29 mV | -13.3 % |  |  |
+| excursion | fs_cold | 23.97 mV | 22.41 mV | +7.0 % |  |  |
+| dip | tt | 31.03 mV | 28.91 mV | +7.3 % |  |  |
+| dip | ss | 23.62 mV | 22.19 mV | +6.4 % |  |  |
+| dip | ff | 29.8 mV | 32.65 mV | -8.7 % |  |  |
+| dip | sf | 46.81 mV | 43.52 mV | +7.6 % |  |  |
+| dip | fs | 19.15 mV | 18.02 mV | +6.3 % |  |  |
+| dip | fs_cold | 23.97 mV | 22.41 mV | +7.0 % |  |  |
+| lift | tt | 24.07 mV | 26.98 mV | -10.8 % |  |  |
+| lift | ss | 18.02 mV | 20.67 mV | -12.9 % |  |  |
+| lift | ff | 33.38 mV | 37.62 mV | -11.3 % |  |  |
+| lift | sf | 22.7 mV | 23.54 mV | -3.5 % |  |  |
+| lift | fs | 19.33 mV | 22.29 mV | -13.3 % |  |  |
+| lift | fs_cold | 17.88 mV | 17.5 mV | +2.2 % |  |  |
+| read_dip | tt | 24.71 mV | 22.36 mV | +10.5 % | word 4, read 1 |  |
+| read_dip | ss | 23.62 mV | 22.19 mV | +6.4 % | word 1, read 1 |  |
+| read_dip | ff | 29.8 mV | 32.65 mV | -8.7 % | word 1, read 1 |  |
+| read_dip | sf | 32.92 mV | 29.36 mV | +12.1 % | word 3, read 1 |  |
+| read_dip | fs | 19.15 mV | 18.02 mV | +6.3 % | word 1, read 1 |  |
+| read_dip | fs_cold | 23.97 mV | 22.41 mV | +7.0 % | word 1, read 1 |  |
+| read_lift | tt | 24.07 mV | 26.98 mV | -10.8 % | word 1, read 3 |  |
+| read_lift | ss | 18.02 mV | 20.67 mV | -12.9 % | word 1, read 12 |  |
+| read_lift | ff | 33.38 mV | 37.62 mV | -11.3 % | word 1, read 16 |  |
+| read_lift | sf | 22.7 mV | 19.98 mV | +13.6 % | word 3, read 4 |  |
+| read_lift | fs | 19.33 mV | 22.29 mV | -13.3 % | word 1, read 12 |  |
+| read_lift | fs_cold | 17.14 mV | 16.58 mV | +3.4 % | word 3, read 1 |  |
+| vvss | tt | 0.1235 mV | 0.13 mV | -0.0 mV | word 3, read 2 |  |
+| vvss | ss | 0.2028 mV | 0.21 mV | -0.0 mV | word 3, read 2 |  |
+| vvss | ff | 0.006175 mV | 0.01 mV | -0.0 mV | word 1, read 3 |  |
+| vvss | sf | 0.4478 mV | 0.39 mV | +0.1 mV | word 3, read 3 |  |
+| vvss | fs | 0.1543 mV | 0.16 mV | -0.0 mV | word 3, read 2 |  |
+| vvss | fs_cold | 0.1374 mV | 0.14 mV | -0.0 mV | word 3, read 2 |  |
+| allzero_nominal | tt | 796.8 mV | 779.4 mV | +2.2 % |  |  |
+| allzero_nominal | ss | 317.2 mV | 311.5 mV | +1.8 % |  |  |
+| allzero_weak | tt | 558.2 mV | 530.5 mV | +5.2 % |  |  |
+| allzero_weak | ss | 317.2 mV | 311.5 mV | +1.9 % |  |  |
+| allzero_vvss | tt | 295.2 mV | 301.9 mV | -2.2 % |  |  |
+| allzero_vvss | ss | 230.3 mV | 232.8 mV | -1.1 % |  |  |
+| allzero_nominal_time | tt | 0.7905 ns | 0.7853 ns | +0.7 % |  |  |
+| allzero_nominal_time | ss | 1.093 ns | 1.072 ns | +2.0 % |  |  |
+| allzero_weak_time | tt | 1.058 ns | 1.07 ns | -1.1 % |  |  |
+| allzero_weak_time | ss | 1.093 ns | 1.072 ns | +2.0 % |  |  |
+| sizer_allzero_nominal | ss | 286.1 mV | 280.8 mV | +1.9 % |  |  |
+| sizer_allzero_weak | ss | 162.8 mV | 157.9 mV | +3.1 % |  |  |
+| sizer_allzero_vvss | ss | 229.4 mV | 232 mV | -1.1 % |  |  |
+| sizer_allzero_nominal_time | ss | 1.623 ns | 1.621 ns | +0.2 % |  |  |
+| sizer_allzero_weak_time | ss | 2.281 ns | 2.31 ns | -1.2 % |  |  |
+
+The largest relative error is +13.6 % (sevit:predict:row:read_lift:sf), and 0 cases miss. The benches took 161 s.
 <!-- end: written by doc/row_predictions.py -->
