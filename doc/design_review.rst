@@ -155,4 +155,4 @@ Findings of the review of the CI budget and the row equations
      - The row equations were repaired and the cell sized again before the amplifier (commits cf46746 and 11316e8, doc/fit.md and doc/sizing.md). The cell is 3.825 um tall at the 4.20 um pitch, 0.2 um less than before, and its RBL wiring is what the amplifier's benches will take. ``sevit size cell`` wrote pullup_4x.patch again for the 0.94 um pull-up, and ``signoff run`` at 11316e8 judged pullup_4x, pullup_4x_mc and vvss_shield_missing on the new cell (doc/sizing.md gives the figures).
    * - R-26
      - The row tests checked another model input than the sizer's. They built ``disturb.Row`` with today's extracted wiring, while ``sevit size`` took the [disturb] table extracted from the cell of f0f60c7, and the 45.74 mV at fs_cold against 17.16 mV on the bench was on the sizer's path only.
-     - tests/test_disturb_predictions.py builds the row with ``size.Equations(spec).row`` at all six corners, fs_cold included, and every case at the sizes of 11316e8 lies within 20 % of the extracted bench (doc/fit.md). The wiring follows the drawn cell and footer of each candidate through a fit on twelve extractions across the menus (``size.wiring``, [disturb.wiring] of spec/cell8t.toml, doc/wiring_fit.py), and tests/test_size_footer.py holds the fit within 5 % of today's extraction on every term but the RX wiring. The 45.74 mV came from a negative channel charge in the partition of RD where the gate capacitance dips at fs_cold, which only the spec's wiring met. tests/test_disturb_row.py holds the partition and the gate charge, the table's temperature at each corner, and RX at rest and on the rising edge against ngspice on the extracted cell.
+     - tests/test_disturb_predictions.py builds the row with ``size.Equations(spec).row`` at all six corners, fs_cold included, and every case at the sizes of 11316e8 lies within 20 % of the extracted bench (doc/fit.md). The wiring follows the drawn cell and footer of each candidate through a fit on twelve extractions across the menus (``size.wiring``, [disturb.wiring] of spec/cell8t.toml, doc/wiring_fit.py), and tests/test_size_footer.py holds every term against today's extraction. On the cell of 11316e8 the footer's VVSS wiring is 10.4 % under it, which signoff/pending lists. The 45.74 mV came from a negative channel charge in the partition of RD where the gate capacitance dips at fs_cold, which only the spec's wiring met. tests/test_disturb_row.py holds the partition and the gate charge, the table's temperature at each corner, and RX at rest and on the rising edge against ngspice on the extracted cell.

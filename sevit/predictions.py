@@ -137,8 +137,8 @@ def compare(chosen, simulated, predicted):
     return found
 
 
-def missed(comparison):
-    return not abs(comparison.error) <= TOLERANCE
+def missed(comparison, tolerance=TOLERANCE):
+    return not abs(comparison.error) <= tolerance
 
 
 # PENDING ROWS
@@ -166,15 +166,16 @@ def row(comparison, reason):
             f" simulated {comparison.simulated:.4g} {comparison.unit} ({comparison.error:+.0%}): {reason}")
 
 
-def audit(comparisons, rows):
-    """What is wrong between the comparisons and the prediction rows of the pending list."""
+def audit(comparisons, rows, tolerance=TOLERANCE):
+    """What is wrong between the comparisons and the prediction rows of the pending list, where a
+    comparison further apart than tolerance, relative, is a miss."""
     problems = []
     known = {key(comparison.case) for comparison in comparisons}
     for comparison in comparisons:
         name = key(comparison.case)
         shown = (f"predicted {comparison.predicted:.4g} {comparison.unit}, simulated"
                  f" {comparison.simulated:.4g} {comparison.unit} ({comparison.error:+.1%})")
-        if not missed(comparison):
+        if not missed(comparison, tolerance):
             if name in rows:
                 problems.append(f"{name} is listed but no longer misses: {shown}")
             continue

@@ -108,10 +108,10 @@ def test_garbled_netlist_fails(tmp_path):
 
 
 # A CELL THAT CANNOT HOLD
-# At 80 mV the butterfly of the cell at tt crosses once, so the SNM is zero, as the hold bench's
-# closed-lobe rule gives it.
-def test_cell_that_cannot_hold_has_no_margin(tt):
-    figures = tt.hold(supply=0.08)
+# At 80 mV the butterfly of the plan's starting cell at tt crosses once, so the SNM is zero, as the
+# hold bench's closed-lobe rule gives it. The cell of 11316e8 still holds 0.15 mV there.
+def test_cell_that_cannot_hold_has_no_margin():
+    figures = cell.Cell("tt", START).hold(supply=0.08)
     assert figures["crossings"] == 1
     assert figures["snm_mv"] == 0.0
 

@@ -19,8 +19,9 @@ GROUPS = {
     "pull-up": (("PU1", "PU2"), "pfet_01v8", 75),
     "pull-down": (("PD1", "PD2"), "nfet_01v8", 75),
     "pass gate": (("PG1", "PG2"), "nfet_01v8", 75),
-    # W of 0.75 to 0.94 um puts the RWL track on the WWL track, and 1.06 um and over leaves no room for RWL
-    "read stack": (("RA", "RD"), "nfet_01v8_lvt", 25),
+    # Beside the cell of 11316e8, W of 0.67 to 0.94 um puts the RWL track on the WWL track, and 1.06 um
+    # and over leaves no room for RWL
+    "read stack": (("RA", "RD"), "nfet_01v8_lvt", 20),
 }
 
 
@@ -140,7 +141,7 @@ def test_wide_read_stack_has_no_room_for_rwl(tmp_path):
 
 def test_footprint_is_the_built_boundary(tmp_path):
     start = cell8t.sizes(NETLIST)
-    assert cell8t.footprint(start) == boundary(cell8t.build(NETLIST, tmp_path / "cell8t.gds")) == (4.2, 4.025)
+    assert cell8t.footprint(start) == boundary(cell8t.build(NETLIST, tmp_path / "cell8t.gds")) == (4.2, 3.825)
 
 
 @pytest.mark.parametrize("change, reason", [

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/netlist/cell8t.spice"
 CASES = Path(__file__).resolve().parent / "cases"
 OFF = {0: ("PU1", "PD2", "PG1"), 1: ("PU2", "PD1", "PG2")}  # devices off with the full supply across them, by stored Q
+IDLE = {0: ("PG2", "RA", "RD"), 1: ("PG1", "RA", "RD")}  # n-channel devices with both diffusions at VDD, by stored Q
 
 
 def run_case(deck, corner, expect):
@@ -21,6 +22,11 @@ def devices():
 
 def off_current(table, device, vdd):
     return table.current(device.kind, device.w, device.l, 0.0, vdd, 0.0)
+
+
+def junction(table, device, vdd):
+    """Leakage of one diffusion at VDD to the body, read at VDS = 0 with the source raised to VDD."""
+    return table.current(device.kind, device.w, device.l, -vdd, 0.0, vdd)
 
 
 # READ CURRENT
@@ -71,13 +77,16 @@ def test_read_current_refuses_wrong_state(tmp_path):
 
 # LEAKAGE
 # With VVSS parked at VDD the read stack has no voltage across it, so a cell leaks through the
-# three latch and write devices that hold the full supply with their gates off. The deck lowers
-# gmin as the fit does, and the rest is junction leakage of the diffusions at VDD.
+# three latch and write devices that hold the full supply with their gates off, and through the
+# junctions of the diffusions that sit at VDD with no voltage across their device: both of the
+# idle pass gate and of RA and RD. The deck lowers gmin as the fit does. At the sizes of 11316e8
+# the junctions are a fifth of the leakage at fs, and the off currents alone came 22 % short there.
 @pytest.mark.parametrize("corner", ["tt", "ff", "fs"])
 def test_leakage_against_off_currents(corner):
     figures = run_case(CASES / "leakage.sp", corner, ["leak_q0_pa", "leak_q1_pa"])
     table, vdd = model.table(corner), model.corners()[corner]["vdd"]
     cell = devices()
     for stored in (0, 1):
-        expected = sum(off_current(table, cell[name], vdd) for name in OFF[stored])
+        expected = (sum(off_current(table, cell[name], vdd) for name in OFF[stored])
+                    + sum(2 * junction(table, cell[name], vdd) for name in IDLE[stored]))
         assert figures[f"leak_q{stored}_pa"] == pytest.approx(1e12 * expected, rel=0.25)

@@ -24,6 +24,13 @@ def test_a_miss_starts_just_past_20_percent(predicted, misses):
     assert predictions.missed(comparison(predicted, 100.0)) is misses
 
 
+@pytest.mark.parametrize("predicted, misses", [(105.1, True), (104.9, False), (94.9, True), (95.1, False)])
+def test_a_miss_starts_just_past_a_given_tolerance(predicted, misses):
+    assert predictions.missed(comparison(predicted, 100.0), 0.05) is misses
+    problems = predictions.audit([comparison(predicted, 100.0)], {}, 0.05)
+    assert bool(problems) is misses
+
+
 def test_a_prediction_with_no_figure_misses():
     assert predictions.missed(comparison(math.nan, 100.0))
 

@@ -29,7 +29,9 @@ def test_prediction_against_the_bench(compared, rows, case):
     assert problems == []
 
 
-# The rows of the disturb row model are held by test_disturb_predictions.py.
+# The rows of the disturb row model are held by test_disturb_predictions.py, and those of the
+# wiring fit by test_size_footer.py.
 def test_every_listed_prediction_is_tested(rows):
     tested = {predictions.key(case) for case in CASES}
-    assert sorted(name for name in set(rows) - tested if not name.startswith("sevit:predict:row:")) == []
+    assert sorted(name for name in set(rows) - tested
+                  if not name.startswith(("sevit:predict:row:", "sevit:predict:wiring:"))) == []

@@ -15,7 +15,7 @@ NETLIST = ROOT / "build/netlist/cell8t.spice"
 FOOTER = ROOT / "build/netlist/footer.spice"
 DECK = ROOT / "benches/disturb.sp"
 SPEC_TEXT = size.SPEC.read_text()
-ASKED = disturb.footer_sizes((1.26, 0.25, 3), (2.94, 0.18, 7))
+ASKED = disturb.footer_sizes((1.26, 0.18, 3), (2.94, 0.25, 7))  # every W, L and nf unlike today's footer
 
 
 @pytest.fixture(scope="module")
@@ -175,14 +175,27 @@ def test_the_row_takes_the_wiring_of_its_own_cell(spec):
     assert rows[0].wire == size.wiring(spec, cell.schematic_sizes(), rows[0].footer)
 
 
-# The fit of the spec left today's cell out.
-@pytest.mark.parametrize("term, within", [("qb", 0.05), ("qb_vvss", 0.1), ("qb_rwl", 0.05), ("vvss", 0.05),
-                                          ("rwl_vvss", 0.1), ("rx", 0.3), ("rx_rwl", 0.3), ("footer_vvss", 0.05),
-                                          ("footer_rwl_vvss", 0.05)])
-def test_the_fitted_wiring_of_today_is_near_its_extraction(spec, extracted, term, within):
-    found = size.wiring(spec, cell.schematic_sizes(), today())._asdict()[term]
-    assert found == pytest.approx(disturb.wiring(extracted["cell8t"], extracted["footer"])._asdict()[term],
-                                  rel=within, abs=0)
+# The fit of the spec left today's cell out. A term further from the extraction than its bound is
+# a listed miss, sevit:predict:wiring:TERM:extracted in signoff/pending with both numbers.
+WIRING_WITHIN = {"qb": 0.05, "qb_vvss": 0.1, "qb_rwl": 0.05, "vvss": 0.05, "rwl_vvss": 0.1, "rx": 0.3, "rx_rwl": 0.3,
+                 "footer_vvss": 0.05, "footer_rwl_vvss": 0.05}
+
+
+@pytest.mark.parametrize("term", WIRING_WITHIN)
+def test_the_fitted_wiring_of_today_is_near_its_extraction(spec, extracted, term):
+    fitted = size.wiring(spec, cell.schematic_sizes(), today())._asdict()[term] * 1e15
+    drawn = disturb.wiring(extracted["cell8t"], extracted["footer"])._asdict()[term] * 1e15
+    found = predictions.Comparison(predictions.Case("wiring", term, "extracted"), fitted, drawn, fitted / drawn - 1,
+                                   "fF")
+    name, rows = predictions.key(found.case), predictions.listed()
+    problems = predictions.audit([found], {name: rows[name]} if name in rows else {}, WIRING_WITHIN[term])
+    assert problems == [], predictions.row(found, "REASON")
+
+
+def test_every_listed_wiring_row_is_tested():
+    tested = {f"sevit:predict:wiring:{term}:extracted" for term in WIRING_WITHIN}
+    assert sorted(name for name in predictions.listed() if name.startswith("sevit:predict:wiring:")
+                  and name not in tested) == []
 
 
 # CHOICE AT THE ROW LIMITS
@@ -364,7 +377,7 @@ def test_the_footer_schematic_takes_w_l_and_nf_of_both_devices():
         found = attributes(new, name)
         assert (float(found["W"]), float(found["L"]), int(found["nf"])) == (device.w, device.l, device.nf)
     assert sorted(written for _, written in changed(old, new)) == sorted(
-        ["W=1.26", "L=0.25", "nf=3", "W=2.94", "L=0.18", "nf=7"])
+        ["W=1.26", "L=0.18", "nf=3", "W=2.94", "L=0.25", "nf=7"])
 
     assert size.resized_footer_schematic(new, today()) == old
 
@@ -383,6 +396,7 @@ def test_the_write_back_writes_the_footer_schematic(tmp_path, spec):
 
     new = copies[size.FOOTER_SCHEMATIC].read_text()
     assert [attributes(new, name)["nf"] for name in ASKED] == ["3", "7"]
+    assert all(getattr(ASKED[name], key) != getattr(today()[name], key) for name in ASKED for key in ("w", "l", "nf"))
     assert len(changed(old, new)) == 6
 
 

@@ -226,7 +226,7 @@ Every step is a linearised backward Euler step of VVSS and the RX nodes together
 
 Where a bias leaves the tables, the equations stay inside them. VVSS kicked below VSS, and QB lifted above VDD in the frame of the pull-up, move all three terminals of the device up by the depth below the rail, which leaves out a forward bias of the body by that depth (74 mV in the all-0 word at fs_cold on the extracted row). RX kicked above the tables' reach (1.345 V at tt, 1.385 V at ff) is held there. That happens only while RD is off. The fit's range was not extended.
 
-`sevit size cell` takes the wiring of each candidate from the fit in spec/cell8t.toml, on the height and width of the cell and footer that the generators draw for it (`size.wiring`). `python doc/wiring_fit.py` extracted twelve cells and footers across the menus and fitted every term, and today's extracted cell lies within 5 % of the fit on every term but the RX wiring, which is 0.004 fF (24 %) under it. The tests read the wiring of an extracted netlist with `disturb.wiring`. A capacitor between two pieces of one net counts for neither.
+`sevit size cell` takes the wiring of each candidate from the fit in spec/cell8t.toml, on the height and width of the cell and footer that the generators draw for it (`size.wiring`). `python doc/wiring_fit.py` extracted twelve cells and footers across the menus and fitted every term, and the cell of 57a86bc, which the fit left out, lay within 5 % of it on every term but the RX wiring, which was 0.004 fF (24 %) under it. On the cell of 11316e8 the fit puts the footer's VVSS wiring 10.4 % under the extraction, because that wiring follows the finger counts more than the footer's outline. tests/test_size_footer.py holds each term against today's extraction, within 5 % for the large terms, and lists that miss in signoff/pending. The tests read the wiring of an extracted netlist with `disturb.wiring`. A capacitor between two pieces of one net counts for neither.
 
 The 32 reads of the three words take about 1.4 s of one core a corner, against about 40 s a corner for the bench on the extracted row. Making RA's tables at 25 RWL levels takes about 1 s more for each corner, read stack and shift, and the last 24 of them are kept across rows, because a search meets the same read stack at the same corner many times.
 
@@ -262,7 +262,7 @@ Per read, at the sizes of 57a86bc with the repaired equations on the spec's wiri
 
 tests/test_disturb_predictions.py holds the row as `sevit size cell` works it out, `size.Equations(spec).row` with the fitted wiring, against the bench on the extracted cell and footer at all six corners, every read of words 1, 3 and 4 included, under the 20 % rule of the cell equations, and the all-0 read at tt and ss and as the sizer judges it. It lists its misses in signoff/pending as `sevit:predict:row:FUNCTION:CORNER`. VVSS before each read is held within 20 mV instead, because VDD less VVSS is 0 before the first read. The same file holds the rate at which PARK alone recharges VVSS after RWL falls at sf against the table current of PARK over the row's VVSS capacitance, within 10 %. tests/test_disturb_row.py holds RX at rest and its rise on the rising edge against ngspice on the extracted cell, within 10 mV and 10 %. tests/test_disturb_pacing.py holds the bench's 100 ps step with its pacing source against a 10 ps step, within 1 mV. The table below is written by `python doc/row_predictions.py`.
 
-<!-- begin: written by doc/row_predictions.py at commit 11316e8 with local changes; do not edit -->
+<!-- begin: written by doc/row_predictions.py at commit 9c5af4c; do not edit -->
 The row equations on the sizer's path against the benches on the extracted row, 51 cases:
 
 | figure | corner | predicted | simulated | error | worst read | state |
@@ -297,12 +297,12 @@ The row equations on the sizer's path against the benches on the extracted row, 
 | read_lift | sf | 22.7 mV | 19.98 mV | +13.6 % | word 3, read 4 |  |
 | read_lift | fs | 19.33 mV | 22.29 mV | -13.3 % | word 1, read 12 |  |
 | read_lift | fs_cold | 17.14 mV | 16.58 mV | +3.4 % | word 3, read 1 |  |
-| vvss | tt | 0.1235 mV | 0.13 mV | -0.0 mV | word 3, read 2 |  |
-| vvss | ss | 0.2028 mV | 0.21 mV | -0.0 mV | word 3, read 2 |  |
-| vvss | ff | 0.006175 mV | 0.01 mV | -0.0 mV | word 1, read 3 |  |
-| vvss | sf | 0.4478 mV | 0.39 mV | +0.1 mV | word 3, read 3 |  |
-| vvss | fs | 0.1543 mV | 0.16 mV | -0.0 mV | word 3, read 2 |  |
-| vvss | fs_cold | 0.1374 mV | 0.14 mV | -0.0 mV | word 3, read 2 |  |
+| vvss | tt | 0.1235 mV | 0.13 mV | -0.01 mV | word 3, read 2 |  |
+| vvss | ss | 0.2028 mV | 0.21 mV | -0.01 mV | word 3, read 2 |  |
+| vvss | ff | 0.006175 mV | 0.01 mV | -0.00 mV | word 1, read 3 |  |
+| vvss | sf | 0.4478 mV | 0.39 mV | +0.06 mV | word 3, read 3 |  |
+| vvss | fs | 0.1543 mV | 0.16 mV | -0.01 mV | word 3, read 2 |  |
+| vvss | fs_cold | 0.1374 mV | 0.14 mV | -0.00 mV | word 3, read 2 |  |
 | allzero_nominal | tt | 796.8 mV | 779.4 mV | +2.2 % |  |  |
 | allzero_nominal | ss | 317.2 mV | 311.5 mV | +1.8 % |  |  |
 | allzero_weak | tt | 558.2 mV | 530.5 mV | +5.2 % |  |  |
@@ -319,5 +319,5 @@ The row equations on the sizer's path against the benches on the extracted row, 
 | sizer_allzero_nominal_time | ss | 1.623 ns | 1.621 ns | +0.2 % |  |  |
 | sizer_allzero_weak_time | ss | 2.281 ns | 2.31 ns | -1.2 % |  |  |
 
-The largest relative error is +13.6 % (sevit:predict:row:read_lift:sf), and 0 cases miss. The benches took 161 s.
+The largest relative error is +13.6 % (sevit:predict:row:read_lift:sf), and 0 cases miss. The benches took 529 s.
 <!-- end: written by doc/row_predictions.py -->
