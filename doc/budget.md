@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with two cores, against CI's hard limit of 120 minutes. Before the amplifier and the tile are added, the target is 35 minutes on two idle cores, which leaves 25 minutes for them. Today CI takes 45 minutes, so the target is missed, and the row sevit:ci:budget of signoff/pending gives the best time and what remains.
+CI must end within 60 minutes on a machine with two cores, against CI's hard limit of 120 minutes. Before the amplifier and the tile are added, the target is 35 minutes on two idle cores, which leaves 25 minutes for them. Today CI takes 51 minutes, so the target is missed, and the row sevit:ci:budget of signoff/pending gives the best time and what remains.
 
 ## How a run uses the cores
 
@@ -14,6 +14,28 @@ Every pool of ngspice runs in sevit/, doc/ and tests/ takes its size from `sevit
 | signoff | `signoff run signoff/sram8t.toml`, whole | signoff's own job count, which follows the usable cores |
 
 tests/sessions.py starts the tests marked `long` first, so that no worker is left with one of them at the end. A module whose fixture simulates for several tests has an xdist_group of its own, and the session fails when such a fixture runs in a second worker. The tests over a minute share their runs where the runs are the same. The 56 bench runs of tests/test_predictions_bench.py and the seven runs of tests/test_disturb_predictions.py are each one module fixture that every case of the module reads, and the two fits of tests/test_fit.py go side by side under the pool. The sizing searches of tests/test_size.py are Python and cannot be split, so they start first.
+
+## Runs at 1e00d5d
+
+Commits cf46746 to 1e00d5d repaired the row equations, sized the cell again on them and added their tests. Two clean-clone runs were started together on 2026-12-26 at 18:58 with `taskset -c 0,1` and `taskset -c 2,3`, with an empty HOME, a new venv and CI=true, while `python tests/plant_bugs.py --jobs 4` ran on cores 4 to 7. Both exited 0 with SIGNOFF OPEN.
+
+| step | cores 0 and 1 | cores 2 and 3 |
+|---|---|---|
+| install | 29 s | 30 s |
+| build | 2 s | 1 s |
+| fit | 291 s | 295 s |
+| extract | 2 s | 1 s |
+| test | 1263 s, 788 tests | 1223 s, 788 tests |
+| signoff | 1477 s (spec 836 s, faults 640 s) | 1481 s (spec 842 s, faults 638 s) |
+| total | 3064 s (51 min 4 s) | 3031 s (50 min 31 s) |
+
+Against the runs of 21dd483 the issue adds about 3 minutes to the test step and 2.5 to signoff.
+
+- The whole sizing search of tests/test_size.py took 560 s of one worker against 402 s. The repaired equations no longer reject most candidates at sf, so more of them are judged at every corner of the row, and RA's tables at 25 RWL levels take about 1 s for each corner and read stack (doc/fit.md).
+- tests/test_disturb_predictions.py runs the bench at fs_cold as well, and its fixture took 475 core-s against 407.
+- The new tests of the row, the wiring fit, the pacing, the RWL track and the predictions take about 30 s together, most of it the pacing test (two runs of one read on the extracted row) and the two ngspice runs of RX on the extracted cell.
+- The session took 2297 core-s against 2069, but its workers were busy for 1054 and 1259 s, because the search and the fixture of tests/test_predictions_bench.py both fell to one worker. An even split would have saved about 100 s.
+- The spec step of signoff took 836 to 842 s against 696 to 702 s with the same benches and corners. From the times of its run folders on cores 0 and 1, the six disturb runs on the extracted row of the new cell took 103 to 112 s each against about 100 s before, and the five slow ones of vvss_shield_missing 195 to 214 s against about 170 s. The rest of the difference was not traced, and the faults step took as long as before.
 
 ## Runs at 21dd483
 
@@ -55,51 +77,51 @@ Two `make test` runs of the tree just before commit 32cc9f2, one with the token 
 
 ## The longest tests
 
-The run of 21dd483 on cores 0 and 1, read from the clone's build/test-times. Wall time includes the wait for a token, and core time counts the test's process and every ngspice run that it waited for. The first case of a module with a heavy fixture carries the fixture's setup.
+The run of 1e00d5d on cores 0 and 1, read from the clone's build/test-times. Wall time includes the wait for a token, and core time counts the test's process and every ngspice run that it waited for. The first case of a module with a heavy fixture carries the fixture's setup.
 
-<!-- begin: written by doc/test_times.py at commit 21dd483; do not edit -->
+<!-- begin: written by doc/test_times.py at commit 1e00d5d; do not edit -->
 | test | wall (s) | core (s) | worker |
 |---|---|---|---|
-| `tests/test_predictions_bench.py::test_prediction_against_the_bench[sevit:predict:cell:hold_snm:tt]` | 424.6 | 309.5 | gw0 |
-| `tests/test_size.py::test_the_schematic_holds_the_sizes_that_the_spec_chooses` | 401.9 | 373.8 | gw1 |
-| `tests/test_disturb_predictions.py::test_every_watched_node_is_a_stored_0` | 239.2 | 406.5 | gw1 |
-| `tests/test_fit.py::test_one_corner_fit_repeats_the_five_corner_table` | 199.9 | 231.0 | gw0 |
-| `tests/test_size_confirm.py::test_the_round_extracts_its_own_sized_cell_and_footer` | 119.5 | 111.1 | gw1 |
-| `tests/test_size.py::test_the_same_seed_gives_the_same_sizes` | 83.7 | 78.4 | gw1 |
-| `tests/test_size.py::test_a_run_with_grown_guards_is_repeated_from_the_written_spec` | 65.9 | 65.8 | gw0 |
-| `tests/test_size_footer.py::test_a_wider_pull_up_dips_less_on_the_extracted_row` | 64.4 | 87.3 | gw0 |
-| `tests/test_size.py::test_predict_only_prints_the_choice_and_writes_nothing` | 61.2 | 41.9 | gw1 |
-| `tests/test_disturb.py::test_excursion_is_the_larger_direction[fs-lift_mv]` | 44.6 | 44.4 | gw0 |
-| `tests/test_retention_bench.py::test_retention_at_tt` | 42.4 | 42.2 | gw1 |
-| `tests/test_disturb.py::test_excursion_is_the_larger_direction[sf-dip_mv]` | 40.6 | 40.5 | gw0 |
+| `tests/test_size.py::test_the_schematic_holds_the_sizes_that_the_spec_chooses` | 560.0 | 546.2 | gw1 |
+| `tests/test_predictions_bench.py::test_prediction_against_the_bench[sevit:predict:cell:hold_snm:tt]` | 465.0 | 318.6 | gw1 |
+| `tests/test_disturb_predictions.py::test_every_watched_node_is_a_stored_0` | 241.5 | 475.4 | gw0 |
+| `tests/test_fit.py::test_one_corner_fit_repeats_the_five_corner_table` | 153.9 | 204.2 | gw1 |
+| `tests/test_size_confirm.py::test_the_round_extracts_its_own_sized_cell_and_footer` | 142.5 | 113.7 | gw0 |
+| `tests/test_size_footer.py::test_a_wider_pull_up_dips_less_on_the_extracted_row` | 85.3 | 97.1 | gw0 |
+| `tests/test_size.py::test_a_run_with_grown_guards_is_repeated_from_the_written_spec` | 81.9 | 59.7 | gw0 |
+| `tests/test_size.py::test_the_same_seed_gives_the_same_sizes` | 77.3 | 77.2 | gw0 |
+| `tests/test_retention_bench.py::test_retention_at_tt` | 65.3 | 36.1 | gw0 |
+| `tests/test_size.py::test_predict_only_prints_the_choice_and_writes_nothing` | 56.8 | 56.7 | gw0 |
+| `tests/test_disturb.py::test_excursion_is_the_larger_direction[fs-lift_mv]` | 42.3 | 42.3 | gw1 |
+| `tests/test_disturb.py::test_excursion_is_the_larger_direction[sf-dip_mv]` | 36.1 | 36.0 | gw1 |
+| `tests/test_extraction.py::test_unmatched_netlist_fails_with_signoff_output` | 30.7 | 1.9 | gw0 |
+| `tests/test_allzero.py::test_a_weaker_stack_reads_slower` | 29.9 | 1.4 | gw0 |
 | `tests/test_disturb.py::test_extracted_row_prints_vvss_before_the_first_and_last_read` | 23.7 | 23.7 | gw0 |
-| `tests/test_extraction.py::test_today_extracts_as_in_the_project` | 19.8 | 5.0 | gw1 |
-| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words0-1-15]` | 18.7 | 18.7 | gw0 |
-| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words1-1-15]` | 18.6 | 18.6 | gw0 |
-| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words2-2-0]` | 18.3 | 18.3 | gw0 |
-| `tests/test_extraction.py::test_unmatched_netlist_fails_with_signoff_output` | 17.6 | 1.6 | gw1 |
-| `tests/test_disturb.py::test_a_word_of_ones_disturbs_far_less_than_one_zero` | 17.3 | 17.3 | gw0 |
-| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words3-2-0]` | 17.0 | 17.0 | gw0 |
+| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words2-2-0]` | 20.1 | 20.1 | gw0 |
+| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words3-2-0]` | 17.3 | 17.3 | gw0 |
+| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words1-1-15]` | 17.0 | 17.0 | gw0 |
+| `tests/test_disturb.py::test_worst_word_and_cell_in_either_order[words0-1-15]` | 16.7 | 16.7 | gw0 |
+| `tests/test_disturb.py::test_a_word_of_ones_disturbs_far_less_than_one_zero` | 15.3 | 15.2 | gw0 |
 
-718 tests, 2069 core-s in all; busy time a worker: gw0 1043 s, gw1 1043 s.
+788 tests, 2297 core-s in all; busy time a worker: gw0 1054 s, gw1 1259 s.
 <!-- end: written by doc/test_times.py -->
 
 ## Where the time goes
 
 | part | time on two cores | what it is |
 |---|---|---|
-| disturb bench in signoff | about 14 min | 6 runs of about 100 s on the extracted row in the spec, and 6 runs of about 170 s for vvss_shield_missing, whose row is slower to simulate |
+| disturb bench in signoff | about 15 min | 6 runs of about 110 s on the extracted row in the spec, and 6 runs of up to 214 s for vvss_shield_missing, whose row is slower to simulate |
 | retention bench in signoff | about 4 min | 6 runs of up to 120 s, the last alone on a core |
 | hold and write in signoff, with the two pull-up faults | about 4 min | 178 short runs |
-| sizing searches in the tests | about 8 min of one worker | the whole search (338 s), and searches of 20 and 30 trials |
-| the fixtures of the prediction tests | about 12 core-min | 56 bench runs, and the disturb bench at five corners with the all-0 read |
+| sizing searches in the tests | about 11 min of one worker | the whole search (560 s), and searches of 20 and 30 trials |
+| the fixtures of the prediction tests | about 13 core-min | 56 bench runs, and the disturb bench at six corners with the all-0 reads |
 | fit | 4 min 47 s | 6 corners of about 95 s |
 
-From the file times of the run folders, the disturb runs of the spec and the fault make up 1653 of the 2571 run-seconds of signoff.
+From the file times of the run folders, the disturb runs of the spec and the fault make up 1775 of the 2871 run-seconds of signoff in the run of 1e00d5d on cores 0 and 1 (1653 of 2571 before this issue).
 
 ## Planned growth
 
-The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench and 3 for the leakage bench. On today's 45 minutes that is 66 to 72 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
+The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench and 3 for the leakage bench. On today's 51 minutes that is 72 to 78 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
 
 | addition | estimate on 2 cores |
 |---|---|
@@ -107,7 +129,7 @@ The plan adds, on two cores, about 4 minutes for the offset bench and its fault,
 | DRC, LVS and extraction of sa and tile16 | 3 to 5 min |
 | tile bench at tt, ss and ff | 11 to 15 min |
 | leakage bench at tt, ss and ff | 3 min |
-| total with today's 45 min | 66 to 72 min |
+| total with today's 51 min | 72 to 78 min |
 
 ## Earlier runs
 
