@@ -328,13 +328,17 @@ class Row:
         channel_b = np.interp(vgd, self.gate_axis, channel)
         return least * OVERLAP + share_a * channel_a, least * OVERLAP + share_b * channel_b
 
+    def _rwl_level(self, level):
+        """The grid level of RWL at or below level, and how far level lies towards the next one."""
+        row = np.interp(level, self.rwl_axis, np.arange(RWL_POINTS))
+        index = min(int(row), RWL_POINTS - 2)
+        return index, row - index
+
     def _column(self, tables, level, rbl, rx, v):
         """Currents at RX of a cell storing 0 and their slopes, with RWL at level: into RX, through
         RA from RBL and through RD to VVSS."""
         axis = self.rx_axis
-        row = np.interp(level, self.rwl_axis, np.arange(RWL_POINTS))
-        index = min(int(row), RWL_POINTS - 2)
-        part = row - index
+        index, part = self._rwl_level(level)
         # RWL sits on a grid level between the edges, where one table is enough
         if part in (0.0, 1.0):
             found = _bilinear(tables["by_rbl"][index + int(part)], axis, axis, rbl, rx)
@@ -361,9 +365,7 @@ class Row:
         zeros, weak = state["zeros"], state["weak"]
 
         # FOOTER
-        row = np.interp(level, self.rwl_axis, np.arange(RWL_POINTS))
-        index = min(int(row), RWL_POINTS - 2)
-        part = row - index
+        index, part = self._rwl_level(level)
         footer = ((1 - part) * np.interp(v, self.vvss_axis, self.footer_in[index])
                   + part * np.interp(v, self.vvss_axis, self.footer_in[index + 1]))
         footer_slope = ((1 - part) * np.interp(v, self.vvss_axis, self.footer_slope[index])
