@@ -35,8 +35,8 @@ METADATA = {"Software": None, "Comment": "written by doc/cell8t_corners.py from 
 SEEDS = range(20001, 20041)
 
 # SAMPLED CORNERS
-# fs at 85 C has the highest nominal retention voltage of the six corners since the retention bench
-# left its free node free (commit 647870d), and sf had it before.
+# sf at -40 C and fs at 85 C have each given the highest nominal retention voltage of the six
+# corners, depending on the sizes of the latch.
 # ss at -40 C is a crossing that the limits file does not run. It was sampled when ngspice's default
 # gmin gave it the same nominal retention voltage as sf, and stays for comparison
 SAMPLED = {

@@ -129,7 +129,7 @@ R-13 to R-16 concern the sense amplifier and its offset bench, and they will be 
      - Every deck that sevit runs, reference decks of the tests included, goes through sevit/ngspice.py, which writes ``set ngbehavior=hsa`` into the run folder's .spiceinit. The read-port capacitance of tests/cases/rbl_capacitance.sp and the disturb runs of tests/test_disturb.py use it.
    * - R-12
      - RWL and VVSS ran side by side on met2 in the drawn cell, with 0.389 fF between them. On 16 extracted cells at sf each RWL edge kicked VVSS, which came back only to 0.12 V before the next read, and QB was lifted by 71.3 mV.
-     - sevit/layout/cell8t.py puts a VSS track between RWL and VVSS in the same outline, which leaves 0.011 fF between them. At the sizes of 6d8035d the excursion at sf fell from 72.83 to 47.95 mV on the extracted row (doc/footer.md). The parking device of the sized footer brings VVSS back within 2.2 mV of VDD before every read at sf (``signoff run`` at 5ab2c04), and the equations and the confirmation of ``sevit size cell`` hold the row on the extracted netlists. With those sizes the shield no longer decides the row: the fault entry vvss_shield_missing gave 40.48 mV against 39.04 mV with the shield (``signoff run`` at 5ab2c04), and it stays in signoff/pending as not caught. tests/test_disturb.py holds the extracted coupling under 0.05 fF.
+     - sevit/layout/cell8t.py puts a VSS track between RWL and VVSS in the same outline, which leaves 0.011 fF between them. At the sizes of 6d8035d the excursion at sf fell from 72.83 to 47.95 mV on the extracted row (doc/footer.md). The parking device of the sized footer brings VVSS back within 0.4 mV of VDD before the 32nd read at sf (``signoff run`` at fef1c71), and the equations and the confirmation of ``sevit size cell`` hold the row on the extracted netlists. With those sizes the shield no longer decides the row: the fault entry vvss_shield_missing gave 46.93 mV against 43.52 mV with the shield (``signoff run`` at fef1c71), and it stays in signoff/pending as not caught. tests/test_disturb.py holds the extracted coupling under 0.05 fF.
 
 Findings of the review of the CI budget and the row equations
 -------------------------------------------------------------
@@ -156,3 +156,6 @@ Findings of the review of the CI budget and the row equations
    * - R-26
      - The row tests checked another model input than the sizer's. They built ``disturb.Row`` with today's extracted wiring, while ``sevit size`` took the [disturb] table extracted from the cell of f0f60c7, and the 45.74 mV at fs_cold against 17.16 mV on the bench was on the sizer's path only.
      - tests/test_disturb_predictions.py builds the row with ``size.Equations(spec).row`` at all six corners, fs_cold included, and every case at the sizes of 11316e8 lies within 20 % of the extracted bench (doc/fit.md). The wiring follows the drawn cell and footer of each candidate through a fit on twelve extractions across the menus (``size.wiring``, [disturb.wiring] of spec/cell8t.toml, doc/wiring_fit.py), and tests/test_size_footer.py holds every term against today's extraction. On the cell of 11316e8 the footer's VVSS wiring is 10.4 % under it, which signoff/pending lists. The 45.74 mV came from a negative channel charge in the partition of RD where the gate capacitance dips at fs_cold, which only the spec's wiring met. tests/test_disturb_row.py holds the partition and the gate charge, the table's temperature at each corner, and RX at rest and on the rising edge against ngspice on the extracted cell.
+   * - R-27
+     - The datasheets described the cell and footer of 5ab2c04 and lacked two rules of use.
+     - Both follow 11316e8 (``signoff run`` at fef1c71). doc/footer.md limits a footer to a sixteen-cell row, and doc/tile16.md forbids writing a column during a read.

@@ -15,6 +15,10 @@ Every pool of ngspice runs in sevit/, doc/ and tests/ takes its size from `sevit
 
 tests/sessions.py starts the tests marked `long` first, so that no worker is left with one of them at the end. A module whose fixture simulates for several tests has an xdist_group of its own, and the session fails when such a fixture runs in a second worker. The tests over a minute share their runs where the runs are the same. The 56 bench runs of tests/test_predictions_bench.py and the seven runs of tests/test_disturb_predictions.py are each one module fixture that every case of the module reads, and the two fits of tests/test_fit.py go side by side under the pool. The sizing searches of tests/test_size.py are Python and cannot be split, so they start first.
 
+## Datasheets of 11316e8
+
+The change after fef1c71 that brought doc/cell8t.md and doc/footer.md to the cell and footer of 11316e8 touches documents and the comment of one doc script only, so it adds no time to CI. A clean-clone run of fef1c71 on cores 6 and 7 (2026-12-27 from 05:40, an empty HOME and a new venv) exited with SIGNOFF OPEN in 58 min 57 s, with 788 tests passed in 1448 s and signoff from 06:10:46 to 06:39:30. The other six cores ran the mismatch and crossing runs of doc/cell8t_corners.py (five ngspice processes) and, until 05:36, a whole signoff run, so that time is not that of two idle cores.
+
 ## Runs at 1e00d5d
 
 Commits cf46746 to 1e00d5d repaired the row equations, sized the cell again on them and added their tests. Two clean-clone runs were started together on 2026-12-26 at 18:58 with `taskset -c 0,1` and `taskset -c 2,3`, with an empty HOME, a new venv and CI=true, while `python tests/plant_bugs.py --jobs 4` ran on cores 4 to 7. Both exited 0 with SIGNOFF OPEN.

@@ -17,17 +17,17 @@ cell8t is the read-decoupled 8T bitcell of the sevit tile. A 6T latch stores the
 
 ## Devices
 
-`sevit size cell --spec spec/cell8t.toml` chose the sizes together with the row footer's and wrote them into xschem/cell8t.sch at commit 5ab2c04. doc/sizing.md gives the run. The layout reads the sizes from the netlist that xschem writes.
+`sevit size cell --spec spec/cell8t.toml` chose the sizes together with the row footer's and wrote them into xschem/cell8t.sch at commit 11316e8. doc/sizing.md gives the run. The layout reads the sizes from the netlist that xschem writes.
 
-| device | model | W (um) | L (um) | drain, gate, source | what holds the size |
-|---|---|---|---|---|---|
-| PU1, PU2 | sky130_fd_pr__pfet_01v8 | 1.06 | 0.18 | Q, QB, VDD / QB, Q, VDD | read_disturb at sf: the pull-up restores QB while RD draws its channel charge from it. The width costs write margin and cell height |
-| PD1, PD2 | sky130_fd_pr__nfet_01v8 | 0.67 | 0.15 | Q, QB, VSS / QB, Q, VSS | a wider pull-down raises the cell's height less than its gate area, and holds the write margin with PG |
-| PG1, PG2 | sky130_fd_pr__nfet_01v8 | 1.06 | 0.15 | WBL, WWL, Q / WBLB, WWL, QB | write_margin_mc at fs_cold against the wide pull-up, the mean less three standard deviations of our samples |
-| RA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RBL, RWL, RX | the least W and L. The stack gives 17.35 uA at ss against the 1.94 uA floor of spec/cell8t.toml |
-| RD | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RX, QB, VVSS | as RA, with which it shares its diffusion. A wider RD would draw more charge from QB |
+| device | model | W (um) | L (um) | drain, gate, source |
+|---|---|---|---|---|
+| PU1, PU2 | sky130_fd_pr__pfet_01v8 | 0.94 | 0.25 | Q, QB, VDD / QB, Q, VDD |
+| PD1, PD2 | sky130_fd_pr__nfet_01v8 | 0.59 | 0.15 | Q, QB, VSS / QB, Q, VSS |
+| PG1, PG2 | sky130_fd_pr__nfet_01v8 | 0.75 | 0.15 | WBL, WWL, Q / WBLB, WWL, QB |
+| RA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RBL, RWL, RX |
+| RD | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | RX, QB, VVSS |
 
-Before read disturb joined the sizing, the cell had PU 0.42/0.18, PD 0.42/0.15 and PG 0.75/0.15 um (commit 6d8035d), 13.167 um2 at the array pitch. It dipped QB by 47.95 mV at sf on the extracted row with the plan's footer, 2 mV inside the bound, and the plan's footer could not serve the all-0 read or park VVSS at sf (doc/footer.md).
+In the equations of that run, read_disturb at sf binds with 0.19 mV to spare, and write_margin_mc at fs_cold comes next, 16.4 mV over its line (doc/sizing.md). The pull-up restores QB while RD draws its channel charge from it, which ties its width to read disturb, and a wider pull-up costs write margin and cell height. Its 0.25 um length holds down its off current, and the cell leaks 30 pA at ff (the leakage table below). RA and RD take the least W and L of their menu and share one diffusion. The stack carries 17.35 uA at ss against the 1.94 uA read floor of spec/cell8t.toml, and a wider RD would draw more charge from QB.
 
 ## Layout
 
@@ -39,45 +39,45 @@ The p-tap runs along the bottom edge and the n-tap along the top edge, so that a
 
 | figure | value |
 |---|---|
-| boundary, the array pitch | 4.20 x 4.025 um, 16.91 um2 |
-| bounding box, with the shared tap implant and well | 19.28 um2 (signoff's cell8t.area_um2) |
+| boundary, the array pitch | 4.20 x 3.825 um, 16.07 um2 |
+| bounding box, with the shared tap implant and well | 4.20 x 4.39 um, 18.44 um2 (signoff's cell8t.area_um2) |
 
-The stretch row cell_area asks for at most 8 um2 and is missed. Placing the read stack beside the latch costs 1.35 um of width, and the taps, the poly contacts of the word line, the stacked cross-coupling contacts and the 1.06 um pull-up set the height. The QB line runs over the WBLB contacts of PG2 to the gate of RD, and the generator keeps it 0.17 um of li clear of them, which sets the height of a cell with a wide PG and a narrow PD. A compacted layout is left for later and is listed in signoff/pending.
+The boundary is that of build/gds/cell8t.gds written by `make all` at fef1c71, and the bounding box is the figure of `signoff run signoff/sram8t.toml` at the same commit.
 
-Each dimension of the boundary is held by a rule or a device, as the generator places them:
+The stretch row cell_area asks for at most 8 um2 and is missed. Placing the read stack beside the latch costs 1.35 um of width, and the taps, the poly contacts of the word line, the stacked cross-coupling contacts and the 0.94 um pull-up set the height. The QB line runs over the WBLB contacts of PG2 to the gate of RD, and the generator keeps it 0.17 um of li clear of them, which sets the height of a cell with a wide PG and a narrow PD. A compacted layout is left for later and is listed in signoff/pending.
+
+Each dimension of the boundary is held by a rule or a device, as the generator places them. The widths that fit in the last two rows were found by asking `cell8t.footprint` for every width of the menu with the other devices at today's sizes, at fef1c71.
 
 | dimension | held by |
 |---|---|
 | width, latch part (2.85 um) | half of difftap.3 at each edge, the contacted diffusion ends (licon.5c, licon.1, licon.11), the PG and PD gate lengths, poly.4 and poly.7 between the PG gate and the PD gate, and the cross-coupling poly contacts between the PD gates (poly.2, licon.8a) |
 | width, read stack (1.35 um) | difftap.3 to the latch diffusion, the two contacted ends of the stack, RA and RD lengths and poly.2 between their gates |
-| height (4.025 um, the array pitch) | the p-tap and n-tap strips shared with the neighbours (0.26 um each, half inside), licon.9 and licon.14 around the WWL poly contact, the PD width, the two stacked cross-coupling contacts (licon.8, poly.2), licon.9 to the pull-up diffusion, the PU width, and difftap.3 from it to the n-tap |
-| PG width | up to 1.0 um inside the n-diffusion strip's room, so 0.75 um costs no height |
-| read stack width | the spec's menu stops at 0.67 um, because the cell of the plan's sizes has no room for the RWL contact under the stack from 0.75 um on. Today's taller cell has room up to 0.94 um |
+| height (3.825 um, the array pitch) | the p-tap and n-tap strips shared with the neighbours (0.26 um each, half inside), licon.9 and licon.14 around the WWL poly contact, the PD width, the two stacked cross-coupling contacts (licon.8, poly.2), licon.9 to the pull-up diffusion, the PU width, and difftap.3 from it to the n-tap |
+| PG width | up to 1.06 um fits in the n-diffusion strip, so 0.75 um costs no height. 1.18 um adds 0.11 um of height |
+| read stack width | up to 0.59 um beside today's latch. From 0.67 um the RWL track has no room above the WWL track, and at 0.94 um the RWL contact has no room under the stack, so the generator refuses both. The spec's menu stops at 0.67 um |
 
 ## Figures
 
-All figures come from `signoff run signoff/sram8t.toml` at commit 5ab2c04 on eight cores (2026-12-26), on the extracted cell with resistance and capacitance. The hold SNM is the side of the largest square in the smaller closed lobe of the butterfly, with WWL and RWL low. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1). The retention voltage is described in its own section below.
+All figures come from `signoff run signoff/sram8t.toml` at commit fef1c71 on eight cores (2026-12-27), on the extracted cell with resistance and capacitance. The cell is that of 11316e8. The hold SNM is the side of the largest square in the smaller closed lobe of the butterfly, with WWL and RWL low. The write margin is VDD minus the word-line voltage at which the cell flips, taken from the harder of the two writes (Q from 1 to 0 and Q from 0 to 1). The retention voltage is described in its own section below.
 
 | corner | process | VDD (V) | temperature (C) | hold SNM (mV) | write margin (mV) | retention (mV) |
 |---|---|---|---|---|---|---|
-| tt | tt | 1.20 | 27 | 530.17 | 376.80 | 120 |
-| ss | ss | 1.08 | 85 | 470.75 | 281.29 | 160 |
-| ff | ff | 1.32 | 85 | 551.66 | 457.82 | 200 |
-| sf | sf | 1.08 | -40 | 397.89 | 429.79 | 150 |
-| fs | fs | 1.08 | 85 | 412.36 | 221.30 | 330 |
-| fs_cold | fs | 1.08 | -40 | 463.66 | 231.28 | 200 |
+| tt | tt | 1.20 | 27 | 517.35 | 396.29 | 90 |
+| ss | ss | 1.08 | 85 | 475.00 | 301.79 | 90 |
+| ff | ff | 1.32 | 85 | 561.68 | 488.32 | 90 |
+| sf | sf | 1.08 | -40 | 376.51 | 462.79 | 320 |
+| fs | fs | 1.08 | 85 | 452.25 | 230.30 | 180 |
+| fs_cold | fs | 1.08 | -40 | 486.46 | 235.77 | 170 |
 
 | mismatch row | corner | samples | least (mV) | mean (mV) | standard deviation (mV) | greatest (mV) | bound (mV) |
 |---|---|---|---|---|---|---|---|
-| hold_snm_mc | tt | 40 | 492.88 | 518.3 | 10.3 | 534.05 | at least 150 |
-| hold_snm_mc | sf | 40 | 346.96 | 383.6 | 15.7 | 418.07 | at least 150 |
-| write_margin_mc | fs_cold | 40 | 188.28 | 222.8 | 12.9 | 252.28 | at least 150 |
+| hold_snm_mc | tt | 40 | 464.56 | 502.0 | 15.5 | 532.02 | at least 150 |
+| hold_snm_mc | sf | 40 | 319.80 | 360.3 | 17.5 | 397.54 | at least 150 |
+| write_margin_mc | fs_cold | 40 | 175.27 | 224.0 | 18.0 | 262.77 | at least 150 |
 
-The read-disturb row is held on a row of sixteen cells with the footer, and doc/footer.md gives its figures (39.04 mV at sf against 50 mV in the same run).
+The read-disturb row is held on a row of sixteen cells with the footer, and doc/footer.md gives its figures (43.52 mV at sf against 50 mV in the same run).
 
-The cell keeps 38.3 mV over the bound in signoff's worst write sample at fs_cold, and its mean less three standard deviations there is 184.1 mV. Every other row of the cell keeps at least 71 mV. The equations and the schematic benches agree with these figures to within 3 mV at the nominal corners (doc/sizing.md). A fourfold pull-up, the planted fault pullup_4x (4.24/0.18 um), leaves 127.3 mV at fs and 142.8 mV in the worst sample at fs_cold, so both of its fault entries are caught. With the pull-up of 6d8035d neither was.
-
-The wider devices leak less than those of 6d8035d, so the nominal retention voltage at fs fell from 430 to 330 mV. The first sized cell had given up 46 mV of nominal write margin for 12 % less gate area against the plan's starting cell, and the pull-up of today's cell costs about as much again at fs (221.3 mV against 244.3 mV at 6d8035d).
+After read disturb, the write rows keep the least margin. The worst write sample at fs_cold (sample 14) keeps 25.27 mV over the bound, and its mean less three standard deviations there is 169.9 mV. The nominal write margin at fs keeps 80.30 mV, and the hold rows keep at least 169.8 mV. At the corners that bind, the equations and the schematic bench of `sevit size cell` gave a hold SNM of 373.1 mV at sf, against 376.51 mV here, and a write margin of 230.6 mV (equations) and 229.8 mV (bench) at fs, against 230.30 mV (doc/sizing.md). The planted fault pullup_4x widens both pull-ups fourfold (3.76/0.25 um). In the same run it leaves 142.79 mV at fs and 148.27 mV in sample 14 at fs_cold, so both of its fault entries are caught, by a few millivolts.
 
 ## Retention and the crossings of the ranges
 
@@ -91,7 +91,9 @@ Near the retention voltage the devices carry femtoamperes at -40 C, and three se
 
 The 1 mV square is far above the numerical noise of the butterfly. On the schematic at tt we ran the bench from 0.12 V down with reltol from 1e-3 to 1e-6 and with four times the sweep points, and the lobes at 0.12, 0.11 and 0.10 V moved by less than 1 uV. The square is not a noise margin, so drv_mv is a dc figure.
 
-At the starting sizes the extracted figures at sf and fs_cold stood 20 mV above the schematic's (240 against 220 mV, and 250 against 230 mV). In each, one step fails with five to eight crossings where its neighbours hold smooth lobes. At sf the extracted lobes are 12.6 mV at 0.24 V, then the step at 0.23 V fails, and 3.9 mV follow at 0.22 V. The schematic's lobes there are 12.58, 8.03 and 3.89 mV. We take the failed steps as numerical. They err towards a higher retention voltage, and the stretch row was set by fs at 350 mV, where the extracted and schematic figures agreed and no operating point needed the fallback. The mismatch samples at sf and at -40 C below may carry the same roughness.
+At the starting sizes the extracted figures at sf and fs_cold stood 20 mV above the schematic's (240 against 220 mV, and 250 against 230 mV). In each, one step fails with five to eight crossings where its neighbours hold smooth lobes. At sf the extracted lobes are 12.6 mV at 0.24 V, then the step at 0.23 V fails, and 3.9 mV follow at 0.22 V. The schematic's lobes there are 12.58, 8.03 and 3.89 mV. We take the failed steps as numerical. They err towards a higher retention voltage, and the stretch row was set by fs at 350 mV, where the extracted and schematic figures agreed and no operating point needed the fallback. The mismatch samples at sf and at ss at -40 C below carry the same roughness.
+
+Today's cell shows the same pattern at sf, where `signoff run` at fef1c71 gives 320 mV. Read step by step with `sevit.retention.series`, the extracted butterfly holds lobes of 19.2 mV at 0.32 V, the step at 0.31 V fails with eight crossings and one lobe of zero, and the steps below hold again with five crossings and 9.9 mV at 0.30 V and three crossings down to 0.28 V (3.4 and 2.0 mV). No step holds from 0.27 V down. drv_mv takes the unbroken run from the top, so the figure is 320 mV, and without the failed step it would be 280 mV. Both lie far under the 500 mV of the stretch row.
 
 On the schematic of the starting cell at tt the lobes are 21.24 mV at 0.15 V, 7.24 mV at 0.12 V, 3.09 mV at 0.11 V and 0.09 mV at 0.10 V, and the curves cross once at 0.09 V, so drv_mv is 110 mV (`sevit bench retention` at commit ec7a3ae). tests/test_retention_bench.py holds this, on the starting sizes, against a transient of two cells, one storing 0 and one storing 1 (tests/cases/retention_transient.sp, with the same gmin). VDD is lowered in 10 us, held for 60 ms and restored in 1 ms. The rows below were run at commit ec7a3ae. At 100 mV both cells kept their values as well, so the 1 mV square of the bench places drv_mv one step above the lowest supply that a slow transient survives.
 
@@ -104,39 +106,41 @@ On the schematic of the starting cell at tt the lobes are 21.24 mV at 0.15 V, 7.
 
 The restore matters as well. In a copy of the deck with the restore shortened to 10 us (commit 8d6ed40), both cells came back with the opposite value from 0.11 V, and the cell storing 0 came back as 1 from 0.10 V, while from 0.12 V both kept their values. A supply switch that restores a retained array must therefore ramp slowly, and 1 ms was enough at tt.
 
-<!-- begin: written by doc/cell8t_corners.py at commit 5ab2c04 with local changes; do not edit -->
+<!-- begin: written by doc/cell8t_corners.py at commit fef1c71; do not edit -->
 Retention voltage over mismatch, 40 samples a corner:
 
 | process | VDD (V) | temperature (C) | samples | seeds | least (mV) | mean (mV) | standard deviation (mV) | greatest (mV) | seed of the greatest |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 40 | 20001 to 20040 | 90 | 143.5 | 23.3 | 180.0 | 20002 |
-| sf | 1.08 | -40 | 40 | 20001 to 20040 | 130 | 193.2 | 23.1 | 240.0 | 20020 |
-| fs | 1.08 | 85 | 40 | 20001 to 20040 | 300 | 358.8 | 25.4 | 400.0 | 20002 |
-| ss | 1.08 | -40 | 40 | 20001 to 20040 | 90 | 147.5 | 18.8 | 180.0 | 20023 |
+| tt | 1.20 | 27 | 40 | 20001 to 20040 | 80 | 122.2 | 22.0 | 160.0 | 20014 |
+| sf | 1.08 | -40 | 40 | 20001 to 20040 | 270 | 319.5 | 21.9 | 360.0 | 20014 |
+| fs | 1.08 | 85 | 40 | 20001 to 20040 | 150 | 208.2 | 27.8 | 260.0 | 20007 |
+| ss | 1.08 | -40 | 40 | 20001 to 20040 | 210 | 238.2 | 16.5 | 280.0 | 20008 |
 
 Hold, write and retention at the crossings of the supply and temperature ranges:
 
 | process | VDD (V) | temperature (C) | hold SNM (mV) | hold crossings | write margin (mV) | retention (mV) |
 |---|---|---|---|---|---|---|
-| ss | 1.08 | -40 | 479.2 | 3 | 302.3 | 140.0 |
-| ff | 1.08 | 85 | 449.0 | 3 | 307.3 | 200.0 |
-| ff | 1.32 | -40 | 559.5 | 3 | 480.3 | 70.0 |
-| sf | 1.08 | 85 | 439.4 | 3 | 379.8 | 80.0 |
-| sf | 1.32 | -40 | 489.2 | 3 | 545.3 | 150.0 |
-| fs | 1.32 | -40 | 600.7 | 3 | 374.8 | 200.0 |
+| ss | 1.08 | -40 | 461.9 | 3 | 324.8 | 240.0 |
+| ff | 1.08 | 85 | 458.1 | 3 | 341.3 | 90.0 |
+| ff | 1.32 | -40 | 542.9 | 3 | 499.8 | 170.0 |
+| sf | 1.08 | 85 | 407.5 | 3 | 421.8 | 180.0 |
+| sf | 1.32 | -40 | 471.2 | 3 | 569.3 | 320.0 |
+| fs | 1.32 | -40 | 612.5 | 3 | 373.8 | 170.0 |
 <!-- end: written by doc/cell8t_corners.py -->
 
 ![retention voltage over mismatch](cell8t_retention.png)
 
-The mismatch and crossing runs are outside CI. `python doc/cell8t_corners.py --jobs 5` ran them on the tree of commit 5ab2c04 on five of eight cores, beside other runs, in about 47 minutes, one ngspice process and run folder a job under build/corners/, on the cell that `signoff run signoff/sram8t.toml` extracted with resistance and capacitance at the same commit. The samples use the kit's mismatch sections with seeds 20001 to 20040, apart from the seeds 1 to 40 of signoff's samples and the 30001 on of `sevit size`. Every run uses the typical resistor and capacitor models, and every bench here is a dc sweep.
+The mismatch and crossing runs are outside CI. `python doc/cell8t_corners.py --jobs 5` ran them on the tree of commit fef1c71 on eight cores, beside a signoff run and a CI run, in 63 minutes, one ngspice process and run folder a job under build/corners/. Its netlist was a copy of the cell that `signoff run signoff/sram8t.toml` extracted with resistance and capacitance at the same commit (`--netlist`). The samples use the kit's mismatch sections with seeds 20001 to 20040, apart from the seeds 1 to 40 of signoff's samples and the 30001 on of `sevit size`. Every run uses the typical resistor and capacitor models, and every bench here is a dc sweep.
 
-The retention voltage of an array is that of its worst cell. Sizing does not bind it, but the wider devices of today's cell leak less than those of 6d8035d, so fs at 85 C moved from 430 to 330 mV nominal and its samples from a mean of 461 mV to 359 mV. The worst sample needs 400 mV (seed 20002), under the 500 mV of the stretch row, where 6 of 40 samples of the cell of 6d8035d needed more. With a normal spread of 25.4 mV, a cell exceeds 500 mV with a chance of about 1e-8, so a 16x16 tile would hold one with a chance of a few in a million. That estimate extrapolates from 40 samples and was not simulated. The other corners stand well under the row: the worst samples need 180 mV at tt, 240 mV at sf and 180 mV at ss at -40 C. We sample ss at -40 C as well, a crossing that the limits file does not run, for comparison with the earlier runs.
+The retention voltage of an array is that of its worst cell. Sizing does not bind it. The cold corners with the slow PMOS give the highest figures: sf at -40 C has a mean of 319.5 mV and a worst sample of 360 mV (seed 20014), and ss at -40 C, a crossing that the limits file does not run, 238.2 and 280 mV. tt and fs at 85 C stand lower, with worst samples of 160 and 260 mV. The 500 mV of the stretch row lies 8.2 standard deviations above the mean at sf. That distance extrapolates from 40 samples, and no larger sample was run.
 
-At the crossings every binding row holds. The least hold SNM is 439.4 mV (sf, 85 C, 1.08 V) and the least write margin 302.3 mV (ss, -40 C, 1.08 V), against 150 mV each. Cold raises the retention voltage at sf (150 mV at -40 C against 80 mV at 85 C) and lowers it at ss and ff (140 and 70 mV at -40 C against 160 and 200 mV at 85 C).
+At sf and at ss at -40 C, 13 of the 40 samples each hold again at some step below the first step that fails, as the nominal cell does at sf. Their figures err high in the way described above. tt and fs have no such sample. We counted them by reading the step files of the same run with `sevit.retention.series`.
+
+At the crossings every binding row holds. The least hold SNM is 407.5 mV (sf, 85 C, 1.08 V) and the least write margin 324.8 mV (ss, -40 C, 1.08 V), against 150 mV each. Against the nominal corners of `signoff run` at fef1c71, cold raises the retention voltage at sf (320 mV at -40 C against 180 mV at 85 C, both at 1.08 V), at ss (240 against 90 mV at 1.08 V) and at ff (170 against 90 mV at 1.32 V). At fs it moves little (170 mV at -40 C and 1.32 V, 180 mV at 85 C and 1.08 V).
 
 ## Read, N-curve, read current and leakage
 
-These benches carry no row of the specification, so signoff does not run them. `sevit bench read ncurve` runs them at every corner of the limits file, and doc/cell8t_figures.py runs them together with the two decks of tests/cases and writes the tables below and the plots beside this file. The tables and plots here were written by `python doc/cell8t_figures.py` on 2026-12-25, at the commit that the block names. All of them run on the schematic netlist, in ngspice's HSPICE mode as signoff runs its benches.
+These benches carry no row of the specification, so signoff does not run them. `sevit bench read ncurve` runs them at every corner of the limits file, and doc/cell8t_figures.py runs them together with the two decks of tests/cases and writes the tables below and the plots beside this file. The tables and plots here were written by `python doc/cell8t_figures.py` on 2026-12-27, at the commit that the block names. All of them run on the schematic netlist, in ngspice's HSPICE mode as signoff runs its benches.
 
 The read butterfly is the hold butterfly with RWL at VDD, VVSS at 0 and RBL at VDD. The read stack only sees QB on the gate of RD, which draws no current at dc, so the read SNM equals the hold SNM. On the schematic the two agree to the printed 0.01 mV at all six corners. A 6T cell would lose its read margin here, and that is the point of the decoupled read.
 
@@ -150,30 +154,30 @@ The N-curve is taken with WWL at VDD and both write bit lines at VDD, the state 
 | wti_ua | the least current into Q between B and C. A write of 0 must draw more than this out of Q | negative |
 | crossings | zero crossings of the current, currents under 10 pA counted as zero | |
 
-The read current is the current that RBL delivers with RWL at VDD, VVSS at 0 and Q at 0, so that QB holds RD on. RX is the node between RA and RD. The leakage is the current that one cell returns through VSS in standby, with WWL and RWL low and the bit lines, RBL and VVSS at VDD. It is all the cell draws from those lines and VDD together. The leakage deck lowers gmin to 1e-15 S, because ngspice's default of 1 pS puts 1.2 pA across every reverse-biased junction at 1.2 V. That would make the tt figure about 10 pA, against 1.13 pA of device leakage in the sized cell.
+The read current is the current that RBL delivers with RWL at VDD, VVSS at 0 and Q at 0, so that QB holds RD on. RX is the node between RA and RD. The leakage is the current that one cell returns through VSS in standby, with WWL and RWL low and the bit lines, RBL and VVSS at VDD. It is all the cell draws from those lines and VDD together. The leakage deck lowers gmin to 1e-15 S, because ngspice's default of 1 pS puts 1.2 pA across every reverse-biased junction at 1.2 V, several times the 0.17 pA that the cell leaks at tt.
 
-<!-- begin: written by doc/cell8t_figures.py at commit 5ab2c04 with local changes; do not edit -->
+<!-- begin: written by doc/cell8t_figures.py at commit fef1c71; do not edit -->
 Read and hold SNM, same netlist and corner:
 
 | corner | VDD (V) | temperature (C) | hold SNM (mV) | read SNM (mV) | read - hold (mV) | read crossings |
 |---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 522.23 | 522.23 | +0.00 | 3 |
-| ss | 1.08 | 85 | 467.32 | 467.32 | +0.00 | 3 |
-| ff | 1.32 | 85 | 537.79 | 537.79 | +0.00 | 3 |
-| sf | 1.08 | -40 | 393.92 | 393.92 | +0.00 | 3 |
-| fs | 1.08 | 85 | 409.31 | 409.31 | +0.00 | 3 |
-| fs_cold | 1.08 | -40 | 462.12 | 462.12 | +0.00 | 3 |
+| tt | 1.20 | 27 | 507.05 | 507.05 | +0.00 | 3 |
+| ss | 1.08 | 85 | 470.47 | 470.47 | +0.00 | 3 |
+| ff | 1.32 | 85 | 544.86 | 544.86 | +0.00 | 3 |
+| sf | 1.08 | -40 | 373.09 | 373.09 | +0.00 | 3 |
+| fs | 1.08 | 85 | 449.30 | 449.30 | +0.00 | 3 |
+| fs_cold | 1.08 | -40 | 484.48 | 484.48 | +0.00 | 3 |
 
 N-curve with the write port half-selected:
 
 | corner | VDD (V) | temperature (C) | crossings | A (mV) | B (mV) | C (mV) | SVNM (mV) | SINM (uA) | WTV (mV) | WTI (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 3 | 205.4 | 583.8 | 1200.0 | 378.4 | 76.48 | 616.2 | -4.223 |
-| ss | 1.08 | 85 | 3 | 159.8 | 554.5 | 1080.0 | 394.7 | 38.93 | 525.5 | -3.556 |
-| ff | 1.32 | 85 | 3 | 280.9 | 667.0 | 1320.0 | 386.1 | 114.22 | 653.0 | -13.649 |
-| sf | 1.08 | -40 | 5 | 159.0 | 410.5 | 1080.0 | 251.5 | 63.90 | 669.5 | -0.150 |
-| fs | 1.08 | 85 | 3 | 155.6 | 630.6 | 1080.0 | 474.9 | 35.33 | 449.4 | -7.569 |
-| fs_cold | 1.08 | -40 | 3 | 129.4 | 579.9 | 1080.0 | 450.5 | 30.63 | 500.1 | -1.594 |
+| tt | 1.20 | 27 | 3 | 185.0 | 569.8 | 1200.0 | 384.9 | 64.06 | 630.2 | -2.155 |
+| ss | 1.08 | 85 | 3 | 145.8 | 526.7 | 1080.0 | 380.9 | 32.31 | 553.3 | -1.707 |
+| ff | 1.32 | 85 | 3 | 253.8 | 634.6 | 1320.0 | 380.8 | 95.04 | 685.4 | -7.486 |
+| sf | 1.08 | -40 | 5 | 147.4 | 382.0 | 1080.0 | 234.6 | 54.04 | 698.0 | -0.389 |
+| fs | 1.08 | 85 | 3 | 137.3 | 589.6 | 1080.0 | 452.3 | 28.64 | 490.4 | -3.884 |
+| fs_cold | 1.08 | -40 | 3 | 112.4 | 555.9 | 1080.0 | 443.5 | 24.02 | 524.1 | -0.724 |
 
 Read current of the RA-RD stack (tests/cases/read_current.sp):
 
@@ -186,9 +190,9 @@ Standby leakage of one cell, VVSS at VDD (tests/cases/leakage.sp):
 
 | corner | VDD (V) | temperature (C) | Q = 0 (pA) | Q = 1 (pA) |
 |---|---|---|---|---|
-| tt | 1.20 | 27 | 1.51 | 1.5 |
-| ff | 1.32 | 85 | 973 | 973 |
-| fs | 1.08 | 85 | 602 | 602 |
+| tt | 1.20 | 27 | 0.173 | 0.171 |
+| ff | 1.32 | 85 | 30 | 30 |
+| fs | 1.08 | 85 | 9.1 | 8.98 |
 <!-- end: written by doc/cell8t_figures.py -->
 
 ![hold butterfly at tt](cell8t_hold.png) ![read butterfly at tt](cell8t_read.png)
@@ -214,7 +218,7 @@ At low supply the rule decides the figure. We ran benches/hold.sp on the schemat
 
 The tests compare each bench at tt on the schematic netlist with a second method and require agreement within 5 %. At commit 0221b40 the butterfly gave 514.4 mV in both lobes and series noise sources in the closed latch flipped it at 514.2 mV. The dc sweep put the write trip at 748.2 mV in both directions, and a WWL ramp over 2 us flipped the cell at 750.8 mV (Q from 1 to 0) and 749.9 mV (Q from 0 to 1). tests/test_write_bench.py also widens one pull-up at a time and checks that margin_mv follows the harder write in either order.
 
-The benches added with the N-curve were checked the same way on the schematic, by the tests named in the table. The figures come from runs at commit 0f85abe, those of the SINM and WTI row from a run at commit bab0f58, and those of the RX row from the steps of that test, run at commit bc6562c, where it was added.
+The benches added with the N-curve were checked the same way on the schematic, by the tests named in the table. The figures come from runs at commit 0f85abe, those of the SINM and WTI row from a run at commit bab0f58, and those of the RX row from the steps of that test, run at commit bc6562c, where it was added. The leakage row is from today's cell, the bench figures from `python doc/cell8t_figures.py` at fef1c71 and the second method from the functions of tests/test_cell_currents.py on the fit tables of `make fit` at the same commit.
 
 | figure | bench | second method | agreement |
 |---|---|---|---|
@@ -224,6 +228,6 @@ The benches added with the N-curve were checked the same way on the schematic, b
 | N-curve SINM and WTI, tt and sf | 45.53 and -0.815 uA at tt, 40.30 and -0.690 uA at sf | the current of PD1 less those of PG1 and PU1, from the fit tables at the bench's Q and QB: 45.53 and -0.814 uA at tt, 40.30 and -0.690 uA at sf | within 5 % |
 | read current, tt and ss | 41.47 and 17.35 uA | I_RA I_RD / (I_RA + I_RD) from the saturation currents of the fit tables: 40.66 and 19.34 uA (tests/test_cell_currents.py) | within 20 % |
 | RX, tt and ss | 196.95 and 149.69 mV | the node where the currents of RA (source raised by RX) and RD (in its linear region) from the fit tables are equal: 196.94 and 149.69 mV, carrying 41.47 and 17.35 uA (tests/test_cell_currents.py) | within 5 % |
-| leakage, tt, ff and fs | 0.239, 60.3 and 88.7 pA with Q = 0 | the off currents of PU1, PD2 and PG1 from the fit tables: 0.227, 58.2 and 86.5 pA, and the same for Q = 1 with PU2, PD1 and PG2 | within 25 % |
+| leakage, tt, ff and fs | 0.173, 29.96 and 9.10 pA with Q = 0 | the off currents of PU1, PD2 and PG1 and the junctions of both diffusions of PG2, RA and RD at VDD, from the fit tables: 0.173, 29.96 and 9.10 pA, and the same for Q = 1 with PU2, PD1 and PG2 off and PG1 idle (tests/test_cell_currents.py) | within 25 % |
 
-The stack estimate treats both read devices as saturated. In the cell RD runs in its linear region with RX at 197 mV (tt), and RA runs with its source raised by that much, so the simulated current is 2 % above the estimate at tt and 10 % below it at ss. The leakage of the cell is 2 to 5 % above the sum of the three off currents, and the rest is the leakage of the junctions that hold VDD against the substrate.
+The stack estimate treats both read devices as saturated. In the cell RD runs in its linear region with RX at 197 mV (tt), and RA runs with its source raised by that much, so the simulated current is 2 % above the estimate at tt and 10 % below it at ss. The three off currents alone fall 7 % short of the cell's leakage at tt and ff and 22 % at fs. The rest is the leakage of the idle diffusions that hold VDD against the substrate, and with it the sum comes within 1.4 % of the bench for both stored values.

@@ -6,6 +6,8 @@ The 16x16 tile has no schematic, layout or bench yet. This note holds the rules 
 
 The tile reads at a 10 ns cycle, with RWL high for 4 ns and 50 ps edges. PRE_N releases the read bit lines 0.2 ns before RWL rises and precharges them again 0.1 ns after it falls. benches/disturb.sp reads a row at this cycle, and its figures in doc/footer.md hold only for a tile that reads no faster. SAE fires at a fixed delay inside the 4 ns, which the tile bench will state.
 
+A column is never written while one of its rows is read, because WBL and WBLB couple into the floating read bit line in every cell of the column.
+
 ## Read margin against VREF
 
 The tile bench runs without mismatch, so its sense amplifiers have almost no random offset, and a bit that reaches SAE only a few millivolts on the right side of VREF still reads correctly there. A real amplifier with a residual offset inside the 15 mV limit would misread it.
