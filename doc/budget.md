@@ -15,9 +15,21 @@ Every pool of ngspice runs in sevit/, doc/ and tests/ takes its size from `sevit
 
 tests/sessions.py starts the tests marked `long` first, so that no worker is left with one of them at the end. A module whose fixture simulates for several tests has an xdist_group of its own, and the session fails when such a fixture runs in a second worker. The tests over a minute share their runs where the runs are the same. The 56 bench runs of tests/test_predictions_bench.py and the seven runs of tests/test_disturb_predictions.py are each one module fixture that every case of the module reads, and the two fits of tests/test_fit.py go side by side under the pool. The sizing searches of tests/test_size.py are Python and cannot be split, so they start first.
 
-## Datasheets of 11316e8
+## Runs at de2ef44
 
-The change after fef1c71 that brought doc/cell8t.md and doc/footer.md to the cell and footer of 11316e8 touches documents and the comment of one doc script only, so it adds no time to CI. A clean-clone run of fef1c71 on cores 6 and 7 (2026-12-27 from 05:40, an empty HOME and a new venv) exited with SIGNOFF OPEN in 58 min 57 s, with 788 tests passed in 1448 s and signoff from 06:10:46 to 06:39:30. The other six cores ran the mismatch and crossing runs of doc/cell8t_corners.py (five ngspice processes) and, until 05:36, a whole signoff run, so that time is not that of two idle cores.
+Commit de2ef44 brought doc/cell8t.md and doc/footer.md to the cell and footer of 11316e8. It changes documents and one comment of a doc script, so it adds nothing to the test or signoff step. A clean-clone run of de2ef44 was started on 2026-12-27 at 06:42 with `taskset -c 0,1`, an empty HOME, a new venv and CI=true, with the other six cores idle. It exited 0 with SIGNOFF OPEN.
+
+| step | cores 0 and 1 |
+|---|---|
+| install | 31 s |
+| build | 1 s |
+| fit | 291 s |
+| extract | 2 s |
+| test | 1320 s, 788 tests |
+| signoff | 1621 s (spec 909 s, faults 712 s) |
+| total | 3266 s (54 min 26 s) |
+
+This is 3 to 4 minutes longer than the runs of 1e00d5d with nearly the same code, all of it in the test and signoff steps, so this session's machine ran more slowly. An earlier clean-clone run of fef1c71 on cores 6 and 7 took 58 min 57 s while the other cores ran the datasheet runs. With the upper estimates of the steps still to come (Planned growth below) CI would take about 85 minutes.
 
 ## Runs at 1e00d5d
 
@@ -125,7 +137,7 @@ From the file times of the run folders, the disturb runs of the spec and the fau
 
 ## Planned growth
 
-The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench and 3 for the leakage bench. On today's 51 minutes that is 72 to 78 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
+The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench, 3 for the leakage bench and 4 for the tests of the trim, the slice predictions and the two faults that run their own command. On the 54 min 26 s of de2ef44 that is 79 to 85 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
 
 | addition | estimate on 2 cores |
 |---|---|
@@ -133,7 +145,8 @@ The plan adds, on two cores, about 4 minutes for the offset bench and its fault,
 | DRC, LVS and extraction of sa and tile16 | 3 to 5 min |
 | tile bench at tt, ss and ff | 11 to 15 min |
 | leakage bench at tt, ss and ff | 3 min |
-| total with today's 51 min | 72 to 78 min |
+| tests of `sevit trim sa`, the slice predictions and the faults that run their own command | 4 min |
+| total with the 54 min 26 s of de2ef44 | 79 to 85 min |
 
 ## Earlier runs
 

@@ -134,7 +134,7 @@ The mismatch and crossing runs are outside CI. `python doc/cell8t_corners.py --j
 
 The retention voltage of an array is that of its worst cell. Sizing does not bind it. The cold corners with the slow PMOS give the highest figures: sf at -40 C has a mean of 319.5 mV and a worst sample of 360 mV (seed 20014), and ss at -40 C, a crossing that the limits file does not run, 238.2 and 280 mV. tt and fs at 85 C stand lower, with worst samples of 160 and 260 mV. The 500 mV of the stretch row lies 8.2 standard deviations above the mean at sf. That distance extrapolates from 40 samples, and no larger sample was run.
 
-At sf and at ss at -40 C, 13 of the 40 samples each hold again at some step below the first step that fails, as the nominal cell does at sf. Their figures err high in the way described above. tt and fs have no such sample. We counted them by reading the step files of the same run with `sevit.retention.series`.
+At sf and at ss at -40 C, 13 of the 40 samples each hold again at some step below the first step that fails, as the nominal cell does at sf. Between the two lie 1 to 20 failed steps at sf and 1 or 2 at ss. Where those steps fail for numerical reasons the figure errs high, and no sample was examined for that. tt and fs have no such sample. We counted them by reading the step files of the same run with `sevit.retention.series`.
 
 At the crossings every binding row holds. The least hold SNM is 407.5 mV (sf, 85 C, 1.08 V) and the least write margin 324.8 mV (ss, -40 C, 1.08 V), against 150 mV each. Against the nominal corners of `signoff run` at fef1c71, cold raises the retention voltage at sf (320 mV at -40 C against 180 mV at 85 C, both at 1.08 V), at ss (240 against 90 mV at 1.08 V) and at ff (170 against 90 mV at 1.32 V). At fs it moves little (170 mV at -40 C and 1.32 V, 180 mV at 85 C and 1.08 V).
 
