@@ -17,19 +17,19 @@ tests/sessions.py starts the tests marked `long` first, so that no worker is lef
 
 ## Runs at de2ef44
 
-Commit de2ef44 brought doc/cell8t.md and doc/footer.md to the cell and footer of 11316e8. It changes documents and one comment of a doc script, so it adds nothing to the test or signoff step. A clean-clone run of de2ef44 was started on 2026-12-27 at 06:42 with `taskset -c 0,1`, an empty HOME, a new venv and CI=true, with the other six cores idle. It exited 0 with SIGNOFF OPEN.
+Commit de2ef44 brought doc/cell8t.md and doc/footer.md to the cell and footer of 11316e8. It changes documents and one comment of a doc script, so it adds nothing to the test or signoff step. Clean-clone runs of de2ef44 and of 592a934, which changed documents and signoff/pending only, were started on 2026-12-27 at 06:42 and 07:39, one after the other, each with `taskset -c 0,1`, an empty HOME, a new venv and CI=true, and with the other six cores idle. Both exited 0 with SIGNOFF OPEN.
 
-| step | cores 0 and 1 |
-|---|---|
-| install | 31 s |
-| build | 1 s |
-| fit | 291 s |
-| extract | 2 s |
-| test | 1320 s, 788 tests |
-| signoff | 1621 s (spec 909 s, faults 712 s) |
-| total | 3266 s (54 min 26 s) |
+| step | de2ef44 | 592a934 |
+|---|---|---|
+| install | 31 s | 35 s |
+| build | 1 s | 1 s |
+| fit | 291 s | 331 s |
+| extract | 2 s | 3 s |
+| test | 1320 s, 788 tests | 1165 s, 788 tests |
+| signoff | 1621 s (spec 909 s, faults 712 s) | 1454 s (spec 787 s, faults 666 s) |
+| total | 3266 s (54 min 26 s) | 2990 s (49 min 50 s) |
 
-This is 3 to 4 minutes longer than the runs of 1e00d5d with nearly the same code, all of it in the test and signoff steps, so this session's machine ran more slowly. An earlier clean-clone run of fef1c71 on cores 6 and 7 took 58 min 57 s while the other cores ran the datasheet runs. With the upper estimates of the steps still to come (Planned growth below) CI would take about 85 minutes.
+The same code ran 4.6 minutes apart on the same idle cores, and the runs of 1e00d5d (50 min 31 s and 51 min 4 s) lie between, so the spread is that of the machine and not of the change. An earlier run of fef1c71 on cores 6 and 7 took 58 min 57 s while the other cores ran the datasheet runs. With the upper estimates of the steps still to come (Planned growth below) CI would take about 85 minutes on the slower of the two runs.
 
 ## Runs at 1e00d5d
 
@@ -137,7 +137,7 @@ From the file times of the run folders, the disturb runs of the spec and the fau
 
 ## Planned growth
 
-The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench, 3 for the leakage bench and 4 for the tests of the trim, the slice predictions and the two faults that run their own command. On the 54 min 26 s of de2ef44 that is 79 to 85 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
+The plan adds, on two cores, about 4 minutes for the offset bench and its fault, 3 to 5 for the DRC, LVS and extraction of the amplifier and the tile, 11 to 15 for the tile bench, 3 for the leakage bench and 4 for the tests of the trim, the slice predictions and the two faults that run their own command. On the 49 min 50 s to 54 min 26 s of the runs of de2ef44 and 592a934 that is 75 to 85 minutes, which does not fit in 60. Before the tile bench lands, the disturb bench must be made cheaper or the checks must be split in another way that keeps every test, corner, sample and fault, and sevit:ci:budget stays on the pending list until then.
 
 | addition | estimate on 2 cores |
 |---|---|
@@ -146,7 +146,7 @@ The plan adds, on two cores, about 4 minutes for the offset bench and its fault,
 | tile bench at tt, ss and ff | 11 to 15 min |
 | leakage bench at tt, ss and ff | 3 min |
 | tests of `sevit trim sa`, the slice predictions and the faults that run their own command | 4 min |
-| total with the 54 min 26 s of de2ef44 | 79 to 85 min |
+| total with the 49 min 50 s to 54 min 26 s of today | 75 to 85 min |
 
 ## Earlier runs
 
